@@ -1,0 +1,22 @@
+SHELL := /bin/bash
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTEST := python3 -m pytest
+
+.PHONY: size tables netlists layout pex views test signoff check datasheet crossings
+
+size tables netlists pex views datasheet crossings:
+	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
+
+layout: build/gds/pair.gds
+
+build/gds/pair.gds: layout/pair.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pair.tcl </dev/null
+
+test:
+	$(PYTEST) -q tests
+
+signoff: layout
+	signoff run signoff/notch.toml
+
+check: layout test signoff

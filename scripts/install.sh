@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# Tools that the flow needs; the EDA tools and the kit come with the machine.
+set -euo pipefail
+
+missing=()
+for tool in ngspice magic klayout netgen tclsh signoff; do
+    command -v "$tool" >/dev/null || missing+=("$tool")
+done
+[ -d "${PDK_ROOT:-}/ihp-sg13g2/libs.tech" ] || missing+=("ihp-sg13g2 kit under PDK_ROOT")
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "install: missing ${missing[*]}" >&2
+    exit 1
+fi
+
+if ! command -v make >/dev/null || ! command -v rsync >/dev/null; then
+    apt-get update -qq
+    apt-get install -y -qq make rsync
+fi
+
+python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest

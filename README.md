@@ -1,0 +1,37 @@
+# shrnotch
+
+shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the method on one block, `notch`, a differential bandstop near 8 GHz that removes a single strong interferer ahead of a receiver. The design is described in the architecture (revision 2) and its design review, which are kept beside the project. The specification is `signoff/notch.limits.toml`, an unchanged copy of the locked one.
+
+## Set-up
+
+| Command | What it does |
+|---|---|
+| `make size` | the main job, sizing of the wide configuration (the sizer is not built yet, so it stops with a message) |
+| `make check` | builds the layouts, runs the own tests and runs `signoff run signoff/notch.toml` whole |
+
+`.ci/run` installs what the flow needs (`scripts/install.sh`), runs `make check` with an empty HOME and prints `signoff/pending`.
+
+## Tools
+
+The flow needs ngspice, Magic, KLayout, Netgen, tclsh, python3 with pytest, the ihp-sg13g2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is where the project stands now.
+
+## What is built
+
+| Part | State |
+|---|---|
+| `cells/pair.spice` | pair cell with replica bias, see `doc/pair.md` |
+| `layout/pair.tcl` | Magic layout of the pair, built by `make layout` |
+| `benches/pair_op.sp` | operating point and headroom of the pair, with a stand-in reference current |
+| tank, bias, section, notch, sizer, views | not built yet, each listed in `signoff/pending` |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | hand-written SPICE, one cell a file |
+| `layout/` | Magic Tcl per cell |
+| `benches/` | ngspice decks and their post-scripts |
+| `signoff/` | `notch.toml`, the locked limits and `pending` |
+| `doc/` | design notes and the review table |
+| `tests/` | pytest tests, `cases/` for own inputs, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
+| `scripts/` | install script |
