@@ -11,7 +11,8 @@ layout: build/gds/pair.gds
 
 build/gds/pair.gds: layout/pair.tcl
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pair.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pair.tcl </dev/null >build/gds/pair.txt 2>&1 \
+		|| { tail -n 40 build/gds/pair.txt; exit 1; }
 
 test:
 	$(PYTEST) -q tests

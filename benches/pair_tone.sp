@@ -6,6 +6,17 @@ LT TANK_P TANK_N 1.5n
 CT TANK_P TANK_N 160f
 RT TANK_P TANK_N 750 tc1=-1.8m
 BTEMP TEMPERATURE 0 V = temper
+
+* twins of the pair devices at the DUT's node voltages, since extracted device names differ
+ETP TP 0 TANK_P 0 1
+ETN TN 0 TANK_N 0 1
+EGP GP 0 XDUT.GATE_P 0 1
+EGN GN 0 XDUT.GATE_N 0 1
+EVD VD 0 VDD 0 1
+XTP1 TP TN VD VD sg13_lv_pmos w=57.6u l=0.13u ng=48
+XTP2 TN TP VD VD sg13_lv_pmos w=57.6u l=0.13u ng=48
+XTN1 TP GP 0 0 sg13_lv_nmos w=28.8u l=0.13u ng=24
+XTN2 TN GN 0 0 sg13_lv_nmos w=28.8u l=0.13u ng=24
 BREF IREF 0 I = 40u/6*pow(2.5, (temper+40)/165)
 IDRIVE TANK_N TANK_P DC 0 AC 1 SIN(0 0 1g)
 
@@ -61,8 +72,8 @@ foreach k 1 2 3 4
   end
   reset
   save v(tank_p) v(tank_n) v(xdut.gate_p) v(xdut.gate_n) i(vdd) i(vforce)
-  save @n.xdut.xmn1.nsg13_lv_nmos[ids] @n.xdut.xmn2.nsg13_lv_nmos[ids]
-  save @n.xdut.xmp1.nsg13_lv_pmos[ids] @n.xdut.xmp2.nsg13_lv_pmos[ids]
+  save @n.xtn1.nsg13_lv_nmos[ids] @n.xtn2.nsg13_lv_nmos[ids]
+  save @n.xtp1.nsg13_lv_pmos[ids] @n.xtp2.nsg13_lv_pmos[ids]
   if $k = 1
     alter @vforce[sin] = [ 0 0.006 $f0 ]
     alter @rforce[resistance] = 1m
@@ -79,9 +90,9 @@ foreach k 1 2 3 4
   let vd = v(tank_p)-v(tank_n)
   let vcm = (v(tank_p)+v(tank_n))/2
   let idd = -i(vdd)
-  let in = @n.xdut.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xmn2.nsg13_lv_nmos[ids]
-  let ip = @n.xdut.xmp1.nsg13_lv_pmos[ids] + @n.xdut.xmp2.nsg13_lv_pmos[ids]
-  let ipair = (@n.xdut.xmp1.nsg13_lv_pmos[ids] - @n.xdut.xmn1.nsg13_lv_nmos[ids] - @n.xdut.xmp2.nsg13_lv_pmos[ids] + @n.xdut.xmn2.nsg13_lv_nmos[ids])/2
+  let in = @n.xtn1.nsg13_lv_nmos[ids] + @n.xtn2.nsg13_lv_nmos[ids]
+  let ip = @n.xtp1.nsg13_lv_pmos[ids] + @n.xtp2.nsg13_lv_pmos[ids]
+  let ipair = (@n.xtp1.nsg13_lv_pmos[ids] - @n.xtn1.nsg13_lv_nmos[ids] - @n.xtp2.nsg13_lv_pmos[ids] + @n.xtn2.nsg13_lv_nmos[ids])/2
   let phase = 2*pi*$f0*time
   let vd_sin = vd*sin(phase)
   let vd_cos = vd*cos(phase)

@@ -31,6 +31,14 @@ def test_twins_have_the_cell_sizes():
         assert bench[twin] == cell[original], f"{twin} is not a copy of {original}"
 
 
+def test_tone_twins_have_the_cell_sizes():
+    cell = devices(ROOT / "cells" / "pair.spice")
+    bench = devices(ROOT / "benches" / "pair_tone.sp")
+    assert set(bench) == {"xtp1", "xtp2", "xtn1", "xtn2"}
+    for twin in bench:
+        assert bench[twin] == cell[TWINS[twin]], f"{twin} is not a copy of {TWINS[twin]}"
+
+
 def run(tmp_path, process, temp, vdd):
     if shutil.which("ngspice") is None or not (KIT / "libs.tech").is_dir():
         pytest.fail("ngspice or the ihp-sg13g2 kit is missing")
