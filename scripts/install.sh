@@ -12,9 +12,9 @@ if [ ${#missing[@]} -gt 0 ]; then
     exit 1
 fi
 
-if ! command -v make >/dev/null || ! command -v rsync >/dev/null; then
+if ! command -v make >/dev/null; then
     apt-get update -qq
-    apt-get install -y -qq make rsync
+    apt-get install -y -qq make
 fi
 
 python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
