@@ -128,7 +128,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
    * - R3
      - A tone with 0.13 V on each tank node raises the PMOS average current as much as the NMOS current, by about 2.2 times at an inversion coefficient of 1, so the tank's DC level hardly moves. Holding that level at the replica's drain fixes the quiescent Vsg but not the current, and r still rises with the interferer.
      - high
-     - Holds, and is worse than stated. With 0.13 V held on each node the NMOS and PMOS average currents both rise by 1.76 times at tt and 1.45 times at ss_wcs while the common mode moves up by 12 and 9 mV. The pair's negative conductance grows with swing, so a current tone of the same size latches it into a free-running oscillation of about 0.5 V per node that stays after the tone is removed. The fix must hold the pair's average current or large-signal gain (sensed pair current or a PMOS tail, regulated against the replica), which changes the Tank and pair section and waits for the tank's loop.
+     - Holds, and is worse than stated. With 0.13 V held on each node the NMOS and PMOS average currents both rise by 1.76 times at tt and 1.45 times at ss_wcs while the common mode moves up by 12 and 9 mV (schematic runs). The pair's negative conductance grows with swing, so a current tone of the same size latches it into a free-running oscillation of about 0.5 V per node that stays after the tone is removed. On the extracted pair it latched at tt and decayed at ss_wcs. The fix must hold the pair's average current or large-signal gain (sensed pair current or a PMOS tail, regulated against the replica), which changes the Tank and pair section and waits for the tank's loop.
      - row pair_release, unmet and listed (``notch:spec:pair_release``), study in ``doc/pair_tone.md``
    * - R4
      - No gating bench would show the tank common-mode loop oscillating, for example at 5 MHz in one corner. The op and AC benches linearise about the DC solution, the kick bench reads only the differential voltage and ends at 57 ns, and bias_startup runs the bias cell alone with the loop open.
