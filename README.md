@@ -21,7 +21,7 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh, python3 with pytest, the 
 |---|---|
 | `cells/pair.spice` | pair cell with replica bias, see `doc/pair.md` |
 | `layout/pair.tcl` | Magic layout of the pair, built by `make layout` |
-| `benches/pair_op.sp` | operating point and headroom of the pair, with a stand-in reference current |
+| `benches/pair_op.sp`, `pair_settle.sp`, `pair_tone.sp` | operating point and headroom, start-up and supply step, strong tone (`doc/pair_tone.md`), each with a stand-in reference current |
 | tank, bias, section, notch, sizer, views | not built yet, each listed in `signoff/pending` |
 
 ## Layout of the repository

@@ -41,7 +41,7 @@ The extraction gives about 69 fF of wiring on each tank net, mostly between the 
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit 9fe7669 on this machine, on the extracted netlist, at all seven corners and at -40, 27 and 125 °C and 1.08, 1.2 and 1.32 V. The smallest headroom is that of a diode-connected PMOS, which is saturated by its connection. The NMOS pair's own headroom is given beside it.
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit c878ef5 on this machine, on the extracted netlist, at all seven corners and at -40, 27 and 125 °C and 1.08, 1.2 and 1.32 V. The smallest headroom is that of a diode-connected PMOS, which is saturated by its connection. The NMOS pair's own headroom is given beside it.
 
 | Corner | Smallest headroom (mV) | NMOS pair headroom (mV) | Pair current per side at 27 / 125 °C, 1.2 V (µA) | IC of the NMOS at 125 °C | Pair over 6 × IREF | Tank DC level (V) |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The figures come from the sign-off run of `.ci/run` on a clean clone of commit 9
 
 The passive corners do not move the operating point, because no DC current flows in Rb or the MIMs. The rows pair_headroom (at least 50 mV) and pair_ic (at most 1 at 125 °C) are met at every point. The supply current of the cell is 0.16 mA at tt, 27 °C and at most 0.29 mA at 125 °C, without the bias cell. The pair's ratio to IREF moves by up to 7 % over supply and temperature, about 5 % of it with supply, from the small drain-voltage difference left between the two current copies. The trim removes the part at 27 °C and 1.2 V, and the rest adds to the drift of r that the window must hold.
 
-The replica loop starts and settles. After a 10 ns supply ramp and after a 50 mV supply step the supply current is flat to within 0.002 % peak to peak from 1.5 µs on, at every corner and point (rows pair_settle_ramp and pair_settle_step). No run showed that the bench catches a loop that rings, since removing the 0.6 pF decoupling of BIAS left the loop stable in a schematic run at ss_wcs.
+The replica loop starts and settles. After a 10 ns supply ramp and after a 50 mV supply step the supply current is flat to within 0.002 % peak to peak from 1.5 µs on, at every corner and point (rows pair_settle_ramp and pair_settle_step). No run showed that the bench catches a loop that rings, since removing the 0.6 pF decoupling of BIAS left the loop stable in a schematic probe at ss_wcs made outside the project.
 
 Under a strong tone the pair latches into oscillation, which is review case R3 and is described in `doc/pair_tone.md`. The row pair_release holds it and is unmet.
 

@@ -51,6 +51,6 @@ With 0.13 V held on each node, the NMOS and PMOS average currents rise together,
 
 The driven and released runs show a worse effect. The pair's negative conductance grows with swing (by 8 % at tt for 0.13 V), so the small-signal state is stable while a large one is not. A current tone that gives 0.13 V when the swing is held instead pushes the pair into a free-running oscillation of about 0.45 to 0.59 V per node, at 4 to 9.5 times the quiescent current, and the oscillation stays after the tone is removed. The tail-less pair therefore latches under a strong interferer, and the notch would turn into an oscillator.
 
-The row pair_release runs the same bench on the extracted pair in the sign-off run of `.ci/run` (commit 9fe7669). There the wiring capacitance lowers f0 to 7.38 GHz. At tt the held tone again raises both currents by 1.62 times and the common mode by 18 mV, and after the tone is removed the pair keeps oscillating at 566 mV per node. At ss_wcs the held tone raises both currents by 1.37 times and the common mode by 13 mV, but the driven run reaches only 393 mV and the swing decays to 0.09 mV after release. So the latch depends on the corner, and the row fails at tt.
+The row pair_release runs the same bench on the extracted pair in the sign-off run of `.ci/run` (commit c878ef5). There the wiring capacitance lowers f0 to 7.38 GHz. At tt the held tone again raises both currents by 1.62 times and the common mode by 18 mV, and after the tone is removed the pair keeps oscillating at 566 mV per node. At ss_wcs the held tone raises both currents by 1.37 times and the common mode by 13 mV, but the driven run reaches only 393 mV and the swing decays to 0.09 mV after release. So the latch depends on the corner, and the row fails at tt.
 
 The fix has to hold the pair's average current, or its large-signal gain, and not the tank's DC level. Sensing the pair current (for example across a small decoupled resistor in the PMOS supply, or with a PMOS tail) and regulating it against the replica is the direction. That changes the Tank and pair section of the architecture, so it is left for the revision that builds the tank's common-mode loop. The project row pair_release holds the case meanwhile and is listed in `signoff/pending` as unmet.
