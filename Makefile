@@ -9,7 +9,7 @@ size tables netlists pex views datasheet crossings:
 
 layout: build/gds/pair.gds
 
-build/gds/pair.gds: layout/pair.tcl
+build/gds/pair.gds: layout/pair.tcl layout/rhigh_marks.py
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pair.tcl </dev/null >build/gds/pair.txt 2>&1 \
 		|| { tail -n 40 build/gds/pair.txt; exit 1; }

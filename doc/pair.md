@@ -27,7 +27,7 @@ BIAS comes from a replica of one half-circuit at one sixth of its size, a diode 
 | XMQ, XMK | sg13_lv_nmos | 2 fingers | subtracting mirror |
 | XCB | cap_cmim | 20 × 20 µm | BIAS decoupling |
 
-The NMOS is sized for an inversion coefficient of at most 1 at 125 °C (design review DR7). With the thesis device of 10 fingers the stand-in current gave about 3.8 at 125 °C, so the NMOS was widened to 24 fingers and the PMOS to 48, keeping the thesis ratio of two PMOS fingers to one NMOS finger. The pair's capacitance grows with it. The strong-tone bench, whose stand-in tank resonates at 8.05 GHz with 1.5 nH and 160 fF, puts the pair at about 101 fF differential, close to the 4.4 fF per NMOS finger of the architecture's probe (106 fF for 24 fingers). The sizer will settle the finger count against fc.
+The NMOS is sized for an inversion coefficient of at most 1 at 125 °C (design review DR7). With the thesis device of 10 fingers at 0.24 mA per side, the architecture's probe current at 125 °C, a schematic probe made outside the project gave about 3.8 at 125 °C, so the NMOS was widened to 24 fingers and the PMOS to 48, keeping the thesis ratio of two PMOS fingers to one NMOS finger. The pair's capacitance grows with it. The strong-tone bench, whose stand-in tank resonates at 8.05 GHz with 1.5 nH and 160 fF in the schematic run at tt of `doc/pair_tone.md`, puts the pair at about 101 fF differential, close to the 4.4 fF per NMOS finger of the architecture's probe (106 fF for 24 fingers). The sizer will settle the finger count against fc.
 
 ## Stand-in reference
 
