@@ -16,5 +16,3 @@ if ! command -v make >/dev/null; then
     apt-get update -qq
     apt-get install -y -qq make
 fi
-
-python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest

@@ -7,21 +7,21 @@ shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the metho
 | Command | What it does |
 |---|---|
 | `make size` | the main job, sizing of the wide configuration (the sizer is not built yet, so it stops with a message) |
-| `make check` | builds the layouts, runs the own tests and runs `signoff run signoff/notch.toml` whole |
+| `make check` | builds the layouts, runs the own tests (`tclsh tests/all.tcl`) and runs `signoff run signoff/notch.toml` whole |
 
 `.ci/run` installs what the flow needs (`scripts/install.sh`), runs `make check` with an empty HOME and prints `signoff/pending`.
 
 ## Tools
 
-The flow needs ngspice, Magic, KLayout, Netgen, tclsh, python3 with pytest, the ihp-sg13g2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is where the project stands now.
+The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, the ihp-sg13g2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is where the project stands now.
 
 ## What is built
 
 | Part | State |
 |---|---|
-| `cells/pair.spice` | pair cell with replica bias, see `doc/pair.md` |
-| `layout/pair.tcl` | Magic layout of the pair, built by `make layout` |
-| `benches/pair_op.sp`, `pair_settle.sp`, `pair_tone.sp` | operating point and headroom, start-up and supply step, strong tone (`doc/pair_tone.md`), each with a stand-in reference current |
+| `cells/pair.spice` | pair cell with an NMOS tail and a replica bias, see `doc/pair.md` |
+| `layout/pair.tcl`, `layout/draw.tcl` | Magic layout of the pair and the drawing procedures that every cell layout shares, built by `make layout` |
+| `benches/pair_op.sp`, `pair_settle.sp`, `pair_tone.sp` | operating point, headroom and gm/ID (smallest headroom picked by `benches/headroom.tcl`), start-up and supply step, strong tone with the stand-in tank set to r = 0.9 (`doc/pair_tone.md`), each with a stand-in reference current |
 | tank, bias, section, notch, sizer, views | not built yet, each listed in `signoff/pending` |
 
 ## Layout of the repository
@@ -33,5 +33,5 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh, python3 with pytest, the 
 | `benches/` | ngspice decks and their post-scripts |
 | `signoff/` | `notch.toml`, the locked limits and `pending` |
 | `doc/` | design notes and the review table |
-| `tests/` | pytest tests, `cases/` for own inputs, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
+| `tests/` | tcltest tests run by `tests/all.tcl`, `cases/` for own inputs, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
 | `scripts/` | install script |
