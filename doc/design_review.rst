@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 This table is the project's record of the review findings and of how each one is covered.
-DR1 to DR20 are the findings of *Design review of the notch architecture* under the same IDs, and R1 to R4 are the four cases of *Cases from a second review of the plan*.
+DR1 to DR25 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
+Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
 
@@ -28,7 +29,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
    * - DR3
      - An open-loop constant-gm bias cannot hold r. The resistor corner alone spreads r by 1.48 and the top metal adds 1.23 and 0.86, against a window of about 1.41. Set at the window top for ff_bcs, ss_wcs falls to r = 0.637, below the depth bound.
      - high
-     - A 5-bit reference-current trim is set once per part at 27 °C and 1.2 V to a ring-down time constant. The constant-gm reference then only has to hold temperature and supply.
+     - A 5-bit reference-current trim is set once per part at 27 °C and 1.2 V. Since revision 3 it is calibrated on the stopband absorption measured at IN and OUT (R1). The constant-gm reference then only has to hold temperature and supply.
      - open: not built yet (``shrnotch:cell:bias``, ``notch:spec:cal_ok``)
    * - DR4
      - The spiral model used only the typical metal sheet. Low metal takes r to 0.996 with an envelope of 0.69 at 50 ns, and high metal gives an enhanced Q of 28 where depth fails, yet no run covered either.
@@ -48,8 +49,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
    * - DR7
      - The constant-gm reference raises the current when hot, so at 125 °C Vdsat reaches 0.27 to 0.34 V. The stack Vsg(p) + Vds(n) + Vds(tail) then needs 1.22 to 1.36 V from a 1.08 V supply.
      - high
-     - There is no separate tail. The pair's NMOS sources sit on VSS, and the pair is biased through Rb from a replica half-circuit whose NMOS is the mirror master. The NMOS is sized for an inversion coefficient of at most 1 at 125 °C.
-     - Rows pair_headroom and pair_ic on the extracted pair. pair_headroom holds the smallest Vds − Vdsat of every pair, replica and comparator device at 50 mV or more at every corner, at −40, 27 and 125 °C and 1.08 to 1.32 V. pair_ic holds the inversion coefficient of the pair NMOS at 1 or less at 125 °C. The block row headroom is open: not built yet (``notch:spec:headroom``).
+     - Revision 3 puts an NMOS tail under the NMOS pair, whose gates are AC-coupled, so the stack is Vsg(p) + Vds(n) + Vds(tail) with the NMOS pair needing only its Vdsat and the swing. A replica stack holds the tail's drain, VTN, at the gate voltage of a diode copy of the tail, 0.25 to 0.34 V, which is 60 mV or more above the tail's Vdsat. The NMOS is sized for an inversion coefficient of at most 1 at 125 °C, read from its measured gm/ID.
+     - Rows pair_headroom and pair_gm_id on the extracted pair. pair_headroom holds the smallest Vds − Vdsat of every pair, tail, replica and mirror device at 50 mV or more at every corner, at −40, 27 and 125 °C and 1.08 to 1.32 V. pair_gm_id holds gm/ID of the pair NMOS at 125 °C at 0.618 or more of its weak-inversion value, both measured in the bench, which is an inversion coefficient of at most 1. The block row headroom is open: not built yet (``notch:spec:headroom``).
    * - DR8
      - Supply current goes as 1/(µR²), so at bcs and 125 °C it rises to 3 to 4 times the typical 1.5 mA, up to about 6 mA.
      - medium
@@ -64,7 +65,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - CI did not close on 2 cores. The plan's table summed to 51 minutes, faults take about 20 minutes instead of 12 because four of five patches remake the layout, and the start-up bench adds 4 to 25 minutes.
      - high
      - One kick run is measured first and the budget is built from it. The layout is built per cell, the start-up bench runs on the bias cell alone outside CI, and a 5 ps kick step is used only after it agrees with 2 ps.
-     - The CI time stated in each issue's closing note. The budget table ``doc/ci_budget.md`` is open: not built yet (``shrnotch:budget:ci``).
+     - The CI time stated in each issue's closing note. The budget table ``doc/ci_budget.md`` is open: not built yet (``shrnotch:budget:ci``). The strong-tone bench's step was chosen the same way, 5 ps against 2 ps within 2 % of the released swing (``doc/pair_tone.md``).
    * - DR11
      - The PCell's d is the inner diameter, but the plan sized in outer diameter. Passing 160 µm as d draws 188 µm outside and 1.57 nH instead of 1.24 nH, which puts fc at 7.13 GHz while LVS and every bench still agree. The PCell's lEstim is a fixed 33.3 pH.
      - medium
@@ -98,7 +99,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
    * - DR17
      - The terminated ring-down has two modes (τ of 0.39 and 0.53 ns at r = 0.62) and depends only weakly on r. Depth and the open-port bound hold at every corner only for τcal between 0.61 and 0.77 ns, and matching the wrong mode lands r at 0.91 or 0.37.
      - high
-     - Sizer and benches use one decay figure, the slowest mode over a fixed window. τcal comes from a transistor-level search on the extracted tt netlist, and the proof holds the sizer's τcal within 3 % of it.
+     - Superseded by R1. Revision 3 calibrates on the stopband absorption, which needs one AC sweep a step and no decay fit. a_cal comes from a transistor-level search on the extracted tt netlist, and the proof holds the sizer's a within 5 % of the ac bench's.
      - open: not built yet (``notch:spec:cal_ok``, ``shrnotch:sizer``)
    * - DR18
      - Calibration holds the residual conductance, not r. With a tt target of r = 0.62, r after calibration is 0.47 at bcs and 0.74 at wcs. Q0 falls by 1.22 from 27 to 125 °C, so at ss_wcs and 125 °C the depth is −14.7 dB and the locked s21_fc row fails.
@@ -108,8 +109,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
    * - DR19
      - Without a tail, a −15 dBm interferer at r = 0.75 puts 0.13 V on the NMOS gates and raises the pair's average current by about 2.2 times. At ss, 125 °C and 1.08 V the NMOS enters triode at the trough while the DC headroom row still reads 210 mV, and r of tank A rises by 12 to 30 %.
      - medium
-     - A slow loop holds the tank common mode at the replica's drain through the NMOS gate bias. The p1db bench prints the large-signal headroom and the common-mode shift at −15 dBm. R3 questions whether this loop holds the current.
-     - open: not built yet (``shrnotch:bench:p1db``), and R3
+     - Revision 3 holds the pair's average current with the NMOS tail (R3). The p1db bench prints the large-signal headroom and the common-mode shift at −15 dBm.
+     - The strong-tone bench prints the rise of the supply current and the shift of the tank common mode under a held tone of 0.13 V per node at every corner (``doc/pair_tone.md``). The p1db figures are open: not built yet (``shrnotch:bench:p1db``).
    * - DR20
      - The bench interpolated the decay rate between two codes and rounded, which lands up to 2 codes high (+3 to +8 % in r) toward the open-port bound. A code outside 0 to 31 was undefined.
      - medium
@@ -118,20 +119,45 @@ An open finding names the entry in ``signoff/pending`` that holds it.
    * - R1
      - The trim is set from the ring-down of v(TA_P) − v(TA_N), but the tank nets are not pins and there is no on-chip detector, so a packaged part with an unknown QTRIM code cannot be calibrated. Read at OUT, the direct path and the other mode weights change the fitted τ, and without the trim r spreads by 1.6 to 2.3 against a window of 1.4 to 1.8.
      - high
-     - The calibration must be defined on a quantity that can be measured at IN and OUT, with its target derived in the sizer and used unchanged in every bench. The architecture still reads the tank nets, so it needs a revision before the bias and calibration are built.
-     - open: not built yet (``shrnotch:review:r1``)
+     - Revision 3 calibrates the trim on the stopband absorption a, one minus the squared magnitudes of Sdd11 and Sdd21, integrated over 0.85 to 1.15·fc with the straight baseline through its end values removed, from one AC sweep at IN and OUT per bit. Every block bench runs the part's 5-step search to a_cal, which comes from the sizer and a transistor-level search on the extracted tt netlist.
+     - open: not built yet (``shrnotch:review:r1``, ``notch:spec:cal_ok``, ``notch:spec:cal_ok_kick``)
    * - R2
      - The crossed Cp of about 2 fF against about 0.27 pF of tank capacitance couples the tanks by at most 0.7 %. Two 160 µm spirals 50 µm apart already couple magnetically by about 1 %, with a sign fixed by the mirrored layout that may oppose Cp, and the section spirals couple into the tanks too. Neither the sizer nor the extracted netlist contains this coupling.
      - high
-     - The signed mutual inductances of all four drawn spirals are computed from the segment sum and used in the sizer and in the extracted netlist of every row.
-     - open: not built yet (``shrnotch:review:r2``)
+     - Revision 3 computes the mutual inductance of every pair of the four spirals with a Greenhouse segment sum on the drawn GDS, with the sign from the current directions of the drawn ports, checked against a sign-sensitive dipole estimate. The values go into the sizer's network and into a K-line file that every block bench includes, since the extracted netlist may hold no L or K element (DR22).
+     - open: not built yet (``shrnotch:review:r2``, issue 12)
    * - R3
      - A tone with 0.13 V on each tank node raises the PMOS average current as much as the NMOS current, by about 2.2 times at an inversion coefficient of 1, so the tank's DC level hardly moves. Holding that level at the replica's drain fixes the quiescent Vsg but not the current, and r still rises with the interferer.
      - high
-     - Holds, and is worse than stated. With 0.13 V held on each node the NMOS and PMOS average currents both rise by 1.76 times at tt and 1.45 times at ss_wcs while the common mode moves up by 12 and 9 mV (schematic runs). The pair's negative conductance grows with swing, so a current tone of the same size latches it into a free-running oscillation of about 0.5 V per node that stays after the tone is removed. On the extracted pair it latched at tt and decayed at ss_wcs. The fix must hold the pair's average current or large-signal gain (sensed pair current or a PMOS tail, regulated against the replica), which changes the Tank and pair section and waits for the tank's loop.
-     - row pair_release, unmet and listed (``notch:spec:pair_release``), study in ``doc/pair_tone.md``
+     - Holds, and was worse than stated: on the first cell a current tone of the same size latched the pair into a free-running oscillation of about 0.5 V per node that stayed after the tone was removed (566 mV at tt on the extracted cell). Revision 3 gives the pair an NMOS tail under the NMOS pair, biased by a replica stack, which holds the average current, so the pair's large-signal conductance falls with swing. No loop holds the tank common mode.
+     - Row pair_release at every corner on the extracted pair, with the stand-in tank set to r = 0.9 at each run's own point: met, 0.036 to 0.063 mV after release, while the held tone raised the supply current by 1.4 to 3.8 % (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d). The planted case tail_bypass (VTN tied to VSS) fails the row at six of seven corners with up to 639 mV. Study in ``doc/pair_tone.md``.
    * - R4
      - No gating bench would show the tank common-mode loop oscillating, for example at 5 MHz in one corner. The op and AC benches linearise about the DC solution, the kick bench reads only the differential voltage and ends at 57 ns, and bias_startup runs the bias cell alone with the loop open.
      - medium
-     - For the pair's replica loop, which exists now, rows pair_settle_ramp and pair_settle_step hold the supply current settled to 1 % peak to peak 1.5 µs after a 10 ns supply ramp and after a 50 mV supply step, at every corner, at −40, 27 and 125 °C and 1.08 to 1.32 V. The tank common-mode loop and the bias cell need a whole-block start-up bench with the calibrated code and a binding row.
-     - Rows pair_settle_ramp and pair_settle_step for the replica loop. The whole-block bench is open: not built yet (``shrnotch:review:r4``).
+     - Revision 3 has no loop through the tanks (DR23). The PMOS pair sets the tank's DC level, the tail sets the current and the replica stack sets BIAS. A whole-block startup bench with the calibrated code, a 10 ns supply ramp and a 50 mV step gates the supply current and each tank's common mode, and a planted fault that removes the bias cell's start-up branch must fail it.
+     - Rows pair_settle_ramp and pair_settle_step for the pair's bias, met (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d). The whole-block rows are open: not built yet (``notch:spec:settle_idd``, ``notch:spec:settle_vcm``, ``notch:spec:started``, ``shrnotch:fault:startup_removed``, ``shrnotch:review:r4``).
+   * - DR21
+     - A tail over the PMOS pair leaves no common-mode reference at 1.08 V. At ss, 125 °C and 0.15 mA per side Vsg(p) is 0.478 V and the NMOS Vdsat 0.202 V, so the NMOS trough needs a common mode of at least 0.396 V while the tail's 50 mV headroom allows at most 0.323 V.
+     - high
+     - The tail sits under the NMOS pair, whose gates are AC-coupled, and a replica stack holds its drain a little above its Vdsat. The DC headroom of every device is the binding bound, and the trough of a strong tone is printed by the p1db bench.
+     - Row pair_headroom on the extracted pair at every corner and point, met at 60 mV or more, with the NMOS pair at 115 mV or more and the tail at 69 mV or more (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d). The p1db figures are open: not built yet (``shrnotch:bench:p1db``).
+   * - DR22
+     - signoff refuses L and K elements in a project's own extracted netlist, and the draft put lead inductors and K lines there, so no row could have been simulated.
+     - high
+     - The lead and wiring inductance is a parameter of the inductor2 model, which LVS does not compare, and the K lines go into a file that every block bench includes. It is tried on a two-spiral test cell first, with a 'tool:' row and an own AC run if signoff cannot serve it.
+     - open: not built yet (``shrnotch:pex``, issues 11 and 12)
+   * - DR23
+     - A common-mode loop of about 1 MHz cannot settle within the startup window. BIAS has to travel about 0.5 V after power-up, the amplifier slews at 37 to 164 mV/µs, and the settle rows fail at every corner.
+     - high
+     - No loop through the tanks. The PMOS pair sets the tank's DC level, the tail sets the current, and the replica stack sets BIAS directly.
+     - For the pair, rows pair_settle_ramp and pair_settle_step on the extracted pair, met, with the supply current flat to 0.0084 % peak to peak from 1.5 µs on (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d). The block rows settle_idd, settle_vcm and started are open: not built yet (``notch:spec:settle_idd``, ``notch:spec:settle_vcm``, ``notch:spec:started``).
+   * - DR24
+     - With a loop holding the common mode, a supply change lands on the tail. At ss and 125 °C the tail current at 1.08 V was 0.90 to 0.96 of that at 1.2 V, so r fell by 3 to 8 % and the depth-limited crossing reached r = 0.74 against a bound of 0.755.
+     - medium
+     - The replica holds the tail's drain, so a supply change lands on the NMOS pair's Vds. The window takes the drift of r from the pair as built, with the trim step counted.
+     - pair_op prints the tail current at every corner and point, which from 1.2 V falls by 3 to 6 % at 1.08 V and rises by 2 to 5 % at 1.32 V (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d), mostly from the feed PMOS of the replica. The window report is open: not built yet (``shrnotch:sizer``).
+   * - DR25
+     - The mutual-inductance check could not catch a swapped sign. Tank B is mirrored, so the true coupling is about +1.6 % where two spirals of the same sense give −1.6 %, and a sign error would put the net coupling near 3.9 % and split the stopband.
+     - medium
+     - A sign-sensitive second calculation at the drawn side-by-side geometry (the dipole estimate), and a test in which an un-mirrored tank B must flip the sign.
+     - open: not built yet (``shrnotch:review:r2``, issue 12)

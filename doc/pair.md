@@ -1,17 +1,17 @@
 # Pair cell
 
-The pair is the negative-conductance half of one tank. It cancels a fraction r of the tank's loss, as described in the architecture's section Tank and pair. This note covers the cell as built, its bias, its layout and the figures measured on its extracted netlist.
+The pair is the negative-conductance half of one tank. It cancels a fraction r of the tank's loss, as described in the architecture's section Tank and pair (revision 3). This note covers the cell as built, its bias, its layout and the figures measured on its extracted netlist.
 
 ## Circuit
 
-The PMOS pair is cross-coupled at DC with its sources on VDD. At common mode it behaves as two diodes, so it sets the tank's DC level. The NMOS pair is cross-coupled through the MIM capacitors Ck, with its sources on VSS and its gates fed from BIAS through the rhigh resistors Rb. There is no tail.
+The PMOS pair is cross-coupled at DC with its sources on VDD. At common mode it behaves as two diodes, so it sets the tank's DC level at VDD − Vsg. The NMOS pair is cross-coupled through the MIM capacitors Ck. Its sources share the node VTN, which a 0.6 pF MIM decouples to VSS, and its gates are fed from BIAS through the rhigh resistors Rb. An NMOS tail from VTN to VSS sets the current of the whole pair. The tank nodes have no other DC path, so the PMOS pair carries the same current.
 
-BIAS comes from a replica of one half-circuit at one sixth of its size, a diode PMOS over an NMOS whose gate is BIAS. That NMOS is the mirror master, and its drain sits at the tank's DC level by construction, so channel-length modulation does not move the mirror ratio. A small current comparator closes the loop. IREF is drawn out of the cell through a diode equal to the replica PMOS. Two equal PMOS copy the replica current and IREF, an NMOS mirror subtracts them on BIAS, and both copies see nearly the same drain voltage, so their own channel-length errors cancel. The loop therefore holds the replica current at IREF, and each side of the pair at six times IREF. BIAS is decoupled by a 0.6 pF MIM.
+BIAS comes from a replica stack beside the pair. A diode NMOS made of four pair fingers sits on a diode copy of the tail (two tail fingers), and a PMOS copy of IREF feeds the stack. The copy of the tail sets VTR, which is also the tail's gate. The diode above it runs at the pair's current density, so BIAS lies one pair Vgs above VTR. The NMOS pair is a source follower from BIAS, so VTN settles one pair Vgs below BIAS, which is VTR again. The tail therefore runs at its copy's gate and drain voltage, and carries 12 times the replica's current whatever VTN turns out to be. VTN sits at the gate voltage of the tail copy, 0.26 to 0.36 V, which is 60 mV or more above the tail's Vdsat (table below). There is no loop, and nothing in the bias looks at the tank nodes.
 
 | Port | Direction | Description |
 |---|---|---|
 | TANK_P, TANK_N | RF | tank nodes |
-| IREF | current out | reference current, drawn by the bias cell; the pair carries 6 × IREF per side |
+| IREF | current out | reference current, drawn by the bias cell; the tail carries 12 × IREF |
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | substrate and ground |
 
@@ -21,44 +21,57 @@ BIAS comes from a replica of one half-circuit at one sixth of its size, a diode 
 | XMN1, XMN2 | sg13_lv_nmos | 24 × 1.2 µm / 0.13 µm | NMOS pair |
 | XCK1, XCK2 | cap_cmim | 12 × 12 µm, about 0.22 pF | gate coupling Ck |
 | XRB1, XRB2 | rhigh | 0.5 × 8 µm, about 20 kohm | gate bias Rb |
-| XMRP, XMRN | PMOS 8, NMOS 4 fingers | as the pair | replica half-circuit, mirror master |
-| XMRR | sg13_lv_pmos | 8 fingers | IREF diode |
-| XMA, XMB | sg13_lv_pmos | 4 fingers | current copies |
-| XMQ, XMK | sg13_lv_nmos | 2 fingers | subtracting mirror |
+| XMT | sg13_lv_nmos | 24 × 4 µm / 1 µm | tail |
+| XCT | cap_cmim | 20 × 20 µm | VTN decoupling |
+| XMRN | sg13_lv_nmos | 4 × 1.2 µm / 0.13 µm | replica diode at the pair's density |
+| XMRT | sg13_lv_nmos | 2 × 4 µm / 1 µm | diode copy of the tail, gives the tail's gate |
 | XCB | cap_cmim | 20 × 20 µm | BIAS decoupling |
+| XMRR, XMRF | sg13_lv_pmos | 8 × 4 µm / 0.3 µm each | IREF diode and the copy that feeds the replica |
 
-The NMOS is sized for an inversion coefficient of at most 1 at 125 °C (design review DR7). With the thesis device of 10 fingers at 0.24 mA per side, the architecture's probe current at 125 °C, a schematic probe made outside the project gave about 3.8 at 125 °C, so the NMOS was widened to 24 fingers and the PMOS to 48, keeping the thesis ratio of two PMOS fingers to one NMOS finger. The pair's capacitance grows with it. The strong-tone bench, whose stand-in tank resonates at 8.05 GHz with 1.5 nH and 160 fF in the schematic run at tt of `doc/pair_tone.md`, puts the pair at about 101 fF differential, close to the 4.4 fF per NMOS finger of the architecture's probe (106 fF for 24 fingers). The sizer will settle the finger count against fc.
+The tail's length and width were chosen against two headroom limits. The tail's own headroom is smallest at ff and 125 °C, where its gate voltage is lowest and its Vdsat highest. The feed PMOS XMRF has only VDD − BIAS, which is smallest at ss, −40 °C and 1.08 V, where BIAS is highest. A narrower tail raises VTN and BIAS together and trades one margin for the other. With 4 µm fingers at 1 µm both end near 60 to 65 mV. The kit's short devices have a soft saturation knee, and even at 1 µm the tail current rises by 6 to 9 % per 100 mV of Vds (probe outside the project), so the tail must run at its copy's Vds for the ratio to hold. That is why the tail's gate comes from a diode copy and not from a separate mirror. The NMOS pair keeps the 24 fingers of the first cell, sized for an inversion coefficient of at most 1 at 125 °C (design review DR7).
 
 ## Stand-in reference
 
-Until the bias cell exists, the benches draw IREF with a bench source of 40/6 µA at -40 °C rising by 2.5 times to 125 °C, so that the pair runs at 40 to 100 µA per side. That follows the gm the spiral needs (its Q0 falls by about 1.4 from -40 to 125 °C) over the fall of gm/ID in the models. It is not a design of the reference.
+Until the bias cell exists, `pair_op` and `pair_settle` draw IREF with a bench source of 40/6 µA at −40 °C rising by 2.5 times to 125 °C, so that the tail runs at 80 to 200 µA. That follows the gm the spiral needs (its Q0 falls by about 1.4 from −40 to 125 °C) over the fall of gm/ID in the models. It is not a design of the reference. The strong-tone bench sets its own IREF, see `doc/pair_tone.md`.
 
 ## Layout
 
-`layout/pair.tcl` draws the cell in Magic and `make layout` writes `build/gds/pair.gds`. Each pair is one row, dummy, A, B, B, A, dummy, with 12-finger NMOS halves and 24-finger PMOS halves. The dummies are tied to their rail. The NMOS pair sits in a closed p+ tie ring and the PMOS pair in a closed n+ ring in NWell, and the replica and comparator devices have rings of their own. The buses swap tracks at the centre line, so the cell is a mirror image with TANK_P and TANK_N exchanged. Ck and Rb stand beside the NMOS ring as mirrored pairs. TANK_P, TANK_N and IREF are pins on Metal3, VDD and VSS on the Metal1 rings, and GATE_P, GATE_N, BIAS, REPLICA and SENSE are labelled for probing. `layout/rhigh_marks.py` adds the nSD and EXTBlock layers that Magic leaves off rhigh. The cell measures 63.4 × 47.3 µm (2996 µm²).
+`layout/pair.tcl` draws the cell in Magic with the procedures of `layout/draw.tcl`, which the tank, bias and notch layouts will share, and `make layout` writes `build/gds/pair.gds`. The NMOS pair row is dummy, A, B, B, A, dummy with 12-finger halves and its sources on VTN. The replica diode XMRN is split into two halves of two fingers at both ends of the same row, each with its own dummies, because its source is VTR and cannot share diffusion with VTN. The tail row below is dummy, tail 12, copy 2, tail 12, dummy, with the copy in its centre under one gate bar. Both rows sit in one closed p+ tie ring. The PMOS pair (dummy, A, B, B, A, dummy, 24-finger halves) sits in a closed n+ ring in NWell, and the PMOS mirror is interdigitated (dummy, R F F R R F F R, dummy) in a ring of its own. Ck and Rb stand beside the NMOS ring as mirrored pairs, and XCT and XCB below it on either side of the mirror. TANK_P, TANK_N and IREF are pins on Metal3, VDD and VSS on the Metal1 rings, and GATE_P, GATE_N, BIAS, VTN and VTR are labelled for probing. `layout/rhigh_marks.py` adds the nSD and EXTBlock layers that Magic leaves off rhigh. The cell measures 73.4 × 45.6 µm (3344 µm²).
 
-The extraction gives about 69 fF of wiring on each tank net, mostly between the alternating TANK_P and TANK_N straps on Metal3. That is tank capacitance and the tank sizing has to count it.
+The tank straps were redrawn to cut their capacitance. TANK_P and TANK_N no longer run side by side, each half row has a short Metal2 strap of its own, and the two nets cross only at a few Metal3 verticals. Summed over the `Cw` lines of `signoff extract` for each layout:
+
+| Wiring capacitance (fF) | First cell, TANK_P / TANK_N | This cell |
+|---|---|---|
+| TANK_P to TANK_N | 30.4 | 4.1 |
+| to every other net | 38.8 / 38.7 | 28.8 / 28.6 |
+| total on each net | 69.2 / 69.1 | 32.9 / 32.7 |
+
+For the sizer this is 4.1 + 28.7/2, about 18.5 fF of differential capacitance across each tank from the pair's wiring, in place of about 50 fF before. On the stand-in tank the extracted cell resonates at 7.789 GHz where the schematic gives 8.010 GHz at tt (sign-off run of pair_tone and `signoff sim --schematic`), which is 15 fF more across the tank. Most of what is left is the finger stripes and gates of the rows themselves. Wire resistance is not extracted (`parasitics = "c"`).
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit c878ef5 on this machine, on the extracted netlist, at all seven corners and at -40, 27 and 125 °C and 1.08, 1.2 and 1.32 V. The smallest headroom is that of a diode-connected PMOS, which is saturated by its connection. The NMOS pair's own headroom is given beside it.
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit 5a3f38d, on the extracted netlist, at all seven corners and at −40, 27 and 125 °C and 1.08, 1.2 and 1.32 V. The passive corners do not move the operating point, since no DC current flows in Rb or the MIMs, so ss_wcs equals ss_bcs and ff_bcs equals ff_wcs.
 
-| Corner | Smallest headroom (mV) | NMOS pair headroom (mV) | Pair current per side at 27 / 125 °C, 1.2 V (µA) | IC of the NMOS at 125 °C | Pair over 6 × IREF | Tank DC level (V) |
-|---|---|---|---|---|---|---|
-| tt | 196 | 512 | 62.4 / 109.2 | 0.79 | 1.04 to 1.11 | 0.62 to 0.94 |
-| ss_wcs, ss_bcs | 278 | 453 | 60.5 / 105.7 | 0.69 | 1.01 to 1.08 | 0.55 to 0.86 |
-| ff_bcs, ff_wcs | 121 | 574 | 64.1 / 112.1 | 0.80 | 1.07 to 1.14 | 0.68 to 1.01 |
-| sf | 159 | 550 | 62.1 / 108.6 | 0.73 | 1.04 to 1.11 | 0.65 to 0.97 |
-| fs | 182 | 476 | 62.5 / 109.3 | 0.80 | 1.04 to 1.12 | 0.59 to 0.90 |
+| Corner | Smallest headroom (mV, device, point) | NMOS pair headroom (mV) | Tail headroom (mV) | Tail current at 27 / 125 °C, 1.2 V (µA) | Tail over IREF | VTN (V) | gm/ID over weak-inversion gm/ID at 125 °C | Tank DC level (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 98, tail, 125 °C 1.08 V | 206 | 98 | 117.0 / 206.1 | 11.3 to 12.7 | 0.29 to 0.33 | 0.676 | 0.62 to 0.94 |
+| ss_wcs, ss_bcs | 65, XMRF, −40 °C 1.08 V | 115 | 128 | 111.5 / 198.0 | 10.4 to 12.2 | 0.32 to 0.36 | 0.642 | 0.56 to 0.87 |
+| ff_bcs, ff_wcs | 60, XMRT, 125 °C 1.08 V | 297 | 69 | 122.0 / 213.6 | 11.9 to 13.1 | 0.26 to 0.29 | 0.694 | 0.69 to 1.01 |
+| sf | 109, XMRF, −40 °C 1.08 V | 223 | 119 | 116.1 / 205.0 | 11.1 to 12.6 | 0.31 to 0.35 | 0.660 | 0.66 to 0.98 |
+| fs | 78, tail, 125 °C 1.08 V | 189 | 78 | 117.8 / 206.9 | 11.4 to 12.7 | 0.27 to 0.31 | 0.685 | 0.59 to 0.90 |
 
-The passive corners do not move the operating point, because no DC current flows in Rb or the MIMs. The rows pair_headroom (at least 50 mV) and pair_ic (at most 1 at 125 °C) are met at every point. The supply current of the cell is 0.16 mA at tt, 27 °C and at most 0.29 mA at 125 °C, without the bias cell. The pair's ratio to IREF moves by up to 7 % over supply and temperature, about 5 % of it with supply, from the small drain-voltage difference left between the two current copies. The trim removes the part at 27 °C and 1.2 V, and the rest adds to the drift of r that the window must hold.
+The rows pair_headroom (at least 50 mV) and pair_gm_id (at least 0.618 at 125 °C, an inversion coefficient of at most 1; the worst is 0.642, about 0.87) are met at every point. XMRT is a diode, so its headroom is its Vgs − Vdsat. The cell draws 0.082 to 0.253 mA from VDD, without the bias cell.
 
-The replica loop starts and settles. After a 10 ns supply ramp and after a 50 mV supply step the supply current is flat to within 0.002 % peak to peak from 1.5 µs on, at every corner and point (rows pair_settle_ramp and pair_settle_step). No run showed that the bench catches a loop that rings, since removing the 0.6 pF decoupling of BIAS left the loop stable in a schematic probe at ss_wcs made outside the project.
+The tail current moves with supply. From 1.2 V it falls by 3 to 6 % at 1.08 V and rises by 2 to 5 % at 1.32 V, most at −40 °C. Most of it is channel-length modulation in the feed PMOS, whose Vds is VDD − BIAS while the IREF diode's stays at its Vsg. The rest is the NMOS pair's own drain-induced shift, which moves VTN by up to 40 mV over the supply range while VTR stays put. This drift goes into the window as the architecture's section Compensation window asks. A longer feed PMOS would cut it at the cost of the 65 mV at ss and −40 °C.
 
-Under a strong tone the pair latches into oscillation, which is review case R3 and is described in `doc/pair_tone.md`. The row pair_release holds it and is unmet.
+The bias starts and settles without a loop. After a 10 ns supply ramp and after a 50 mV supply step the supply current is flat to within 0.0084 % peak to peak from 1.5 µs on, at every corner and point (rows pair_settle_ramp and pair_settle_step), and VTN and the tank common mode are flat to 0.1 mV.
+
+Under a strong tone the tail holds the average current and the pair no longer latches. That is review case R3, described in `doc/pair_tone.md` and held by the row pair_release.
 
 ## Checks of the benches
 
-`benches/pair_op.sp` cannot probe the cell's devices by name on an extracted netlist, so it holds a twin of each device at the cell's node voltages and reads Vdsat, gm and the currents from the twins. `tests/test_pair_op.py` checks that every twin has its device's size, and in a second ngspice run on the schematic compares each twin's Vdsat with that of the device in the cell, within 1 %, at tt, 27 °C, 1.2 V and at ss, 125 °C, 1.08 V. `benches/headroom.py` picks the smallest headroom from the printed figures and fails on a missing, repeated, unknown or garbled line. Its tests are in `tests/test_headroom.py`.
+`benches/pair_op.sp` cannot probe the cell's devices by name on an extracted netlist, so it holds a twin of each device at the cell's node voltages and reads Vdsat, gm and the currents from the twins. signoff notes them as kit devices in no layout. `tests/pair_op.test` checks that every cell device has a twin of its size, and in a second ngspice run on the schematic compares each twin's Vdsat, drain current and gm with those of the device in the cell, within 1 %, at tt, 27 °C, 1.2 V and at ss, 125 °C, 1.08 V. It also checks that the bench prints a headroom for every device.
 
-The inversion coefficient is read from gm/ID with the EKV relation and a slope factor n of 1.3. With n of 1.2 or 1.4 the figure at tt, 125 °C and 1.2 V moves from 0.77 to 1.04 or 0.56, so the row is a guide to the sizing rather than an exact bound.
+gm/ID is read on the twin of XMN1 and divided by the gm/ID of one pair finger held at 20 nA on the same source node, which is 1/(n·UT) in weak inversion. The ratio is 2/(1 + √(1 + 4·IC)) in the EKV model, so no slope factor has to be assumed. A test checks that this finger is on the weak-inversion plateau: at 10 nA its gm/ID moves by less than 1 %. The measured n is 1.45 at −40 °C and 1.34 at 125 °C at tt.
+
+`benches/headroom.tcl` picks the smallest headroom from the printed figures and fails on a missing, repeated, unknown or garbled line. Its tests are in `tests/headroom.test`. `tests/all.tcl` runs all tests and ends with a line `N passed, N failed`.

@@ -1,56 +1,54 @@
 # The pair under a strong tone
 
-The pair (`cells/pair.spice`) has no tail. Its PMOS pair is cross-coupled at DC, and its NMOS pair is cross-coupled through Ck with the gates held at BIAS through Rb. The replica loop sets BIAS, so it fixes the NMOS gate voltage but not the pair's current under a large swing. Review case R3 says that a tone with 0.13 V on each tank node raises the NMOS and PMOS average currents alike, by about 2.2 times, so the tank common mode hardly moves and a loop that holds that level cannot hold the current. This note tests the case on the pair alone. No common-mode loop exists yet.
+The first pair cell had no tail. Under a tone of 0.13 V per tank node its NMOS and PMOS average currents rose together by 1.5 to 1.8 times, its negative conductance grew with swing, and a current tone of the same size latched it into a free-running oscillation of about 0.5 V per node that stayed after the tone was removed (566 mV at tt on the extracted cell). That was review case R3. Revision 3 of the architecture gives the pair an NMOS tail (`doc/pair.md`), which holds the average current, so the large-signal conductance falls with swing and a latch cannot form. This note shows that on the cell as built.
 
 ## Bench
 
-`benches/pair_tone.sp` loads the pair with a bench-only stand-in tank of 1.5 nH, 160 fF and 750 ohm, and draws the stand-in reference current of `benches/pair_op.sp`. The resistor falls by 0.18 %/K, so that the tank loss follows the spiral's Q0 over temperature. With the pair's own capacitance the tank resonates near 8.05 GHz. An AC run finds the resonance f0 and the small-signal conductance of the pair from the peak impedance.
+`benches/pair_tone.sp` loads the pair with a bench-only stand-in tank of 1.5 nH, 160 fF and 750 ohm. The resistor falls by 0.18 %/K, so that the tank loss follows the spiral's Q0 over temperature.
 
-Four transient runs of 100 ns with a 2 ps maximum step follow at f0. Averages are taken over whole tone periods in the last 5 ns.
+The bench first sets the stand-in reference current so that the stand-in tank's compensation ratio is 0.9 at the run's own corner, temperature and supply, the top of the window, as a part's calibration would. One AC sweep finds the resonance, and then each step sweeps ±100 MHz around it and reads the tank's net conductance as the real part of 1/Z at the peak, so r = 1 − G·R. r grows roughly as the square root of the current, so the first step scales the current by (0.9/r)², and the later ones by the slope measured between the last two steps. The search stops within 0.001 of 0.9, in three or four steps. If ten steps do not get there the bench stops with an error and the run gives no figure.
 
-| Run | Drive |
-|---|---|
-| small | 6 mV peak differential, forced by a floating voltage source across the tank |
-| forced | 0.26 V peak differential (0.13 V on each node), forced the same way |
-| driven | a sine current at f0 with the fundamental current that the forced run drew |
-| released | the driven run's current for the first 50 ns only |
+Two transient runs at the resonance f0 follow, with a 5 ps maximum step.
 
-The floating source holds the differential swing and leaves the common mode free. The pair's conductance G is the in-phase fundamental of the drain currents over the differential voltage, so it leaves out the loss of Ck and Rb.
+| Run | Length | Drive |
+|---|---|---|
+| held | 40 ns | 0.26 V peak differential (0.13 V on each node), held by a floating voltage source across the tank, which leaves the common mode free |
+| driven and released | 100 ns | a sine current at f0 with the fundamental current that the held run drew, for the first 50 ns only |
 
-The figures below come from these runs, at tt (27 °C, 1.2 V) and ss_wcs (125 °C, 1.08 V), about 35 s each.
+Averages are taken over whole tone periods in the last 5 ns of the held run and before the release. The held run gives the rise of the average supply current and the shift of the tank common mode against the quiescent point after the search, and the pair's large-signal conductance as the in-phase fundamental current over the voltage, less the tank's loss. The released run gives the row's figure, the swing of TANK_P 45 to 50 ns after the release (row pair_release, at most 13 mV).
 
-    signoff sim signoff/notch.toml pair_tone --schematic --corner tt --out build/tone_tt
-    signoff sim signoff/notch.toml pair_tone --schematic --corner ss_wcs --out build/tone_ss
+## Step length
+
+The released swing was compared at three maximum steps on the extracted pair, running the deck of the sign-off run at tt and ff_bcs with only the step changed.
+
+| Maximum step | tt released swing (mV) | ff_bcs released swing (mV) | Run time of one corner |
+|---|---|---|---|
+| 2 ps | 0.0550 | 0.0623 | 154 to 159 s |
+| 5 ps | 0.0559 (+1.5 %) | 0.0632 (+1.4 %) | 64 to 65 s |
+| 10 ps | 0.0569 (+3.4 %) | 0.0609 (−2.2 %) | 34 s |
+
+5 ps agrees with 2 ps within 2 % at both corners and 10 ps does not, so the bench uses 5 ps. The run times were taken with six runs at once on this machine's 8 cores. The schematic gave the same picture (5 ps within 1.9 % and 0.8 %, 10 ps off by 4.3 % and 3.3 %). The released swing is small at every step length, and at r = 0.9 most of it is the common mode still settling after the release rather than differential ringing, which decays with a time constant of about 4 ns.
 
 ## Results
 
-| Figure | tt | ss_wcs |
-|---|---|---|
-| resonance f0 (GHz) | 8.047 | 8.063 |
-| small-signal G of the pair from the AC peak (mS) | −1.064 | −1.344 |
-| compensation ratio of the stand-in tank | 0.80 | 0.83 |
-| NMOS gate swing over tank swing | 0.84 | 0.85 |
-| fundamental current that holds 0.26 V (µA) | 49.9 | 54.0 |
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 5a3f38d, on the extracted pair, at each corner's own temperature and supply.
 
-Average currents, with the ratio to the small run of the same corner in brackets:
+| Corner | IREF for r = 0.9 (µA) | f0 (GHz) | Small-signal G of the pair (mS) | Fundamental current for 0.26 V (µA) | Large-signal over small-signal G, held | Supply current rise, held (%) | Common-mode shift, held (mV) | Node swing, driven (mV) | Node swing after release (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.46 | 7.789 | −1.200 | 125.9 | 0.71 | 2.5 | +43.3 | 129.8 | 0.056 |
+| ss_wcs | 22.71 | 7.791 | −1.457 | 126.5 | 0.78 | 1.4 | +34.0 | 132.8 | 0.037 |
+| ff_bcs | 9.37 | 7.780 | −1.071 | 131.8 | 0.64 | 3.4 | +49.9 | 129.3 | 0.063 |
+| ss_bcs | 11.02 | 7.793 | −1.071 | 147.8 | 0.58 | 3.8 | +53.7 | 131.6 | 0.058 |
+| ff_wcs | 19.57 | 7.783 | −1.458 | 117.2 | 0.81 | 1.5 | +30.3 | 127.8 | 0.036 |
+| sf | 13.57 | 7.784 | −1.200 | 122.6 | 0.72 | 2.5 | +42.7 | 128.3 | 0.054 |
+| fs | 13.15 | 7.793 | −1.200 | 131.1 | 0.69 | 2.6 | +44.1 | 131.5 | 0.058 |
 
-| Corner and run | Supply (µA) | NMOS pair (µA) | PMOS pair (µA) | Common-mode shift (mV) | Node swing (mV peak) | G (mS) |
-|---|---|---|---|---|---|---|
-| tt small | 158.5 | 125.0 | 125.0 | | 3.0 | −1.084 |
-| tt forced | 253.7 (1.60) | 220.1 (1.76) | 220.2 (1.76) | +12.4 | 130.0 | −1.166 (1.08) |
-| tt driven | 1215.5 (7.67) | 1182.9 (9.46) | 1179.1 (9.43) | −103.1 | 585.3 | oscillating at 7.88 GHz |
-| tt released | 1220.7 (7.70) | 1187.9 (9.50) | 1184.3 (9.47) | −102.8 | 581.9 | oscillating at 7.89 GHz |
-| ss_wcs small | 259.8 | 206.9 | 206.9 | | 3.0 | −1.365 |
-| ss_wcs forced | 353.7 (1.36) | 300.7 (1.45) | 300.8 (1.45) | +8.7 | 130.0 | −1.422 (1.04) |
-| ss_wcs driven | 1058.4 (4.07) | 1005.9 (4.86) | 1004.5 (4.85) | −34.3 | 456.4 | oscillating at 8.00 GHz |
-| ss_wcs released | 1054.6 (4.06) | 1001.5 (4.84) | 1001.7 (4.84) | −34.6 | 450.7 | oscillating at 7.99 GHz |
+The held-tone figures at tt and ss_wcs are the ones that the first cell printed in schematic runs: there the supply current rose by 60 and 36 % and the common mode by 12 and 9 mV, and the pair's conductance grew by 8 and 4 %. With the tail the supply current rises by only 1.4 to 3.8 %, the common mode rises by 30 to 54 mV, and the conductance under the tone falls to 0.58 to 0.81 of its small-signal value. The current tone that the held run drew therefore gives 128 to 133 mV per node when it drives the tank alone, the same state as the held run, and after the tone is removed the swing decays at every corner to 0.036 to 0.063 mV. The row pair_release is met at every corner. The supply current still drifted by 0.2 to 0.5 % between the last two 5 ns windows of the held run, so the held figures are good to about that.
 
-## What it shows
+## Planted case
 
-With 0.13 V held on each node, the NMOS and PMOS average currents rise together, by 1.76 times at tt and 1.45 times at ss_wcs. The common mode moves up by only 12 mV and 9 mV. So the case holds. A loop that holds the tank's common mode at the replica's drain cannot see this rise, and one that pulls the level back down raises the PMOS current further.
+`tests/faults/tail_bypass.patch` is a deliberate test bug that ties VTN to VSS in the schematic and the layout, which leaves a tail-less pair biased from the same replica. signoff plants it in a copy and runs pair_release there (`[[fault]]` tail_bypass). In the sign-off run above it was caught at six of seven corners: the search brought IREF down to 0.006 to 0.55 µA to reach r = 0.9, and the pair then latched at 428 to 639 mV per node, the most at ff_bcs. At ff_wcs the swing decayed to 0.004 mV.
 
-The driven and released runs show a worse effect. The pair's negative conductance grows with swing (by 8 % at tt for 0.13 V), so the small-signal state is stable while a large one is not. A current tone that gives 0.13 V when the swing is held instead pushes the pair into a free-running oscillation of about 0.45 to 0.59 V per node, at 4 to 9.5 times the quiescent current, and the oscillation stays after the tone is removed. The tail-less pair therefore latches under a strong interferer, and the notch would turn into an oscillator.
+## Checks of the bench
 
-The row pair_release runs the same bench on the extracted pair in the sign-off run of `.ci/run` (commit c878ef5). There the wiring capacitance lowers f0 to 7.38 GHz. At tt the held tone again raises both currents by 1.62 times and the common mode by 18 mV, and after the tone is removed the pair keeps oscillating at 566 mV per node. At ss_wcs the held tone raises both currents by 1.37 times and the common mode by 13 mV, but the driven run reaches only 393 mV and the swing decays to 0.09 mV after release. So the latch depends on the corner, and the row fails at tt.
-
-The fix has to hold the pair's average current, or its large-signal gain, and not the tank's DC level. Sensing the pair current (for example across a small decoupled resistor in the PMOS supply, or with a PMOS tail) and regulating it against the replica is the direction. That changes the Tank and pair section of the architecture, so it is left for the revision that builds the tank's common-mode loop. The project row pair_release holds the case meanwhile and is listed in `signoff/pending` as unmet.
+`tests/pair_tone.test` runs the bench's search on the schematic at tt, 27 °C, 1.2 V and at ss, 125 °C, 1.08 V, and computes r a second way from the −3 dB width of the stand-in tank's impedance, as 1 − R/(ω0·L·Q) with Q = f0/width. The two agree within 2 % (0.90000 against 0.89999 at tt). It also removes the tank's loss resistor, so that no current can give r = 0.9, and checks that the bench then stops with its error.
