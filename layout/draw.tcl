@@ -193,6 +193,14 @@ proc ring_via {x y} {
     cut via1 $x $y
 }
 
+# n+ tap ring in NWell, strapped to Metal2 at via_y on both sides
+proc well_ring {x1 y1 x2 y2 via_y} {
+    tap_ring n $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    ring_via [expr {$x1 + 0.18}] $via_y
+    ring_via [expr {$x2 - 0.18}] $via_y
+}
+
 # A level is one y, or {left right} for buses that swap tracks at x = 0.
 proc level_of {levels net x} {
     set level [dict get $levels $net]

@@ -114,10 +114,7 @@ foreach {near far} {23 27 75 71} side {-1 1} {
 }
 set pmos_ring_y1 [expr {$pmos_base - 2.16}]
 set pmos_ring_y2 [expr {$pmos_base + 3.86}]
-tap_ring n -26.62 $pmos_ring_y1 26.62 $pmos_ring_y2
-rect nwell -27.02 [expr {$pmos_ring_y1 - 0.4}] 27.02 [expr {$pmos_ring_y2 + 0.4}]
-ring_via -26.44 [expr {$pmos_base + 0.6}]
-ring_via 26.44 [expr {$pmos_base + 0.6}]
+well_ring -26.62 $pmos_ring_y1 26.62 $pmos_ring_y2 [expr {$pmos_base + 0.6}]
 
 # Tank nets. Each pair is dummy, A, B, B, A, dummy, so TANK_P holds the outer
 # NMOS and PMOS drains and the inner PMOS gates, and TANK_N the rest. The gate
@@ -194,10 +191,7 @@ foreach index {4 14} {
 rail_strap $mirror -7.39 7.39 1.0
 set mirror_ring_y1 [expr {$mirror_base - 1.95}]
 set mirror_ring_y2 [expr {$mirror_base + 5.51}]
-tap_ring n -7.57 $mirror_ring_y1 7.57 $mirror_ring_y2
-rect nwell -7.97 [expr {$mirror_ring_y1 - 0.4}] 7.97 [expr {$mirror_ring_y2 + 0.4}]
-ring_via -7.39 [expr {$mirror_base + 2.0}]
-ring_via 7.39 [expr {$mirror_base + 2.0}]
+well_ring -7.57 $mirror_ring_y1 7.57 $mirror_ring_y2 [expr {$mirror_base + 2.0}]
 
 set iref_y [expr {$mirror_base - 0.45}]
 set bottom_edge -31.7
