@@ -1,6 +1,6 @@
 # shrnotch
 
-shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the method on one block, `notch`, a differential bandstop near 8 GHz that removes a single strong interferer ahead of a receiver. The design is described in the architecture (revision 2) and its design review, which are kept beside the project. The specification is `signoff/notch.limits.toml`, an unchanged copy of the locked one.
+shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the method on one block, `notch`, a differential bandstop near 8 GHz that removes a single strong interferer ahead of a receiver. The design is described in the architecture (revision 3) and its design review, which are kept beside the project. The specification is `signoff/notch.limits.toml`, an unchanged copy of the locked one.
 
 ## Set-up
 
