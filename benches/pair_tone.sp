@@ -34,7 +34,7 @@ meas ac fres max_at zdiff
 set fres = $&fres
 
 * Stand-in reference: the current that sets the stand-in tank's r to 0.9, as a part's calibration would.
-* r grows about as the square root of the current, so each step scales by (0.9/r)^2, and then by the measured slope.
+* The first step takes r to grow as the square root of the current; the later ones use the slope measured between the last two.
 set target = 0.9
 set found = 0
 set slope = 0.5

@@ -49,7 +49,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
    * - DR7
      - The constant-gm reference raises the current when hot, so at 125 °C Vdsat reaches 0.27 to 0.34 V. The stack Vsg(p) + Vds(n) + Vds(tail) then needs 1.22 to 1.36 V from a 1.08 V supply.
      - high
-     - Revision 3 puts an NMOS tail under the NMOS pair, whose gates are AC-coupled, so the stack is Vsg(p) + Vds(n) + Vds(tail) with the NMOS pair needing only its Vdsat and the swing. A replica stack holds the tail's drain, VTN, at the gate voltage of a diode copy of the tail, 0.25 to 0.34 V, which is 60 mV or more above the tail's Vdsat. The NMOS is sized for an inversion coefficient of at most 1 at 125 °C, read from its measured gm/ID.
+     - Revision 3 puts an NMOS tail under the NMOS pair, whose gates are AC-coupled, so the stack is Vsg(p) + Vds(n) + Vds(tail) with the NMOS pair needing only its Vdsat and the swing. A replica stack holds the tail's drain, VTN, at the gate voltage of a diode copy of the tail, 0.26 to 0.36 V, which is 60 mV or more above the tail's Vdsat. The NMOS is sized for an inversion coefficient of at most 1 at 125 °C, read from its measured gm/ID.
      - Rows pair_headroom and pair_gm_id on the extracted pair. pair_headroom holds the smallest Vds − Vdsat of every pair, tail, replica and mirror device at 50 mV or more at every corner, at −40, 27 and 125 °C and 1.08 to 1.32 V. pair_gm_id holds gm/ID of the pair NMOS at 125 °C at 0.618 or more of its weak-inversion value, both measured in the bench, which is an inversion coefficient of at most 1. The block row headroom is open: not built yet (``notch:spec:headroom``).
    * - DR8
      - Supply current goes as 1/(µR²), so at bcs and 125 °C it rises to 3 to 4 times the typical 1.5 mA, up to about 6 mA.

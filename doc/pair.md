@@ -72,6 +72,6 @@ Under a strong tone the tail holds the average current and the pair no longer la
 
 `benches/pair_op.sp` cannot probe the cell's devices by name on an extracted netlist, so it holds a twin of each device at the cell's node voltages and reads Vdsat, gm and the currents from the twins. signoff notes them as kit devices in no layout. `tests/pair_op.test` checks that every cell device has a twin of its size, and in a second ngspice run on the schematic compares each twin's Vdsat, drain current and gm with those of the device in the cell, within 1 %, at tt, 27 °C, 1.2 V and at ss, 125 °C, 1.08 V. It also checks that the bench prints a headroom for every device.
 
-gm/ID is read on the twin of XMN1 and divided by the gm/ID of one pair finger held at 20 nA on the same source node, which is 1/(n·UT) in weak inversion. The ratio is 2/(1 + √(1 + 4·IC)) in the EKV model, so no slope factor has to be assumed. A test checks that this finger is on the weak-inversion plateau: at 10 nA its gm/ID moves by less than 1 %. The measured n is 1.45 at −40 °C and 1.34 at 125 °C at tt.
+gm/ID is read on the twin of XMN1 and divided by the gm/ID of one pair finger held at 20 nA on the same source node, which is 1/(n·UT) in weak inversion. The ratio is 2/(1 + √(1 + 4·IC)) in the EKV model, so no slope factor has to be assumed. A test checks that this finger is on the weak-inversion plateau: at 10 nA its gm/ID moves by less than 1 %. The measured n is 1.45 at −40 °C and 1.34 at 125 °C at tt, 1.2 V (the sign-off run named under Results).
 
 `benches/headroom.tcl` picks the smallest headroom from the printed figures and fails on a missing, repeated, unknown or garbled line. Its tests are in `tests/headroom.test`. `tests/all.tcl` runs all tests and ends with a line `N passed, N failed`.

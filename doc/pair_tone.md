@@ -6,7 +6,7 @@ The first pair cell had no tail. Under a tone of 0.13 V per tank node its NMOS a
 
 `benches/pair_tone.sp` loads the pair with a bench-only stand-in tank of 1.5 nH, 160 fF and 750 ohm. The resistor falls by 0.18 %/K, so that the tank loss follows the spiral's Q0 over temperature.
 
-The bench first sets the stand-in reference current so that the stand-in tank's compensation ratio is 0.9 at the run's own corner, temperature and supply, the top of the window, as a part's calibration would. One AC sweep finds the resonance, and then each step sweeps ±100 MHz around it and reads the tank's net conductance as the real part of 1/Z at the peak, so r = 1 − G·R. r grows roughly as the square root of the current, so the first step scales the current by (0.9/r)², and the later ones by the slope measured between the last two steps. The search stops within 0.001 of 0.9, in three or four steps. If ten steps do not get there the bench stops with an error and the run gives no figure.
+The bench first sets the stand-in reference current so that the stand-in tank's compensation ratio is 0.9 at the run's own corner, temperature and supply, the top of the window, as a part's calibration would. One AC sweep finds the resonance, and then each step sweeps ±100 MHz around it and reads the tank's net conductance as the real part of 1/Z at the peak, so r = 1 − G·R. The first step assumes that r grows as the square root of the current and scales the current by (0.9/r)². The later ones use the slope measured between the last two steps, which was about 0.7 at tt in the sign-off run named under Results. The search stops within 0.001 of 0.9, in three or four steps. If ten steps do not get there the bench stops with an error and the run gives no figure.
 
 Two transient runs at the resonance f0 follow, with a 5 ps maximum step.
 
@@ -19,7 +19,7 @@ Averages are taken over whole tone periods in the last 5 ns of the held run and 
 
 ## Step length
 
-The released swing was compared at three maximum steps on the extracted pair, running the deck of the sign-off run at tt and ff_bcs with only the step changed.
+The released swing was compared at three maximum steps on the extracted pair, with the decks of `signoff sim signoff/notch.toml pair_tone --corner tt` and `--corner ff_bcs` on the cell and bench of commit 5a3f38d, run by hand with only the step changed.
 
 | Maximum step | tt released swing (mV) | ff_bcs released swing (mV) | Run time of one corner |
 |---|---|---|---|
@@ -27,7 +27,7 @@ The released swing was compared at three maximum steps on the extracted pair, ru
 | 5 ps | 0.0559 (+1.5 %) | 0.0632 (+1.4 %) | 64 to 65 s |
 | 10 ps | 0.0569 (+3.4 %) | 0.0609 (−2.2 %) | 34 s |
 
-5 ps agrees with 2 ps within 2 % at both corners and 10 ps does not, so the bench uses 5 ps. The run times were taken with six runs at once on this machine's 8 cores. The schematic gave the same picture (5 ps within 1.9 % and 0.8 %, 10 ps off by 4.3 % and 3.3 %). The released swing is small at every step length, and at r = 0.9 most of it is the common mode still settling after the release rather than differential ringing, which decays with a time constant of about 4 ns.
+5 ps agrees with 2 ps within 2 % at both corners and 10 ps does not, so the bench uses 5 ps. The run times were taken with six runs at once on this machine's 8 cores. The same comparison on the schematic (`signoff sim --schematic` decks) gave the same picture (5 ps within 1.9 % and 0.8 %, 10 ps off by 4.3 % and 3.3 %). The released swing is small at every step length, and at r = 0.9 most of it is the common mode still settling after the release rather than differential ringing, which decays with a time constant of about 4 ns.
 
 ## Results
 
