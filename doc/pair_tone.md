@@ -19,7 +19,7 @@ Averages are taken over whole tone periods in the last 5 ns of the held run and 
 
 ## Step length
 
-The released swing was compared at three maximum steps on the extracted pair, with the decks of `signoff sim signoff/notch.toml pair_tone --corner tt` and `--corner ff_bcs` on the cell and bench of commit 5a3f38d, run by hand with only the step changed.
+The released swing was compared at three maximum steps on the extracted pair, with the decks of `signoff sim signoff/notch.toml pair_tone --corner tt` and `--corner ff_bcs` on the cell and bench of commit 5a3f38d, rerun in ngspice with only the step changed.
 
 | Maximum step | tt released swing (mV) | ff_bcs released swing (mV) | Run time of one corner |
 |---|---|---|---|
