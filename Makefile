@@ -1,22 +1,47 @@
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout klayout -zz
+PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: size tables netlists layout pex views test signoff check datasheet crossings
+# spiral geometry, read from the tank schematic
+spiral = $(shell sed -n 's/.*inductor2.* $(1)=\([0-9.]*\)u\{0,1\}.*/\1/p' cells/tank.spice)
 
-size tables netlists pex views datasheet crossings:
+.PHONY: size tables netlists layout pex views test check-spiral signoff check datasheet crossings
+
+size tables netlists views datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
 
-layout: build/gds/pair.gds
+layout: build/gds/pair.gds build/gds/tank.gds
 
 build/gds/pair.gds: layout/pair.tcl layout/draw.tcl layout/rhigh_marks.py
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pair.tcl </dev/null >build/gds/pair.txt 2>&1 \
 		|| { tail -n 40 build/gds/pair.txt; exit 1; }
 
-test:
-	tclsh tests/all.tcl
+build/gds/spiral.gds: layout/spiral.py cells/tank.spice
+	mkdir -p build/gds build/klayout
+	$(KLAYOUT) -rd w=$(call spiral,w) -rd s=$(call spiral,s) -rd d=$(call spiral,d) -rd turns=$(call spiral,nr_r) \
+		-rd gds=$@ -r layout/spiral.py
 
-signoff: layout
+build/gds/tank.gds: layout/tank.tcl layout/draw.tcl build/gds/pair.gds build/gds/spiral.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tank.tcl </dev/null >build/gds/tank.txt 2>&1 \
+		|| { tail -n 40 build/gds/tank.txt; exit 1; }
+
+pex: build/pex/tank.spice
+
+build/pex/tank.spice: layout/pex.tcl build/gds/tank.gds
+	mkdir -p build/pex
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pex.tcl </dev/null >build/pex/tank.txt 2>&1 \
+		|| { tail -n 40 build/pex/tank.txt; exit 1; }
+
+check-spiral: build/gds/tank.gds
+	$(PYTHON) checks/spiral.py build/gds/tank.gds $(call spiral,w) $(call spiral,s) $(call spiral,d) $(call spiral,nr_r)
+
+test: build/pex/tank.spice
+	tclsh tests/all.tcl
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: layout pex
 	signoff run signoff/notch.toml
 
-check: layout test signoff
+check: layout pex check-spiral test signoff

@@ -16,3 +16,9 @@ if ! command -v make >/dev/null; then
     apt-get update -qq
     apt-get install -y -qq make
 fi
+
+python=${PYTHON_EXE:-python3}
+"$python" -c "import klayout.db" 2>/dev/null || { echo "install: $python has no klayout module" >&2; exit 1; }
+if ! "$python" -m pytest --version >/dev/null 2>&1; then
+    "$python" -m pip install -q pytest
+fi

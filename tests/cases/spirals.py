@@ -1,0 +1,104 @@
+# Generates the spiral GDS cases of the pytest tests into build/tests/cases; tests/conftest.py runs it with
+# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$PWD/build/klayout klayout -zz -r tests/cases/spirals.py
+import os
+import random
+
+import pya
+
+folder = globals().get("cases", "build/tests/cases")
+os.makedirs(folder, exist_ok=True)
+
+library = pya.Library.library_by_name("SG13_dev")
+if library is None:
+    raise SystemExit("spirals.py: the kit's SG13_dev library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+options.gds2_write_timestamps = False
+
+
+def draw(layout, width, space, inner, turns):
+    pcell = library.layout().pcell_id("inductor2")
+    parameters = {"w": f"{width}u", "s": f"{space}u", "d": f"{inner}u", "nr_r": turns}
+    variant = layout.add_pcell_variant(library, pcell, parameters)
+    spiral = layout.convert_cell_to_static(variant)
+    layout.delete_cell(variant)
+    return layout.cell(spiral)
+
+
+def new_layout():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def write(layout, name):
+    layout.write(os.path.join(folder, name), options)
+
+
+def write_spiral(name, width, space, inner, turns):
+    layout = new_layout()
+    draw(layout, width, space, inner, turns)
+    write(layout, name)
+
+
+def tank(layout, placements):
+    spiral = draw(layout, 6, 2.1, 131.8, 2)
+    top = layout.create_cell("tank")
+    for placement in placements:
+        top.insert(pya.DCellInstArray(spiral.cell_index(), placement))
+
+    # routing beside the spiral
+    top.shapes(layout.layer(126, 0)).insert(pya.DBox(-150, -60, 150, -54))
+    top.shapes(layout.layer(134, 0)).insert(pya.DBox(-150, -80, 150, -70))
+    return top, spiral
+
+
+write_spiral("spiral_exact.gds", 6, 2.1, 131.8, 2)
+write_spiral("spiral_three_turns.gds", 6, 2.1, 131.8, 3)
+write_spiral("spiral_wide.gds", 6.01, 2.1, 131.8, 2)
+write_spiral("spiral_spaced.gds", 6, 2.11, 131.8, 2)
+write_spiral("spiral_inner_160.gds", 6, 2.1, 160, 2)
+
+layout = new_layout()
+top, spiral = tank(layout, [pya.DTrans(pya.DVector(317.455, -52.31))])
+spiral.name = "inductor2$1"
+write(layout, "spiral_placed.gds")
+
+layout = new_layout()
+tank(layout, [pya.DTrans(pya.DTrans.R90, pya.DVector(41.23, 7.5))])
+write(layout, "spiral_rotated.gds")
+
+layout = new_layout()
+top, spiral = tank(layout, [pya.DTrans(pya.DVector(-20.5, 12.34))])
+top.flatten(True)
+write(layout, "spiral_flattened.gds")
+
+layout = new_layout()
+tank(layout, [pya.DTrans(pya.DVector(0, 0)), pya.DTrans(pya.DVector(300, 0))])
+write(layout, "two_spirals.gds")
+
+# lead pairs for spiral_place.py: TopMetal1 strips from the marker edge, so
+# each reaches past the PCell's 1 um lead end by its length minus 1
+for name, lengths in (("tank_leads.gds", (13.5, 9.0)), ("tank_leads_swapped.gds", (9.0, 13.5))):
+    layout = new_layout()
+    top, spiral = tank(layout, [pya.DTrans(pya.DVector(0, 0))])
+    for x, length in zip((-4.05, 4.05), lengths):
+        top.shapes(layout.layer(126, 0)).insert(pya.DBox(x - 3, -length, x + 3, 0))
+    write(layout, name)
+
+layout = new_layout()
+pad = layout.create_cell("pad")
+pad.shapes(layout.layer(134, 0)).insert(pya.DBox(0, 0, 80, 80))
+pad.shapes(layout.layer(126, 0)).insert(pya.DBox(0, 0, 80, 80))
+write(layout, "no_spiral.gds")
+
+open(os.path.join(folder, "empty.gds"), "wb").close()
+
+with open(os.path.join(folder, "spiral_exact.gds"), "rb") as stream:
+    whole = stream.read()
+with open(os.path.join(folder, "truncated.gds"), "wb") as stream:
+    stream.write(whole[: len(whole) // 2])
+
+with open(os.path.join(folder, "random.gds"), "wb") as stream:
+    stream.write(random.Random(2).randbytes(2048))
