@@ -3,6 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR25 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
+T1 to T4 were found while building the tank cell.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -35,7 +36,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The spiral model used only the typical metal sheet. Low metal takes r to 0.996 with an envelope of 0.69 at 50 ns, and high metal gives an enhanced Q of 28 where depth fails, yet no run covered either.
      - high
      - The corners carry rsh_tm1 and rsh_tm2, low with bcs and high with wcs, and the model uses them. Q0 is computed from the metal (about 10 at 27 °C for a 6 µm trace) instead of being assumed to be 15.
-     - open: not built yet (``shrnotch:cell:tank``)
+     - For the tank: ``models/inductor2.spice`` takes its sheets from the corners, and tests ``inductor2-metal-corners-order-q`` and ``inductor2-q-falls-with-temperature`` hold its Q at 8 GHz (12.4 bcs, 9.8 typical, 8.3 wcs; 1.44 from −40 to 125 °C). The stretch rows tank_q0 and tank_qe record the tank's Q on its extracted netlist at every corner, Q0 from 6.5 at ss_wcs and ff_wcs to 14.7 at ff_bcs and ss_bcs (sign-off run of ``.ci/run`` on a clean clone of commit 4575d5f). The block's envelope and depth under the metal corners stay open until the notch exists (``notch:spec:kick``, ``notch:spec:s21_fc``).
    * - DR5
      - With the ports open, tank A resonates near 10 to 11 GHz, where its loss is 0.71 to 0.79 of that at fc. At r = 0.7 its net conductance there is −0.10 mS and it oscillates. The next release drives the notch from an LNA output.
      - high
@@ -70,12 +71,12 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The PCell's d is the inner diameter, but the plan sized in outer diameter. Passing 160 µm as d draws 188 µm outside and 1.57 nH instead of 1.24 nH, which puts fc at 7.13 GHz while LVS and every bench still agree. The PCell's lEstim is a fixed 33.3 pH.
      - medium
      - d is the inner diameter, converted once in the sizer. The model's L is checked against a Greenhouse segment sum at one geometry within 10 %, and a KLayout script compares the drawn spiral with the sizer's geometry.
-     - open: not built yet (``shrnotch:check:spiral``, ``shrnotch:sizer``)
+     - Tests ``greenhouse-agrees-with-model`` (1.2425 against 1.1421 nH, +8.8 %) and ``greenhouse-swapped-diameter-fails`` (+37 %), and ``checks/spiral.py`` in ``make check-spiral`` on the tank's GDS with its pytest cases (one turn more, a width or spacing one grid step off either way, d swapped). The conversion in the sizer is open until the sizer exists (``shrnotch:sizer``).
    * - DR12
      - Lead and wiring inductance was not extracted. The PCell's leads add about 0.019 nH and the routing to Ct, the pair and Cp about 0.03 nH, together +4 % in L and −2 % in fc, which moves ss_wcs to 7.33 GHz.
      - medium
-     - ``make pex`` adds series inductors from the drawn lengths, and the sizer uses the same values.
-     - open: not built yet (``shrnotch:pex``, ``notch:spec:fc``)
+     - ``make pex`` adds series inductors from the drawn lengths, and the sizer uses the same values. Since DR22 the lead and wiring inductance is the inductor2 model's ``lead`` parameter.
+     - For the tank: ``make pex`` measures the lead pair on the drawn layout (``layout/spiral_place.py``, 4.25 µm past the PCell's 31 µm, tests ``test_spiral_place.py``), and the model adds 0.6 nH/mm over both (test ``inductor2-lead-adds-its-pair-inductance``), 21.2 pH or 1.7 % of L in the tank (sign-off run of ``.ci/run`` on a clean clone of commit 4575d5f). The routing to Cc, Cp and the section is open until the notch layout exists, and the sizer's use of the same values until the sizer exists (``shrnotch:sizer``, ``notch:spec:fc``).
    * - DR13
      - fc was read in the sub-band with the deepest point, so a split stopband passed. One case gave fc = 8.18 GHz and −21.8 dB while Sdd21 was −7.6 dB at 8.00 GHz.
      - high
@@ -145,7 +146,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - signoff refuses L and K elements in a project's own extracted netlist, and the draft put lead inductors and K lines there, so no row could have been simulated.
      - high
      - The lead and wiring inductance is a parameter of the inductor2 model, which LVS does not compare, and the K lines go into a file that every block bench includes. It is tried on a two-spiral test cell first, with a 'tool:' row and an own AC run if signoff cannot serve it.
-     - open: not built yet (``shrnotch:pex``, issues 11 and 12)
+     - Lead inductance: the tank's extracted netlist from ``make pex`` holds only kit devices, capacitors and one inductor2 with its ``lead``, and signoff's pex and spec take it (sign-off run of ``.ci/run`` on a clean clone of commit 4575d5f). The K-line file is open: not built yet (``shrnotch:pex``, issue 12).
    * - DR23
      - A common-mode loop of about 1 MHz cannot settle within the startup window. BIAS has to travel about 0.5 V after power-up, the amplifier slews at 37 to 164 mV/µs, and the settle rows fail at every corner.
      - high
@@ -161,3 +162,23 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - medium
      - A sign-sensitive second calculation at the drawn side-by-side geometry (the dipole estimate), and a test in which an un-mirrored tank B must flip the sign.
      - open: not built yet (``shrnotch:review:r2``, issue 12)
+   * - T1
+     - A spiral resistance that follows ngspice's ``hertz`` makes ngspice solve the operating point again at every AC point. With the pair off the tank's nodes sit on leakage, each point found another operating point, and the −3 dB width read a Q0 of 26.7 where the spiral's is 9.8.
+     - high
+     - The model takes the skin depth at its parameter fskin, 8 GHz, in every analysis.
+     - Test ``greenhouse-q-at-8-ghz`` and the tank_q0 row at tt, 9.71 against the model's 9.70 at the same frequency (``doc/tank.md``).
+   * - T2
+     - Magic's extraction of the tank leaves the bodies of the two rhigh as nodes that only capacitors reach. ngspice's operating point then failed gmin and source stepping and fell back to a transient run at every corner.
+     - medium
+     - ``make pex`` leaves out the capacitors of nodes with no DC path (2.6 fF) and says so in the netlist.
+     - No transient fallback in the tank_ac runs on the extracted netlist (sign-off run of ``.ci/run`` on a clean clone of commit 4575d5f).
+   * - T3
+     - ngspice 45's ``meas`` misread a linear AC sweep of 4001 points, so that a ``find`` at 8.481 GHz returned 471 Ω where the vector held 647 Ω. The same read at 401, 1001 and 2001 points was right.
+     - medium
+     - Benches keep AC sweeps at 2001 points or fewer. tank_ac sweeps 1001 points coarse and 2001 fine.
+     - tank_ac as built. No test holds the limit, since the fault is ngspice's.
+   * - T4
+     - The model's current-sheet L of the tank's spiral is 1.2425 nH, 8.8 % above the Greenhouse segment sum's 1.1421 nH and close to the 10 % bound. If the sum is the closer, the benches and the sizer, which share the model, put fc about 4 % low.
+     - medium
+     - None in the model, which follows the architecture's Spiral model. The gap is recorded in ``doc/tank.md``, and the EM study of one spiral (a stretch) is what would settle it.
+     - Test ``greenhouse-agrees-with-model`` prints both values on every run. open: the EM study is not done (``shrnotch:study:em``).

@@ -7,13 +7,13 @@ shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the metho
 | Command | What it does |
 |---|---|
 | `make size` | the main job, sizing of the wide configuration (the sizer is not built yet, so it stops with a message) |
-| `make check` | builds the layouts, runs the own tests (`tclsh tests/all.tcl`) and runs `signoff run signoff/notch.toml` whole |
+| `make check` | builds the layouts and the tank's extraction, runs the spiral check and the own tests (`tclsh tests/all.tcl` and pytest) and runs `signoff run signoff/notch.toml` whole |
 
 `.ci/run` installs what the flow needs (`scripts/install.sh`), runs `make check` with an empty HOME and prints `signoff/pending`.
 
 ## Tools
 
-The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, the ihp-sg13g2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is where the project stands now.
+The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python with the klayout module (`PYTHON_EXE`) and pytest, the ihp-sg13g2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is where the project stands now.
 
 ## What is built
 
@@ -22,16 +22,25 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, the ihp-sg13
 | `cells/pair.spice` | pair cell with an NMOS tail and a replica bias, see `doc/pair.md` |
 | `layout/pair.tcl`, `layout/draw.tcl` | Magic layout of the pair and the drawing procedures that every cell layout shares, built by `make layout` |
 | `benches/pair_op.sp`, `pair_settle.sp`, `pair_tone.sp` | operating point, headroom and gm/ID (smallest headroom picked by `benches/headroom.tcl`), start-up and supply step, strong tone with the stand-in tank set to r = 0.9 (`doc/pair_tone.md`), each with a stand-in reference current |
-| tank, bias, section, notch, sizer, views | not built yet, each listed in `signoff/pending` |
+| `models/inductor2.spice` | the spiral model, with the corners' metal sheets, see `doc/tank.md` |
+| `cells/tank.spice`, `layout/tank.tcl`, `layout/spiral.py` | tank cell (spiral, Ct, pair); the spiral is the kit's PCell drawn by KLayout and read into Magic |
+| `layout/pex.tcl`, `layout/spiral_place.py` | `make pex`, the tank's own extraction with the spiral as inductor2 and its measured lead length |
+| `checks/spiral.py` | `make check-spiral`, the drawn spiral against the schematic's geometry |
+| `sizer/greenhouse.tcl` | Greenhouse segment sum of a spiral's inductance, the second calculation of the model's L |
+| `benches/tank_ac.sp` | fc, unloaded and enhanced Q of the tank |
+| bias, section, notch, sizer, views | not built yet, each listed in `signoff/pending` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | hand-written SPICE, one cell a file |
-| `layout/` | Magic Tcl per cell |
+| `layout/` | Magic Tcl per cell, KLayout Python for the spiral |
+| `models/` | the spiral model |
+| `checks/` | own layout checks (KLayout Python) |
+| `sizer/` | the sizer's Tcl, so far the Greenhouse sum |
 | `benches/` | ngspice decks and their post-scripts |
 | `signoff/` | `notch.toml`, the locked limits and `pending` |
 | `doc/` | design notes and the review table |
-| `tests/` | tcltest tests run by `tests/all.tcl`, `cases/` for own inputs, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
+| `tests/` | tcltest tests run by `tests/all.tcl`, pytest tests of the KLayout scripts, `cases/` for own inputs (`spirals.py` draws the GDS cases into `build/tests/cases` when pytest starts), `fixtures/` for files from elsewhere, `faults/` for planted bugs |
 | `scripts/` | install script |

@@ -36,7 +36,7 @@ Until the bias cell exists, `pair_op` and `pair_settle` draw IREF with a bench s
 
 ## Layout
 
-`layout/pair.tcl` draws the cell in Magic with the procedures of `layout/draw.tcl`, which the tank, bias and notch layouts will share, and `make layout` writes `build/gds/pair.gds`. The NMOS pair row is dummy, A, B, B, A, dummy with 12-finger halves and its sources on VTN. The replica diode XMRN is split into two halves of two fingers at both ends of the same row, each with its own dummies, because its source is VTR and cannot share diffusion with VTN. The tail row below is dummy, tail 12, copy 2, tail 12, dummy, with the copy in its centre under one gate bar. Both rows sit in one closed p+ tie ring. The PMOS pair (dummy, A, B, B, A, dummy, 24-finger halves) sits in a closed n+ ring in NWell, and the PMOS mirror is interdigitated (dummy, R F F R R F F R, dummy) in a ring of its own. Ck and Rb stand beside the NMOS ring as mirrored pairs, and XCT and XCB below it on either side of the mirror. TANK_P, TANK_N and IREF are pins on Metal3, VDD and VSS on the Metal1 rings, and GATE_P, GATE_N, BIAS, VTN and VTR are labelled for probing. `layout/rhigh_marks.py` adds the nSD and EXTBlock layers that Magic leaves off rhigh. The cell measures 73.4 × 45.6 µm (3344 µm²).
+`layout/pair.tcl` draws the cell in Magic with the procedures of `layout/draw.tcl`, which the tank layout shares and the bias and notch layouts will share, and `make layout` writes `build/gds/pair.gds`. The NMOS pair row is dummy, A, B, B, A, dummy with 12-finger halves and its sources on VTN. The replica diode XMRN is split into two halves of two fingers at both ends of the same row, each with its own dummies, because its source is VTR and cannot share diffusion with VTN. The tail row below is dummy, tail 12, copy 2, tail 12, dummy, with the copy in its centre under one gate bar. Both rows sit in one closed p+ tie ring. The PMOS pair (dummy, A, B, B, A, dummy, 24-finger halves) sits in a closed n+ ring in NWell, and the PMOS mirror is interdigitated (dummy, R F F R R F F R, dummy) in a ring of its own. Ck and Rb stand beside the NMOS ring as mirrored pairs, and XCT and XCB below it on either side of the mirror. TANK_P, TANK_N and IREF are pins on Metal3, VDD and VSS on the Metal1 rings, and GATE_P, GATE_N, BIAS, VTN and VTR are labelled for probing. `layout/rhigh_marks.py` adds the nSD and EXTBlock layers that Magic leaves off rhigh. The cell measures 73.4 × 45.6 µm (3344 µm²).
 
 The tank straps were redrawn to cut their capacitance. TANK_P and TANK_N no longer run side by side, each half row has a short Metal2 strap of its own, and the two nets cross only at a few Metal3 verticals. Summed over the `Cw` lines of `signoff extract` for each layout:
 
