@@ -26,15 +26,13 @@
 
 * Skin depth is taken at fskin in every analysis, since a resistance that follows hertz makes
 * ngspice solve the operating point again at every AC point.
-.param mu0 = {4e-7*3.141592654}
-.param rho2 = {rsh_tm2*3u} rho1 = {rsh_tm1*2u}
+.param mu0 = {4e-7*3.141592654} tcr = 3.9m
+.func rho(sheet, thick) {sheet*thick*(1 + tcr*(temper - 27))}
+.func depth(sheet, thick) {sqrt(rho(sheet, thick)/(pi*fskin*mu0))}
+.func trace(sheet, thick, length) {rho(sheet, thick)*length/(w*depth(sheet, thick)*(1 - exp(-thick/depth(sheet, thick))))}
 
 L1 p 1 {lsheet + lpair}
-R1 1 m r = {
-+ rho2*(1 + 3.9m*(temper - 27))*top2/(w*sqrt(rho2*(1 + 3.9m*(temper - 27))/(pi*fskin*mu0))
-+   *(1 - exp(-3u/sqrt(rho2*(1 + 3.9m*(temper - 27))/(pi*fskin*mu0)))))
-+ + rho1*(1 + 3.9m*(temper - 27))*top1/(w*sqrt(rho1*(1 + 3.9m*(temper - 27))/(pi*fskin*mu0))
-+   *(1 - exp(-2u/sqrt(rho1*(1 + 3.9m*(temper - 27))/(pi*fskin*mu0)))))}
+R1 1 m r = {trace(rsh_tm2, 3u, top2) + trace(rsh_tm1, 2u, top1)}
 CS p m {cs}
 COXP p 2 {cox/2}
 CSUBP 2 sub {csub}
