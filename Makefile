@@ -11,7 +11,7 @@ spiral = $(shell sed -n 's/.*inductor2.* $(1)=\([0-9.]*\)u\{0,1\}.*/\1/p' cells/
 size tables netlists views datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
 
-layout: build/gds/pair.gds build/gds/tank.gds
+layout: build/gds/pair.gds build/gds/tank.gds build/gds/spiral_pair.gds
 
 build/gds/pair.gds: layout/pair.tcl layout/draw.tcl layout/rhigh_marks.py
 	mkdir -p build/gds
@@ -27,17 +27,27 @@ build/gds/tank.gds: layout/tank.tcl layout/draw.tcl build/gds/pair.gds build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tank.tcl </dev/null >build/gds/tank.txt 2>&1 \
 		|| { tail -n 40 build/gds/tank.txt; exit 1; }
 
-pex: build/pex/tank.spice
+build/gds/spiral_pair.gds: layout/spiral_pair.tcl layout/draw.tcl build/gds/spiral.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/spiral_pair.tcl </dev/null >build/gds/spiral_pair.txt 2>&1 \
+		|| { tail -n 40 build/gds/spiral_pair.txt; exit 1; }
 
-build/pex/tank.spice: layout/pex.tcl build/gds/tank.gds
+pex: build/pex/tank.spice build/pex/spiral_pair.spice
+
+build/pex/%.spice: layout/pex.tcl build/gds/%.gds cells/%.spice layout/spiral_place.py layout/spiral_paths.py \
+		layout/spiral_sense.py sizer/mutual.tcl sizer/greenhouse.tcl sizer/spiral.tcl
 	mkdir -p build/pex
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pex.tcl </dev/null >build/pex/tank.txt 2>&1 \
-		|| { tail -n 40 build/pex/tank.txt; exit 1; }
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/pex.tcl </dev/null >build/pex/$*.txt 2>&1 \
+		|| { tail -n 40 build/pex/$*.txt; exit 1; }
 
 check-spiral: build/gds/tank.gds
 	$(PYTHON) checks/spiral.py build/gds/tank.gds $(call spiral,w) $(call spiral,s) $(call spiral,d) $(call spiral,nr_r)
 
-test: build/pex/tank.spice
+build/tests/cases/drawn: $(wildcard tests/cases/*.py)
+	mkdir -p build/tests/cases build/klayout
+	for generator in $^; do $(KLAYOUT) -r $$generator || exit 1; done
+	touch $@
+
+test: build/pex/tank.spice build/pex/spiral_pair.spice build/tests/cases/drawn
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 

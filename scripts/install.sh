@@ -12,9 +12,12 @@ if [ ${#missing[@]} -gt 0 ]; then
     exit 1
 fi
 
-if ! command -v make >/dev/null; then
+packages=()
+command -v make >/dev/null || packages+=(make)
+echo 'package require math::special' | tclsh >/dev/null 2>&1 || packages+=(tcllib)
+if [ ${#packages[@]} -gt 0 ]; then
     apt-get update -qq
-    apt-get install -y -qq make
+    apt-get install -y -qq "${packages[@]}"
 fi
 
 python=${PYTHON_EXE:-python3}

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] spiral.tcl]
+
 namespace eval greenhouse {
     variable mu0 [expr {4e-7*acos(-1)}]
     variable thickness 3e-6
@@ -36,7 +38,7 @@ proc greenhouse::geometry {w s d turns} {
 
 proc greenhouse::segments {w s d turns} {
     lassign [geometry $w $s $d $turns] w s d turns
-    set outer [expr {$d + 2*$turns*$w + 2*($turns - 1)*$s}]
+    set outer [spiral::outer $w $s $d $turns]
     set tangent [expr {tan(acos(-1)/8)}]
     set segments {}
     for {set turn 0} {$turn < $turns} {incr turn} {
@@ -201,10 +203,12 @@ proc greenhouse::neumann {a b points levels} {
     return [expr {$sum*$la}]
 }
 
-proc greenhouse::mutual {a b} {
+proc greenhouse::mutual {a b {levels ""}} {
     variable mu0
     variable points
-    variable levels
+    if {$levels eq ""} {
+        set levels $greenhouse::levels
+    }
     set la [length $a]
     set lb [length $b]
     if {!($la > 0 && $lb > 0)} {

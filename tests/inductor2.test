@@ -59,4 +59,15 @@ test inductor2-q-falls-with-temperature {Q at 8 GHz falls by about 1.4 from -40 
     expr {$cold/$hot > 1.3 && $cold/$hot < 1.6}
 } -result 1
 
+test inductor2-sizer-l-is-the-model-l1 {spiral::inductance gives the model's L1 at two geometries, within 1e-6} -body {
+    source [file join $root sizer spiral.tcl]
+    set lines [list "* inductor2 L1" ".include [file join $root models inductor2.spice]" \
+        "XA a 0 0 inductor2 w=6u s=2.1u d=131.8u nr_r=2 lead=4.25u" "RA a 0 1" \
+        "XB b 0 0 inductor2 w=10u s=3u d=100u nr_r=3 lead=0" "RB b 0 1" \
+        ".control" "pre_set num_threads=1" "op" "print @l.xa.l1\[inductance\] @l.xb.l1\[inductance\]" ".endc" ".end" ""]
+    set values [figures [run_deck [file join $runs l1] [join $lines \n]]]
+    list [close_to [spiral::inductance 6e-6 2.1e-6 131.8e-6 2 4.25e-6] [dict get $values {@l.xa.l1[inductance]}] 1e-6] \
+        [close_to [spiral::inductance 10e-6 3e-6 100e-6 3] [dict get $values {@l.xb.l1[inductance]}] 1e-6]
+} -result {1 1}
+
 cleanupTests

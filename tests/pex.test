@@ -53,4 +53,13 @@ test pex-every-node-has-a-dc-path {every node of a capacitor is a port or a devi
     list [expr {[llength $capacitors] > 0}] [lsort -unique $floating]
 } -result {1 {}}
 
+test pex-spirals-named-as-in-the-schematic {spiral_pair's two inductor2 carry the schematic's names and nets} -body {
+    set path [file join $root build pex spiral_pair.spice]
+    if {![file exists $path]} {
+        error "$path is missing; run make pex first"
+    }
+    set spirals [lsearch -all -inline [lmap line [split [read_file $path] \n] {string trim $line}] "* inductor2 *"]
+    lmap spiral $spirals {lrange $spiral 0 3}
+} -result {{XLA A_P A_N VSS} {XLB B_P B_N VSS}}
+
 cleanupTests

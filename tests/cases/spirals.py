@@ -87,6 +87,30 @@ for name, lengths in (("tank_leads.gds", (13.5, 9.0)), ("tank_leads_swapped.gds"
         top.shapes(layout.layer(126, 0)).insert(pya.DBox(x - 3, -length, x + 3, 0))
     write(layout, name)
 
+# the second spiral mirrored at x = 300, so its LA lead lies at x = 304.05
+layout = new_layout()
+top, spiral = tank(layout, [pya.DTrans(pya.DVector(0, 0)), pya.DTrans(pya.DTrans.M90, pya.DVector(300, 0))])
+for x, length in ((-4.05, 13.5), (4.05, 9.0), (304.05, 7.0), (295.95, 11.0)):
+    top.shapes(layout.layer(126, 0)).insert(pya.DBox(x - 3, -length, x + 3, 0))
+write(layout, "pair_leads.gds")
+
+# two tank spirals side by side, the second mirrored about the axis between them
+# or not, for the mutual inductance; gap between the outer trace edges
+outer = 131.8 + 2 * 2 * 6 + 2 * (2.1 + 0.01)
+for name, gap, placement in (
+        ("pair_mirrored_50.gds", 50, pya.DTrans.M90),
+        ("pair_mirrored_110.gds", 110, pya.DTrans.M90),
+        ("pair_same_50.gds", 50, pya.DTrans.R0),
+        ("pair_same_110.gds", 110, pya.DTrans.R0),
+        ("pair_turned_50.gds", 50, pya.DTrans.R180)):
+    layout = new_layout()
+    spiral = draw(layout, 6, 2.1, 131.8, 2)
+    top = layout.create_cell("pair")
+    top.insert(pya.DCellInstArray(spiral.cell_index(), pya.DTrans(pya.DVector(-(outer + gap) / 2, 0))))
+    shift = pya.DVector((outer + gap) / 2, 220.04 if placement == pya.DTrans.R180 else 0)
+    top.insert(pya.DCellInstArray(spiral.cell_index(), pya.DTrans(placement, shift)))
+    write(layout, name)
+
 layout = new_layout()
 pad = layout.create_cell("pad")
 pad.shapes(layout.layer(134, 0)).insert(pya.DBox(0, 0, 80, 80))
@@ -102,3 +126,25 @@ with open(os.path.join(folder, "truncated.gds"), "wb") as stream:
 
 with open(os.path.join(folder, "random.gds"), "wb") as stream:
     stream.write(random.Random(2).randbytes(2048))
+
+# damaged tank spirals for spiral_paths.py: a gap cut in the outer right half,
+# the vias under one end of the TopMetal1 crossover removed, a TopMetal2 stub
+# on the outer right half, a loose TopMetal2 box
+for name in ("spiral_gap.gds", "spiral_no_via.gds", "spiral_branch.gds", "spiral_stray.gds"):
+    layout = new_layout()
+    spiral = draw(layout, 6, 2.1, 131.8, 2)
+    metal = spiral.shapes(layout.layer(134, 0))
+    if name == "spiral_gap.gds":
+        half = [shape for shape in metal.each() if shape.polygon.inside(pya.Point(77010, 110000))][0]
+        cut = pya.Region(half.polygon) - pya.Region(pya.Box(70000, 109000, 82000, 111000))
+        metal.erase(half)
+        metal.insert(cut)
+    elif name == "spiral_no_via.gds":
+        vias = spiral.shapes(layout.layer(133, 0))
+        for shape in [shape for shape in vias.each() if shape.box.left < -6000 and shape.box.bottom > 184000]:
+            vias.erase(shape)
+    elif name == "spiral_branch.gds":
+        metal.insert(pya.Box(80010, 100000, 90010, 106000))
+    else:
+        metal.insert(pya.Box(-20000, 100000, -10000, 106000))
+    write(layout, name)

@@ -1,0 +1,122 @@
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join $root sizer mutual.tcl]
+
+# GDS cases from tests/cases/spirals.py, which make test draws first
+set cases [file join $root build tests cases]
+
+proc case {name} {
+    global cases
+    set path [file join $cases $name]
+    if {![file exists $path]} {
+        error "$path is missing; make build/tests/cases/drawn draws it"
+    }
+    return $path
+}
+
+proc pair {name} {
+    lassign [mutual::drawn [case $name] pair] first second
+    return [list [mutual::segment_sum $first $second] [mutual::dipole $first $second]]
+}
+
+proc circle {radius} {
+    set path {}
+    for {set step 0} {$step <= 64} {incr step} {
+        set angle [expr {2*acos(-1)*$step/64}]
+        lappend path [expr {$radius*cos($angle)}] [expr {$radius*sin($angle)}]
+    }
+    return [dict create path $path]
+}
+
+proc within {ratio low high} {
+    expr {$ratio >= $low && $ratio <= $high}
+}
+
+test mutual-agree-at-50-um {segment sum and dipole estimate within a factor of 1.6, mirrored pair 50 um apart} -body {
+    lassign [pair pair_mirrored_50.gds] segment_sum dipole
+    puts "50 um, mirrored: segment sum [format %.2f [expr {$segment_sum*1e12}]] pH, dipole [format %.2f [expr {$dipole*1e12}]] pH"
+    within [expr {$segment_sum/$dipole}] [expr {1/1.6}] 1.6
+} -result 1
+
+test mutual-agree-at-110-um {the same, 110 um apart} -body {
+    lassign [pair pair_mirrored_110.gds] segment_sum dipole
+    puts "110 um, mirrored: segment sum [format %.2f [expr {$segment_sum*1e12}]] pH, dipole [format %.2f [expr {$dipole*1e12}]] pH"
+    within [expr {$segment_sum/$dipole}] [expr {1/1.6}] 1.6
+} -result 1
+
+test mutual-mirror-flips-the-sign {a mirrored second spiral couples positively and an unmirrored one negatively, in both calculations} -body {
+    set signs {}
+    foreach name {pair_mirrored_50.gds pair_same_50.gds pair_mirrored_110.gds pair_same_110.gds} {
+        lassign [pair $name] segment_sum dipole
+        puts "$name: segment sum [format %.2f [expr {$segment_sum*1e12}]] pH, dipole [format %.2f [expr {$dipole*1e12}]] pH"
+        lappend signs [expr {$segment_sum > 0 ? 1 : -1}] [expr {$dipole > 0 ? 1 : -1}]
+    }
+    set signs
+} -result {1 1 -1 -1 1 1 -1 -1}
+
+test mutual-turning-keeps-the-sign {a second spiral turned by 180 degrees winds as the first} -body {
+    lassign [pair pair_turned_50.gds] segment_sum dipole
+    list [expr {$segment_sum < 0}] [expr {$dipole < 0}]
+} -result {1 1}
+
+test mutual-mirror-keeps-the-size {mirrored and unmirrored pairs 50 um apart differ in size by less than 5 %} -body {
+    lassign [pair pair_mirrored_50.gds] mirrored
+    lassign [pair pair_same_50.gds] same
+    expr {abs($mirrored + $same) < 0.05*abs($same)}
+} -result 1
+
+test mutual-coaxial-loops {two coaxial loops of 80 and 60 um in one plane: segment sum of 64-gons within 10 % of the closed form} -body {
+    set closed [mutual::coaxial 80e-6 60e-6 0]
+    set sum [mutual::segment_sum [circle 80] [circle 60]]
+    puts "coaxial loops: closed form [format %.2f [expr {$closed*1e12}]] pH, segment sum [format %.2f [expr {$sum*1e12}]] pH"
+    list [within [expr {$sum/$closed}] 0.9 1.1] [expr {$closed > 0}]
+} -result {1 1}
+
+test mutual-coaxial-hand-value {the closed form at radii 80 and 60 um in one plane is 119.1 pH, within 0.5 %} -body {
+    expr {abs([mutual::coaxial 80e-6 60e-6 0]/119.13e-12 - 1) < 0.005}
+} -result 1
+
+test mutual-reversed-loop {a loop walked the other way couples with the opposite sign} -body {
+    set forward [mutual::segment_sum [circle 80] [circle 60]]
+    set backward [mutual::segment_sum [circle 80] [dict create path [concat {*}[lreverse [lmap {x y} [dict get [circle 60] path] {list $x $y}]]]]]
+    expr {abs($forward + $backward) < 1e-6*abs($forward)}
+} -result 1
+
+test mutual-panels-converge {two end panels give the same sum as twenty for spirals 50 um apart, within 0.1 %} -body {
+    lassign [mutual::drawn [case pair_mirrored_50.gds] pair] first second
+    set coarse [mutual::segment_sum $first $second 2]
+    set fine [mutual::segment_sum $first $second 20]
+    expr {abs($coarse/$fine - 1) < 0.001}
+} -result 1
+
+test mutual-dipole-hand-value {two spirals of the tank's geometry 210.02 um apart: 13.51 pH by hand, with the sign from the senses} -body {
+    set first [dict create centre {0 0} sense -1 w 6 s 2.1 d 131.8 turns 2]
+    set second [dict merge $first [dict create centre {210.02 0} sense 1]]
+    set third [dict merge $first [dict create centre {0 210.02}]]
+    list [format %.2f [expr {[mutual::dipole $first $second]*1e12}]] [format %.2f [expr {[mutual::dipole $second $first]*1e12}]] \
+        [format %.2f [expr {[mutual::dipole $first $third]*1e12}]]
+} -result {13.51 13.51 -13.51}
+
+test mutual-bad-sense-fails {a winding sense other than 1 or -1 fails} -body {
+    set first [dict create centre {0 0} sense 0 w 6 s 2.1 d 131.8 turns 2]
+    mutual::dipole $first [dict merge $first [dict create centre {210 0} sense 1]]
+} -returnCodes error -match glob -result "*winding sense*"
+
+test mutual-garbled-path-fails {an odd count or a word among the coordinates fails} -body {
+    list [catch {mutual::segments {0 0 1}}] [catch {mutual::segments {0 0 1 x}}]
+} -result {1 1}
+
+test mutual-bad-files-fail {missing, empty, truncated and random GDS fail} -body {
+    set results {}
+    foreach name {absent.gds empty.gds truncated.gds random.gds} {
+        lappend results [catch {mutual::drawn [file join $cases $name] pair}]
+    }
+    set results
+} -result {1 1 1 1}
+
+test mutual-no-spiral-fails {a cell without a spiral fails} -body {
+    mutual::drawn [case no_spiral.gds] pad
+} -returnCodes error -match glob -result "mutual: spiral_*"
+
+cleanupTests

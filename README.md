@@ -24,9 +24,11 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `benches/pair_op.sp`, `pair_settle.sp`, `pair_tone.sp` | operating point, headroom and gm/ID (smallest headroom picked by `benches/headroom.tcl`), start-up and supply step, strong tone with the stand-in tank set to r = 0.9 (`doc/pair_tone.md`), each with a stand-in reference current |
 | `models/inductor2.spice` | the spiral model, with the corners' metal sheets, see `doc/tank.md` |
 | `cells/tank.spice`, `layout/tank.tcl`, `layout/spiral.py` | tank cell (spiral, Ct, pair); the spiral is the kit's PCell drawn by KLayout and read into Magic |
-| `layout/pex.tcl`, `layout/spiral_place.py` | `make pex`, the tank's own extraction with the spiral as inductor2 and its measured lead length |
+| `layout/pex.tcl`, `layout/spiral_place.py` | `make pex`, each cell's own extraction with the spirals as inductor2 and their measured lead lengths, and beside it a file of K lines for the spirals' mutual inductance |
 | `checks/spiral.py` | `make check-spiral`, the drawn spiral against the schematic's geometry |
-| `sizer/greenhouse.tcl` | Greenhouse segment sum of a spiral's inductance, the second calculation of the model's L |
+| `sizer/greenhouse.tcl`, `sizer/spiral.tcl` | Greenhouse segment sum of a spiral's inductance, the second calculation of the model's L; the model's L in Tcl |
+| `sizer/mutual.tcl`, `layout/spiral_paths.py`, `layout/spiral_sense.py` | mutual inductance of drawn spirals by the segment sum on their traced centre lines, and the dipole estimate from each spiral's winding sense, see `doc/mutual.md` |
+| `cells/spiral_pair.spice`, `layout/spiral_pair.tcl`, `benches/spiral_pair_ac.sp` | two-spiral test cell and its bench, which prints the split of the two coupled resonances |
 | `benches/tank_ac.sp` | fc, unloaded and enhanced Q of the tank |
 | bias, section, notch, sizer, views | not built yet, each listed in `signoff/pending` |
 
@@ -38,9 +40,9 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `layout/` | Magic Tcl per cell, KLayout Python for the spiral |
 | `models/` | the spiral model |
 | `checks/` | own layout checks (KLayout Python) |
-| `sizer/` | the sizer's Tcl, so far the Greenhouse sum |
+| `sizer/` | the sizer's Tcl, so far the spiral's L and the Greenhouse sums of self and mutual inductance |
 | `benches/` | ngspice decks and their post-scripts |
 | `signoff/` | `notch.toml`, the locked limits and `pending` |
 | `doc/` | design notes and the review table |
-| `tests/` | tcltest tests run by `tests/all.tcl`, pytest tests of the KLayout scripts, `cases/` for own inputs (`spirals.py` draws the GDS cases into `build/tests/cases` when pytest starts), `fixtures/` for files from elsewhere, `faults/` for planted bugs |
+| `tests/` | tcltest tests run by `tests/all.tcl`, pytest tests of the KLayout scripts, `cases/` for own inputs (`spirals.py` and `senses.py` draw the GDS cases into `build/tests/cases`, run by `make test` and when pytest starts), `fixtures/` for files from elsewhere, `faults/` for planted bugs |
 | `scripts/` | install script |
