@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR25 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell.
+T1 to T4 were found while building the tank cell, and T5 while building the two-spiral test cell.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -126,7 +126,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The crossed Cp of about 2 fF against about 0.27 pF of tank capacitance couples the tanks by at most 0.7 %. Two 160 µm spirals 50 µm apart already couple magnetically by about 1 %, with a sign fixed by the mirrored layout that may oppose Cp, and the section spirals couple into the tanks too. Neither the sizer nor the extracted netlist contains this coupling.
      - high
      - Revision 3 computes the mutual inductance of every pair of the four spirals with a Greenhouse segment sum on the drawn GDS, with the sign from the current directions of the drawn ports, checked against a sign-sensitive dipole estimate. The values go into the sizer's network and into a K-line file that every block bench includes, since the extracted netlist may hold no L or K element (DR22).
-     - open: not built yet (``shrnotch:review:r2``, issue 12)
+     - Tests ``mutual-agree-at-50-um`` and ``mutual-agree-at-110-um``: segment sum +20.33 and +8.13 pH against the dipole's +13.51 and +6.36 pH for a mirrored pair, k = +1.61 % and +0.64 %. Row spiral_pair_split on the two-spiral test cell, met at every corner, 0.9988 to 1.0017 of the split that k predicts, and tests ``spiral_pair-k-line-schematic`` and ``spiral_pair-k-line-extracted``, in which taking the K line out moves each resonance by what k predicts (``doc/mutual.md``, sign-off run of ``.ci/run`` on a clean clone of commit 98ff2b7). open: the sizer's network and the block benches do not use it yet (``shrnotch:review:r2``).
    * - R3
      - A tone with 0.13 V on each tank node raises the PMOS average current as much as the NMOS current, by about 2.2 times at an inversion coefficient of 1, so the tank's DC level hardly moves. Holding that level at the replica's drain fixes the quiescent Vsg but not the current, and r still rises with the interferer.
      - high
@@ -146,7 +146,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - signoff refuses L and K elements in a project's own extracted netlist, and the draft put lead inductors and K lines there, so no row could have been simulated.
      - high
      - The lead and wiring inductance is a parameter of the inductor2 model, which LVS does not compare, and the K lines go into a file that every block bench includes. It is tried on a two-spiral test cell first, with a 'tool:' row and an own AC run if signoff cannot serve it.
-     - Lead inductance: the tank's extracted netlist from ``make pex`` holds only kit devices, capacitors and one inductor2 with its ``lead``, and signoff's pex and spec take it (sign-off run of ``.ci/run`` on a clean clone of commit 4575d5f). The K-line file is open: not built yet (``shrnotch:pex``, issue 12).
+     - Lead inductance: the tank's extracted netlist from ``make pex`` holds only kit devices, capacitors and one inductor2 with its ``lead``, and signoff's pex and spec take it (sign-off run of ``.ci/run`` on a clean clone of commit 4575d5f). The K lines: ``make pex`` writes them in ``build/pex/CELL.k`` beside each netlist, and signoff ran the spiral_pair_ac bench with that file on the extracted test cell at every corner (row spiral_pair_split, same run as R2). No 'tool:' row was needed.
    * - DR23
      - A common-mode loop of about 1 MHz cannot settle within the startup window. BIAS has to travel about 0.5 V after power-up, the amplifier slews at 37 to 164 mV/µs, and the settle rows fail at every corner.
      - high
@@ -161,7 +161,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The mutual-inductance check could not catch a swapped sign. Tank B is mirrored, so the true coupling is about +1.6 % where two spirals of the same sense give −1.6 %, and a sign error would put the net coupling near 3.9 % and split the stopband.
      - medium
      - A sign-sensitive second calculation at the drawn side-by-side geometry (the dipole estimate), and a test in which an un-mirrored tank B must flip the sign.
-     - open: not built yet (``shrnotch:review:r2``, issue 12)
+     - Test ``mutual-mirror-flips-the-sign``: at 50 and 110 µm both calculations give a positive M for a mirrored second spiral and a negative one for the same sense, and ``mutual-turning-keeps-the-sign`` keeps it negative for a spiral turned by 180°. The winding sense for the dipole is read by ``layout/spiral_sense.py`` at the LA pin alone, apart from the tracer of the segment sum, and ``tests/test_spiral_sense.py`` and ``tests/test_spiral_paths.py`` check each against mirrored, turned and nested placements.
    * - T1
      - A spiral resistance that follows ngspice's ``hertz`` makes ngspice solve the operating point again at every AC point. With the pair off the tank's nodes sit on leakage, each point found another operating point, and the −3 dB width read a Q0 of 26.7 where the spiral's is 9.8.
      - high
@@ -182,3 +182,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - medium
      - None in the model, which follows the architecture's Spiral model. The gap is recorded in ``doc/tank.md``, and the EM study of one spiral (a stretch) is what would settle it.
      - Test ``greenhouse-agrees-with-model`` prints both values on every run. open: the EM study is not done (``shrnotch:study:em``).
+   * - T5
+     - The floorplan allows spirals 50 µm apart, but each PCell's IND marker holds a 30 µm keep-out, and the kit's decks merge markers that touch. At a 50 µm gap the two merged markers failed GFil.i (no-fill area at most 400 µm across), and the KLayout LVS deck saw one inductor with four pins and extracted neither spiral.
+     - high
+     - Spirals stand with their markers apart, more than 60 µm between the outer traces. The test cell uses 61.02 µm, where k is +1.32 % against +1.61 % at 50 µm. The notch floorplan and the sizer's mutual inductances take the same least gap.
+     - DRC and LVS of spiral_pair pass at 61.02 µm (sign-off run of ``.ci/run`` on a clean clone of commit 98ff2b7). The 50 µm failure was seen in a helper's signoff run on the first drawing of the cell.

@@ -13,8 +13,7 @@ def pytest_configure(config):
     environment = dict(os.environ,
                        KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"),
                        KLAYOUT_HOME=str(ROOT / "build" / "klayout"))
-    for generator in ("tests/cases/spirals.py", "tests/cases/senses.py"):
-        result = subprocess.run(["klayout", "-zz", "-r", generator],
-                                env=environment, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise RuntimeError(f"{generator} failed: {result.stdout}{result.stderr}")
+    result = subprocess.run(["klayout", "-zz", "-r", "tests/cases/spirals.py"],
+                            env=environment, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"tests/cases/spirals.py failed: {result.stdout}{result.stderr}")

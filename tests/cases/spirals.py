@@ -111,6 +111,57 @@ for name, gap, placement in (
     top.insert(pya.DCellInstArray(spiral.cell_index(), pya.DTrans(placement, shift)))
     write(layout, name)
 
+# winding sense cases
+def erase(spiral, layer, datatype, keep):
+    shapes = spiral.shapes(spiral.layout().layer(layer, datatype))
+    for shape in [shape for shape in shapes.each() if not keep(shape)]:
+        shapes.erase(shape)
+
+
+def near_la(shape):
+    return shape.dbbox().contains(pya.DPoint(-4.05, 41.1))
+
+
+# mirrored about the x axis
+layout = new_layout()
+spiral = draw(layout, 6, 2.1, 131.8, 2)
+top = layout.create_cell("tank")
+top.insert(pya.DCellInstArray(spiral.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(12.5, -30))))
+write(layout, "spiral_mirrored_x.gds")
+
+# two levels deep: a block of one spiral mirrored about x, placed turned
+# by 90 degrees as a column of two
+layout = new_layout()
+spiral = draw(layout, 6, 2.1, 131.8, 2)
+block = layout.create_cell("block")
+block.insert(pya.DCellInstArray(spiral.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(5, -3))))
+top = layout.create_cell("chip")
+top.insert(pya.DCellInstArray(block.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(10, 20)),
+                              pya.DVector(0, 400), pya.DVector(1000, 0), 2, 1))
+write(layout, "spiral_nested.gds")
+
+# one damaged spiral under each top cell
+layout = new_layout()
+damages = {
+    "no_pins": lambda spiral: erase(spiral, 27, 25, lambda shape: shape.text_string != "LB"),
+    "no_label": lambda spiral: erase(spiral, 63, 0, lambda shape: "width=" not in shape.text_string),
+    "no_lead": lambda spiral: erase(spiral, 126, 0, lambda shape: not shape.dbbox().contains(pya.DPoint(-4.05, 0))),
+    "no_vias": lambda spiral: erase(spiral, 133, 0, lambda shape: not shape.dbbox().inside(pya.DBox(-8, 30, 0, 50))),
+    "no_strip": lambda spiral: erase(spiral, 134, 0, lambda shape: not near_la(shape)),
+}
+for name, damage in damages.items():
+    spiral = draw(layout, 6, 2.1, 131.8, 2)
+    damage(spiral)
+    layout.create_cell(name).insert(pya.DCellInstArray(spiral.cell_index(), pya.DTrans()))
+
+# The strip at LA is redrawn to run from the vias straight at the centre, so
+# that the travel is parallel to the radius.
+spiral = draw(layout, 6, 2.1, 131.8, 2)
+erase(spiral, 134, 0, lambda shape: not near_la(shape))
+spiral.shapes(layout.layer(134, 0)).insert(pya.DPath([pya.DPoint(-4.05, 41.1), pya.DPoint(0, 110.01)], 6))
+layout.create_cell("radial").insert(pya.DCellInstArray(spiral.cell_index(), pya.DTrans()))
+write(layout, "spiral_faults.gds")
+
 layout = new_layout()
 pad = layout.create_cell("pad")
 pad.shapes(layout.layer(134, 0)).insert(pya.DBox(0, 0, 80, 80))

@@ -44,5 +44,5 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `benches/` | ngspice decks and their post-scripts |
 | `signoff/` | `notch.toml`, the locked limits and `pending` |
 | `doc/` | design notes and the review table |
-| `tests/` | tcltest tests run by `tests/all.tcl`, pytest tests of the KLayout scripts, `cases/` for own inputs (`spirals.py` and `senses.py` draw the GDS cases into `build/tests/cases`, run by `make test` and when pytest starts), `fixtures/` for files from elsewhere, `faults/` for planted bugs |
+| `tests/` | tcltest tests run by `tests/all.tcl`, pytest tests of the KLayout scripts, `cases/` for own inputs (`spirals.py` draws the GDS cases into `build/tests/cases`, run by `make test` and when pytest starts), `fixtures/` for files from elsewhere, `faults/` for planted bugs |
 | `scripts/` | install script |
