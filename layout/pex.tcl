@@ -40,7 +40,7 @@ foreach line $schematic {
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set spirals {}
 foreach line [split [string trim [exec $python layout/spiral_place.py $layout $cell]] "\n"] {
-    foreach key {w s d nr_r LA LB lead} {
+    foreach key {pin w s d nr_r LA LB lead} {
         if {![dict exists $line $key]} {
             error "spiral_place.py gave no $key: $line"
         }
@@ -183,20 +183,13 @@ source sizer/mutual.tcl
 set drawn [mutual::drawn $layout $cell]
 set traced {}
 foreach spiral $placed {
-    lassign [dict get $spiral LA] end_x end_y
-    set match {}
-    foreach candidate $drawn {
-        lassign [dict get $candidate LA] x y
-        if {hypot($x - $end_x, $y - $end_y) < 1.5} {
-            lappend match $candidate
-        }
-    }
-    if {[llength $match] != 1} {
-        error "[llength $match] traced spirals have their LA pin beside the lead end of [dict get $spiral name]"
+    set match [mutual::at $drawn LA {*}[dict get $spiral pin]]
+    if {$match eq ""} {
+        error "no traced spiral has its LA pin at [dict get $spiral pin], where [dict get $spiral name] has it"
     }
     lassign [lmap key {w s d lead} {expr {[dict get $spiral $key] * 1e-6}}] w s d lead
     set inductance [spiral::inductance $w $s $d [dict get $spiral nr_r] $lead]
-    lappend traced [dict merge [lindex $match 0] [dict create name [dict get $spiral name] inductance $inductance]]
+    lappend traced [dict merge $match [dict create name [dict get $spiral name] inductance $inductance]]
 }
 
 set channel [open $couplings w]

@@ -77,6 +77,6 @@ lines = []
 for placement in placements:
     pin, line = describe(placement)
     placed = placement.dcplx_trans * db.DPoint(*pin)
-    lines.append(((round(placed.x, 4), round(placed.y, 4)), line))
+    lines.append(((round(placed.x, 4), round(placed.y, 4)), f"pin {{{placed.x:.4f} {placed.y:.4f}}} {line}"))
 for _, line in sorted(lines):
     print(line)

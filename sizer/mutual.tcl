@@ -26,6 +26,17 @@ proc mutual::layout {script gds top} {
     return $spirals
 }
 
+# The spiral whose pin key lies at x y, or none
+proc mutual::at {spirals key x y} {
+    foreach spiral $spirals {
+        lassign [dict get $spiral $key] pin_x pin_y
+        if {hypot($pin_x - $x, $pin_y - $y) < 0.001} {
+            return $spiral
+        }
+    }
+    return {}
+}
+
 # Each spiral of a cell: its centre-line path from LA to LB, and apart from
 # that its centre, winding sense and label geometry, matched by the LA pin
 proc mutual::drawn {gds top} {
@@ -37,13 +48,7 @@ proc mutual::drawn {gds top} {
     set spirals {}
     foreach path $paths {
         lassign [dict get $path LA] x y
-        set match {}
-        foreach sense $senses {
-            lassign [dict get $sense LA] sense_x sense_y
-            if {hypot($sense_x - $x, $sense_y - $y) < 0.001} {
-                set match $sense
-            }
-        }
+        set match [at $senses LA $x $y]
         if {$match eq ""} {
             error "mutual: no sense read for the spiral with LA at $x $y in $gds"
         }

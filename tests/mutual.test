@@ -119,4 +119,11 @@ test mutual-no-spiral-fails {a cell without a spiral fails} -body {
     mutual::drawn [case no_spiral.gds] pad
 } -returnCodes error -match glob -result "mutual: spiral_*"
 
+test mutual-spiral-at-its-pin {the spiral whose LA pin lies at a point, in either order, and none 0.01 um off} -body {
+    set first [dict create LA {-4.05 0} name first]
+    set second [dict create LA {304.05 0} name second]
+    list [dict get [mutual::at [list $first $second] LA 304.05 0] name] [dict get [mutual::at [list $second $first] LA -4.05 0] name] \
+        [mutual::at [list $first $second] LA 304.06 0]
+} -result {second first {}}
+
 cleanupTests

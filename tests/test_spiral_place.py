@@ -64,6 +64,7 @@ def test_two_spirals_give_a_line_each_in_order_of_their_la_pin():
     result = place("pair_leads.gds")
     assert result.returncode == 0, result.stderr
     first, second = [figures(line) for line in result.stdout.splitlines()]
+    assert (first["pin"], second["pin"]) == ([-4.05, 0.0], [304.05, 0.0])
     assert (first["LA"][0], first["LA"][4], first["LB"][4]) == (-4.05, 12.5, 8.0)
     assert (second["LA"][0], second["LA"][4], second["LB"][4]) == (304.05, 6.0, 10.0)
     assert (float(first["lead"]), float(second["lead"])) == (12.5, 10.0)
