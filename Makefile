@@ -6,7 +6,7 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 # spiral geometry, read from the tank schematic
 spiral = $(shell sed -n 's/.*inductor2.* $(1)=\([0-9.]*\)u\{0,1\}.*/\1/p' cells/tank.spice)
 
-.PHONY: size tables netlists layout pex views test check-spiral signoff check datasheet crossings
+.PHONY: size tables netlists layout pex views test check-spiral signoff check datasheet crossings plots
 
 size tables netlists views datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
@@ -50,6 +50,12 @@ build/tests/cases/drawn: $(wildcard tests/cases/*.py)
 test: build/pex/tank.spice build/pex/spiral_pair.spice build/tests/cases/drawn
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+plots: doc/octagon.png
+
+doc/octagon.png: models/octagon.tcl models/inductor2.spice scripts/zin.py scripts/plot_octagon.py layout/octagon_setup.py
+	tclsh models/octagon.tcl --folder build/octagon --table build/octagon/table.txt
+	$(PYTHON) scripts/plot_octagon.py build/octagon/table.txt $@
 
 signoff: layout pex
 	signoff run signoff/notch.toml

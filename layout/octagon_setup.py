@@ -77,6 +77,8 @@ if abs(left.width() - right.width()) > 0.001 or abs(left.bottom - right.bottom) 
 plane = min(port[1], port[3])
 if abs(plane - left.bottom) > 0.001:
     fail(f"the port lies at y {plane}, not at the lead ends at y {left.bottom}")
+if abs(min(port[0], port[2]) - left.right) > 0.001 or abs(max(port[0], port[2]) - right.left) > 0.001:
+    fail(f"the port spans x {min(port[0], port[2])} to {max(port[0], port[2])}, not the gap between the leads")
 
 for name, box in (("LA", left), ("LB", right)):
     cell.shapes(layout.layer(*PIN_TEXT)).insert(db.DText(name, db.DTrans(db.DVector(box.center().x, plane))))

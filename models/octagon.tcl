@@ -219,6 +219,11 @@ proc octagon::compare {model folder paths} {
     return $results
 }
 
+# the dies that fail any bound
+proc octagon::failing {results} {
+    lmap {path figures} [dict get $results dies] {expr {[passes $figures] ? [continue] : $path}}
+}
+
 proc octagon::report {results} {
     variable bounds
     set lines [list [format "dies' sheet %.4f of typical (TopMetal1 %.2f, TopMetal2 %.2f mohm/sq), lead %.2f um beyond the PCell's 31 um, gap %.2f um" \
@@ -235,17 +240,18 @@ proc octagon::report {results} {
     return [join $lines \n]
 }
 
-# measured and model L, R and Q side by side, one row a frequency
-proc octagon::table {results paths measured_dies} {
-    set lines [list "# f_ghz then for each die L_nh R_ohm Q measured, then the model's L_nh R_ohm Q (skin depth at 8 GHz)"]
-    foreach row [dict get $results fixed] {
-        set frequency [lindex $row 0]
+# Measured and model L, R and Q side by side from 0.5 to 20 GHz, one row a frequency; the model
+# once with the skin depth at 8 GHz as the benches run it and once with it at each frequency.
+proc octagon::table {model folder results measured_dies} {
+    set frequencies [lmap row [dict get $results fixed] {expr {[lindex $row 0] >= 0.5e9 ? [lindex $row 0] : [continue]}}]
+    set follow [octagon::model $model [file join $folder follow] $frequencies [dict get $results sheet] [dict get $results leads] follow]
+    set lines [list "# f_ghz, then L_nh R_ohm Q of each die measured, of the model with the skin depth at 8 GHz, and of the model with it at f"]
+    foreach frequency $frequencies {
         set line [format "%.2f" [expr {$frequency/1e9}]]
-        foreach measured $measured_dies {
-            set point [at $measured $frequency]
+        foreach rows [list {*}$measured_dies [dict get $results fixed] $follow] {
+            set point [at $rows $frequency]
             append line [format " %.4f %.4f %.3f" [expr {[inductance $point]*1e9}] [lindex $point 1] [quality $point]]
         }
-        append line [format " %.4f %.4f %.3f" [expr {[inductance $row]*1e9}] [lindex $row 1] [quality $row]]
         lappend lines $line
     }
     return [join $lines \n]
@@ -276,10 +282,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$table ne ""} {
         file mkdir [file dirname $table]
         set channel [open $table w]
-        puts $channel [octagon::table $results $paths [lmap path $paths {octagon::read $path}]]
+        puts $channel [octagon::table $model $folder $results [lmap path $paths {octagon::read $path}]]
         close $channel
     }
-    set failed [lmap {path figures} [dict get $results dies] {expr {[octagon::passes $figures] ? [continue] : $path}}]
+    set failed [octagon::failing $results]
     puts [expr {$failed eq "" ? "PASS" : "FAIL: [llength $failed] of [llength $paths] dies"}]
     exit [expr {$failed ne ""}]
 }

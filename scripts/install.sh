@@ -22,6 +22,10 @@ fi
 
 python=${PYTHON_EXE:-python3}
 "$python" -c "import klayout.db" 2>/dev/null || { echo "install: $python has no klayout module" >&2; exit 1; }
-if ! "$python" -m pytest --version >/dev/null 2>&1; then
-    "$python" -m pip install -q pytest
+wheels=()
+"$python" -m pytest --version >/dev/null 2>&1 || wheels+=(pytest)
+"$python" -c "import skrf" 2>/dev/null || wheels+=(scikit-rf)
+"$python" -c "import matplotlib" 2>/dev/null || wheels+=(matplotlib)
+if [ ${#wheels[@]} -gt 0 ]; then
+    "$python" -m pip install -q "${wheels[@]}"
 fi

@@ -11,6 +11,12 @@ if not os.path.isfile(path):
 if os.path.getsize(path) == 0:
     sys.exit(f"zin.py: {path} is empty")
 
+# A file cut inside its last number still parses, so a file must end with a line end.
+with open(path, "rb") as stream:
+    stream.seek(-1, os.SEEK_END)
+    if stream.read(1) not in (b"\n", b"\r"):
+        sys.exit(f"zin.py: {path} does not end with a line end, so it may be cut")
+
 import skrf
 
 try:

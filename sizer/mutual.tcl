@@ -101,6 +101,24 @@ proc mutual::segment_sum {a b {levels ""}} {
     return $total
 }
 
+# Self-inductance of a traced path in um, closed from its last point back to its first, as
+# a port between the two leads closes it
+proc mutual::loop {path width} {
+    set closed [concat $path [lrange $path 0 1]]
+    set segments [segments $closed]
+    set total 0.0
+    foreach segment $segments {
+        set total [expr {$total + [greenhouse::self [greenhouse::length $segment] $width $greenhouse::thickness]}]
+    }
+    set count [llength $segments]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set total [expr {$total + 2*[greenhouse::mutual [lindex $segments $i] [lindex $segments $j] $greenhouse::levels]}]
+        }
+    }
+    return $total
+}
+
 # Sum of the centre-line octagons of the turns
 proc mutual::area {w s d turns} {
     set outer [spiral::outer $w $s $d $turns]

@@ -7,7 +7,8 @@ set runs [file join $root build runs]
 
 # 2 turns, 160 um outside
 set spiral {6e-6 2.1e-6 131.8e-6 2}
-set lead_pair [expr {0.6e-6*31e-6}]
+# two 6 um strips 2.1 um apart over the PCell's 31 um of lead
+set lead_pair [expr {4e-7*log(8.1/(0.2235*8))*31e-6}]
 
 proc spiral_impedance {name frequency d} {
     global root runs spiral
@@ -43,10 +44,12 @@ proc inductance_agreement {model greenhouse {limit 0.10}} {
     return [list [expr {abs($difference) <= $limit}] $difference]
 }
 
+# current in a skin on both faces of a strip, exact for a slab, never below DC
 proc skin_resistance {sheet thickness length width frequency} {
     set rho [expr {$sheet*$thickness}]
     set depth [expr {sqrt($rho/(acos(-1)*$frequency*4e-7*acos(-1)))}]
-    return [expr {$rho*$length/($width*$depth*(1 - exp(-$thickness/$depth)))}]
+    set x [expr {$thickness/(2*$depth)}]
+    return [expr {$sheet*$length/$width*$x*(sinh(2*$x) + sin(2*$x))/(cosh(2*$x) - cos(2*$x))}]
 }
 
 proc neumann_step {a b points levels} {
@@ -137,10 +140,11 @@ test greenhouse-rejects-bad-input {an empty, non-numeric, non-positive or fracti
     set returned
 } -result {}
 
-# The hand value has no oxide, substrate or turn-to-turn capacitance, which take about 3.5 % off
-# the model's Q at 8 GHz, and its L is the segment sum, which the test above lets differ from
-# the model's by up to 10 %; 15 % covers both, and a factor of 2 in Rs moves Q by -50 % or +100 %.
+# The hand value has no oxide, substrate or turn-to-turn capacitance, which take about 11 %
+# off the model's Q at 8 GHz, and its L and lengths are the segment sum's closed octagons, about
+# 2 % longer than the PCell's path. 15 % covers both, and a factor of 2 in R moves Q by -50 % or +100 %.
 test greenhouse-q-at-8-ghz {the model's Q at 8 GHz, 27 C, typical sheets, agrees within 15 % with the hand value} -body {
+    source [file join $root sizer spiral.tcl]
     lassign $spiral w s d turns
     set frequency 8e9
     set omega [expr {2*acos(-1)*$frequency}]
@@ -152,15 +156,21 @@ test greenhouse-q-at-8-ghz {the model's Q at 8 GHz, 27 C, typical sheets, agrees
         set top2 [expr {$top2 + [greenhouse::length $segment]}]
     }
 
-    # TopMetal1 as the model counts it: a crossover of 2 sqrt(2) (w + s) per change of turn and two
-    # leads of 45.1 um here, the length of the lead paths that the kit's PCell draws.
+    # TopMetal1: a crossover of 2 sqrt(2) (w + s) per change of turn and two leads of 45.1 um,
+    # the length of the lead paths that the kit's PCell draws.
     set top1 [expr {($turns - 1)*2*sqrt(2)*($w + $s) + 2*($w + ($turns - 1)*($w + $s)) + 2*31e-6}]
 
-    set series [expr {[skin_resistance 0.011 3e-6 $top2 $w $frequency] + [skin_resistance 0.018 2e-6 $top1 $w $frequency]}]
+    # crowding in the turns with the fitted numbers, and 2 n blocks of 3 by 3 vias of 1.1 ohm
+    set constants [spiral::constants]
+    set outer [expr {$d + 2*$turns*$w + 2*($turns - 1)*$s}]
+    set corner [expr {[dict get $constants corner]*0.011/(4e-7*acos(-1)*$w)}]
+    set crowd [expr {[dict get $constants crowding]*(2*$w/($outer + $d))**2/(1 + ($corner/$frequency)**2)}]
+    set series [expr {[skin_resistance 0.011 3e-6 $top2 $w $frequency]*(1 + $crowd)
+        + [skin_resistance 0.018 2e-6 $top1 $w $frequency] + 2*$turns*1.1/9}]
     set inductance [expr {[greenhouse::inductance {*}$spiral] + $::lead_pair}]
     set hand [expr {$omega*$inductance/$series}]
-    puts [format "Q at 8 GHz: hand %.3f (L %.4f nH, Rs %.3f ohm, TopMetal2 %.1f um, TopMetal1 %.1f um), model %.3f, model/hand %.4f" \
-        $hand [expr {$inductance*1e9}] $series [expr {$top2*1e6}] [expr {$top1*1e6}] $model [expr {$model/$hand}]]
+    puts [format "Q at 8 GHz: hand %.3f (L %.4f nH, Rs %.3f ohm, crowding %.3f, TopMetal2 %.1f um, TopMetal1 %.1f um), model %.3f, model/hand %.4f" \
+        $hand [expr {$inductance*1e9}] $series $crowd [expr {$top2*1e6}] [expr {$top1*1e6}] $model [expr {$model/$hand}]]
     list [close_to $model $hand 0.15] [close_to $model [expr {$hand/2}] 0.15] [close_to $model [expr {$hand*2}] 0.15]
 } -result {1 0 0}
 

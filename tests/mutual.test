@@ -126,4 +126,33 @@ test mutual-spiral-at-its-pin {the spiral whose LA pin lies at a point, in eithe
         [mutual::at [list $first $second] LA 304.06 0]
 } -result {second first {}}
 
+# Grover's partial inductances of straight bars: the self of a bar, and the mutual of two parallel
+# filaments of equal length side by side; the perpendicular sides of a rectangle do not couple.
+proc bar {length width} {
+    expr {2e-7*$length*(log(2*$length/($width + $greenhouse::thickness)) + 0.50049 + ($width + $greenhouse::thickness)/(3*$length))}
+}
+proc beside {length distance} {
+    expr {2e-7*$length*(log($length/$distance + sqrt(1 + ($length/$distance)**2)) - sqrt(1 + ($distance/$length)**2) + $distance/$length)}
+}
+
+test mutual-loop-of-a-rectangle {a 200 by 100 um rectangle of 6 um strip against the partial inductances by hand, within 1e-9} -body {
+    set hand [expr {2*[bar 200e-6 6e-6] + 2*[bar 100e-6 6e-6] - 2*[beside 200e-6 100e-6] - 2*[beside 100e-6 200e-6]}]
+    set forward [mutual::loop {0 0 200 0 200 100 0 100} 6e-6]
+    set backward [mutual::loop {0 100 200 100 200 0 0 0} 6e-6]
+    puts "rectangle: hand [format %.3f [expr {$hand*1e12}]] pH, segment sum [format %.3f [expr {$forward*1e12}]] pH"
+    list [close_to $forward $hand 1e-9] [close_to $backward $hand 1e-9]
+} -result {1 1}
+
+test mutual-loop-of-an-octagon {one closed octagon traced as a path gives the Greenhouse sum of the same octagon} -body {
+    set path {}
+    foreach segment [greenhouse::segments 6e-6 2.1e-6 131.8e-6 1] {
+        lappend path [expr {[lindex $segment 0]*1e6}] [expr {[lindex $segment 1]*1e6}]
+    }
+    close_to [mutual::loop $path 6e-6] [greenhouse::inductance 6e-6 2.1e-6 131.8e-6 1] 1e-9
+} -result 1
+
+test mutual-loop-bad-path {an odd count of coordinates or a word in the path fails} -body {
+    list [catch {mutual::loop {0 0 200 0 200} 6e-6}] [catch {mutual::loop {0 0 200 x 200 100} 6e-6}]
+} -result {1 1}
+
 cleanupTests

@@ -59,6 +59,7 @@ write_spiral("spiral_three_turns.gds", 6, 2.1, 131.8, 3)
 write_spiral("spiral_wide.gds", 6.01, 2.1, 131.8, 2)
 write_spiral("spiral_spaced.gds", 6, 2.11, 131.8, 2)
 write_spiral("spiral_inner_160.gds", 6, 2.1, 160, 2)
+write_spiral("spiral_octagon.gds", 12, 3, 200, 2)
 
 layout = new_layout()
 top, spiral = tank(layout, [pya.DTrans(pya.DVector(317.455, -52.31))])
