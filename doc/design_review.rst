@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 This table is the project's record of the review findings and of how each one is covered.
-DR1 to DR25 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, and T5 while building the two-spiral test cell.
+DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, and T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -36,7 +36,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The spiral model used only the typical metal sheet. Low metal takes r to 0.996 with an envelope of 0.69 at 50 ns, and high metal gives an enhanced Q of 28 where depth fails, yet no run covered either.
      - high
      - The corners carry rsh_tm1 and rsh_tm2, low with bcs and high with wcs, and the model uses them. Q0 is computed from the metal (about 10 at 27 °C for a 6 µm trace) instead of being assumed to be 15.
-     - For the tank: ``models/inductor2.spice`` takes its sheets from the corners, and tests ``inductor2-metal-corners-order-q`` and ``inductor2-q-falls-with-temperature`` hold its Q at 8 GHz (12.4 bcs, 9.8 typical, 8.3 wcs; 1.44 from −40 to 125 °C). The stretch rows tank_q0 and tank_qe record the tank's Q on its extracted netlist at every corner, Q0 from 6.5 at ss_wcs and ff_wcs to 14.7 at ff_bcs and ss_bcs (sign-off run of ``.ci/run`` on a clean clone of commit 4575d5f). The block's envelope and depth under the metal corners stay open until the notch exists (``notch:spec:kick``, ``notch:spec:s21_fc``).
+     - For the tank: ``models/inductor2.spice`` takes its sheets from the corners, and tests ``inductor2-metal-corners-order-q`` and ``inductor2-q-falls-with-temperature`` hold its Q at 8 GHz, with one port on ground (17.8 bcs, 14.2 typical, 11.2 wcs; 1.40 from −40 to 125 °C, calibrated model). The stretch rows tank_q0 and tank_qe record the tank's Q on its extracted netlist at every corner, Q0 from 9.3 at ss_wcs and ff_wcs to 22.2 at ff_bcs and ss_bcs (sign-off run of ``.ci/run`` on a clean clone of commit 6cea47c). The block's envelope and depth under the metal corners stay open until the notch exists (``notch:spec:kick``, ``notch:spec:s21_fc``).
    * - DR5
      - With the ports open, tank A resonates near 10 to 11 GHz, where its loss is 0.71 to 0.79 of that at fc. At r = 0.7 its net conductance there is −0.10 mS and it oscillates. The next release drives the notch from an LNA output.
      - high
@@ -71,12 +71,12 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The PCell's d is the inner diameter, but the plan sized in outer diameter. Passing 160 µm as d draws 188 µm outside and 1.57 nH instead of 1.24 nH, which puts fc at 7.13 GHz while LVS and every bench still agree. The PCell's lEstim is a fixed 33.3 pH.
      - medium
      - d is the inner diameter, converted once in the sizer. The model's L is checked against a Greenhouse segment sum at one geometry within 10 %, and a KLayout script compares the drawn spiral with the sizer's geometry.
-     - Tests ``greenhouse-agrees-with-model`` (1.2425 against 1.1421 nH, +8.8 %) and ``greenhouse-swapped-diameter-fails`` (+37 %), and ``checks/spiral.py`` in ``make check-spiral`` on the tank's GDS with its pytest cases (one turn more, a width or spacing one grid step off either way, d swapped). The conversion in the sizer is open until the sizer exists (``shrnotch:sizer``).
+     - Tests ``greenhouse-agrees-with-model`` (1.1176 against 1.1421 nH, −2.1 %, calibrated model) and ``greenhouse-swapped-diameter-fails`` (+23.3 %), and ``checks/spiral.py`` in ``make check-spiral`` on the tank's GDS with its pytest cases (one turn more, a width or spacing one grid step off either way, d swapped). The conversion in the sizer is open until the sizer exists (``shrnotch:sizer``).
    * - DR12
      - Lead and wiring inductance was not extracted. The PCell's leads add about 0.019 nH and the routing to Ct, the pair and Cp about 0.03 nH, together +4 % in L and −2 % in fc, which moves ss_wcs to 7.33 GHz.
      - medium
      - ``make pex`` adds series inductors from the drawn lengths, and the sizer uses the same values. Since DR22 the lead and wiring inductance is the inductor2 model's ``lead`` parameter.
-     - For the tank: ``make pex`` measures the lead pair on the drawn layout (``layout/spiral_place.py``, 4.25 µm past the PCell's 31 µm, tests ``test_spiral_place.py``), and the model adds 0.6 nH/mm over both (test ``inductor2-lead-adds-its-pair-inductance``), 21.2 pH or 1.7 % of L in the tank (sign-off run of ``.ci/run`` on a clean clone of commit 4575d5f). The routing to Cc, Cp and the section is open until the notch layout exists, and the sizer's use of the same values until the sizer exists (``shrnotch:sizer``, ``notch:spec:fc``).
+     - For the tank: ``make pex`` measures the lead pair on the drawn layout (``layout/spiral_place.py``, 4.25 µm past the PCell's 31 µm, tests ``test_spiral_place.py``), and the model adds the lead pair's 0.604 nH/mm over both (test ``inductor2-lead-adds-its-pair-inductance``), 21.3 pH or 1.9 % of L in the tank (calibrated model, ``doc/tank.md``). The routing to Cc, Cp and the section is open until the notch layout exists, and the sizer's use of the same values until the sizer exists (``shrnotch:sizer``, ``notch:spec:fc``).
    * - DR13
      - fc was read in the sub-band with the deepest point, so a split stopband passed. One case gave fc = 8.18 GHz and −21.8 dB while Sdd21 was −7.6 dB at 8.00 GHz.
      - high
@@ -162,11 +162,36 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - medium
      - A sign-sensitive second calculation at the drawn side-by-side geometry (the dipole estimate), and a test in which an un-mirrored tank B must flip the sign.
      - Test ``mutual-mirror-flips-the-sign``: at 50 and 110 µm both calculations give a positive M for a mirrored second spiral and a negative one for the same sense, and ``mutual-turning-keeps-the-sign`` keeps it negative for a spiral turned by 180°. The winding sense for the dipole is read by ``layout/spiral_sense.py`` at the LA pin alone, apart from the tracer of the segment sum, and ``tests/test_spiral_sense.py`` and ``tests/test_spiral_paths.py`` check each against mirrored, turned and nested placements.
+   * - DR26
+     - The bounds on L were looser than the fc budget, and the self-capacitance was free. Compounded, the MIM, device and temperature spreads leave a tt window of 7.883 to 8.038 GHz, and bounds on L alone admit any rise of the effective L from 1 to 8 GHz between 1.6 and 14.6 %.
+     - high
+     - The model meets the measured L within 1 % from 1 to 4 GHz and the measured rise of the effective L from 1 to 8 GHz within 1.5 points, for both dies. The model's remaining error against silicon is named as a risk for a part, outside the sign-off budget.
+     - Test ``octagon-model-meets-the-bounds``: L within −0.70 % (die x2y7, 1 GHz) and +0.36 % (die x5y8, 3.6 GHz), rise 7.24 % against 7.88 and 8.02 % (run of ``.ci/run`` on a clean clone of commit 6cea47c, ``doc/tank.md``). Tests ``octagon-l-bound`` and ``octagon-rise-bound`` hold each bound with cases just past it on either side.
+   * - DR27
+     - The step from 12 to 6 µm was not held to the budget. The current sheet over the segment sum is 1.059 at the measured geometry and 1.088 at the tank, so the two calculations scaled by the same measurement differ by 2.7 % at the tank, which the 10 % cross-check cannot see.
+     - high
+     - After calibration the two scaled calculations must agree at the tank within 1.5 %, or the difference is carried as model uncertainty in the fc centring and the EM study stays open.
+     - Test ``octagon-scaling-to-the-tank``, on the segment sum of the drawn path from pin to pin: the model over the sum is 0.9483 at the measured octagon and 0.9781 at the tank, 3.1 % apart (same run). A listed miss. A fit of the current sheet's coefficients to 60 segment sums left the same 2.7 % between the two geometries, since the current sheet knows the width only through the fill ratio. Carried as model uncertainty of about +1.6 % in fc on silicon (``doc/tank.md``). open: ``shrnotch:review:dr27``, ``shrnotch:study:em``.
+   * - DR28
+     - The Q test did not run the model as the benches do. The benches take the skin depth at 8 GHz, and at 6 and 10 GHz the two settings differ by 11 and 8 %, the whole bound.
+     - medium
+     - Q is compared from 6.8 to 9.2 GHz with the skin depth at 8 GHz, and the note states how the fit splits the loss between metal and substrate.
+     - Test ``octagon-model-meets-the-bounds``: Q within −5.83 % (die x2y7, 6.8 GHz) and +3.5 % (die x5y8, 9.2 GHz), with the skin depth at 8 GHz (same run). Test ``octagon-q-bound``. The split at 8 GHz is 23 % substrate and 77 % metal and vias at the measured octagon, 4 % substrate at the tank (ngspice runs of the model with and without the substrate's resistance, ``doc/tank.md``).
+   * - DR29
+     - The measured part's inner lead was counted twice, and DC resistance was mixed into the crowding term. Of the 57 µm lead, 27 µm lie inside the outline, which the model's trace already counts, and the model's DC resistance was 1.694 Ω against 1.573 Ω from the drawn polygons.
+     - medium
+     - The measured part's lead is the 30 µm outside the outline. The dies' sheet is matched at 0.1 GHz first, and only the ratio of AC to DC resistance is fitted after that.
+     - ``layout/octagon_setup.py`` reads the lead from the set-up's polygons (lead −1 µm beyond the PCell's 31 µm, gap 44.4 µm, ``tests/test_octagon_setup.py``). Test ``octagon-lengths-are-the-traced-paths``: the model's trace length from pin to pin is the traced centre line's within 0.01 % for the tank, the PCell at the octagon's geometry and the set-up. Tests ``octagon-dc-bound`` and ``octagon-sheet-range``, and the comparison's DC figures of −0.98 and +0.99 % at the dies' sheet of 0.916 (same run).
+   * - DR30
+     - The trim range carried no allowance for the model's error. If the part's Q0 is 10 % below the model's at r = 0.78, r becomes 0.802 after calibration, and the part needs 14 % more negative conductance than a range sized on the model.
+     - medium
+     - The trim range covers a Q0 10 % below and above the model's, and that allowance counts in the window's margin.
+     - open: not built yet (``shrnotch:sizer``). The model's Q is within −5.8 and +3.5 % of the measured octagon's at 8 GHz with the skin depth at 8 GHz (``doc/tank.md``).
    * - T1
      - A spiral resistance that follows ngspice's ``hertz`` makes ngspice solve the operating point again at every AC point. With the pair off the tank's nodes sit on leakage, each point found another operating point, and the −3 dB width read a Q0 of 26.7 where the spiral's is 9.8.
      - high
      - The model takes the skin depth at its parameter fskin, 8 GHz, in every analysis.
-     - Test ``greenhouse-q-at-8-ghz`` and the tank_q0 row at tt, 9.71 against the model's 9.70 at the same frequency (``doc/tank.md``).
+     - Test ``greenhouse-q-at-8-ghz`` and the tank_q0 row, read at every corner without a ragged peak (sign-off run of ``.ci/run`` on a clean clone of commit 6cea47c). Since revision 3.1 the crowding term is taken at fskin too.
    * - T2
      - Magic's extraction of the tank leaves the bodies of the two rhigh as nodes that only capacitors reach. ngspice's operating point then failed gmin and source stepping and fell back to a transient run at every corner.
      - medium
@@ -178,12 +203,32 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - Benches keep AC sweeps at 2001 points or fewer. tank_ac sweeps 1001 points coarse and 2001 fine.
      - tank_ac as built. No test holds the limit, since the fault is ngspice's.
    * - T4
-     - The model's current-sheet L of the tank's spiral is 1.2425 nH, 8.8 % above the Greenhouse segment sum's 1.1421 nH and close to the 10 % bound. If the sum is the closer, the benches and the sizer, which share the model, put fc about 4 % low.
+     - The model's current-sheet L of the tank's spiral was 1.2425 nH, 8.8 % above the Greenhouse segment sum's 1.1421 nH and close to the 10 % bound. If the sum was the closer, the benches and the sizer, which share the model, put fc about 4 % low.
      - medium
-     - None in the model, which follows the architecture's Spiral model. The gap is recorded in ``doc/tank.md``, and the EM study of one spiral (a stretch) is what would settle it.
-     - Test ``greenhouse-agrees-with-model`` prints both values on every run. open: the EM study is not done (``shrnotch:study:em``).
+     - Revision 3.1 calibrates the model on the kit vendor's measured octagon (DR26 to DR30). The current sheet's c1 is fitted to the measured L, which puts the tank's spiral at 1.1176 nH, 2.1 % below the segment sum. What remains is how the two scale from the measured width of 12 µm to the tank's 6 µm, which is DR27.
+     - Closed as restated: test ``greenhouse-agrees-with-model`` prints both values on every run, and DR27 holds the scaling.
    * - T5
      - The floorplan allows spirals 50 µm apart, but each PCell's IND marker holds a 30 µm keep-out, and the kit's decks merge markers that touch. At a 50 µm gap the two merged markers failed GFil.i (no-fill area at most 400 µm across), and the KLayout LVS deck saw one inductor with four pins and extracted neither spiral.
      - high
      - Spirals stand with their markers apart, more than 60 µm between the outer traces. The test cell uses 61.02 µm, where k is +1.32 % against +1.61 % at 50 µm. The notch floorplan and the sizer's mutual inductances take the same least gap.
      - DRC and LVS of spiral_pair pass at 61.02 µm (sign-off run of ``.ci/run`` on a clean clone of commit 98ff2b7). The 50 µm failure was seen in a helper's signoff run on the first drawing of the cell.
+   * - T6
+     - ``scripts/zin.py`` read a Touchstone file cut inside its last number without an error, and returned a wrong last point (36.95 where the whole file gives 36.93). scikit-rf parses such a line.
+     - medium
+     - A Touchstone file must end with a line end, or ``zin.py`` fails and says that it may be cut.
+     - ``tests/test_zin.py``, cuts inside the frequency, the magnitude and the angle of a data line. Found by a helper's test before the fix.
+   * - T7
+     - ``layout/octagon_setup.py`` checked only the height of the set-up's port. A port shifted or shortened along the leads passed.
+     - low
+     - The port must span the gap between the two leads.
+     - ``tests/test_octagon_setup.py``, cases ``port_shifted`` and ``port_short``. Found by a helper's trial edits.
+   * - T8
+     - The comparison matches the dies' DC resistance with the sheet first, so a model whose resistance is wrong by a constant factor would hide in the sheet and pass. With R1 doubled the sheet comes out at 0.475 of typical.
+     - high
+     - The dies' sheet must lie inside the kit's range of both top metals (0.833 to 1.167 of typical).
+     - Tests ``octagon-sheet-range`` and ``octagon-model-copy-r-doubled-fails``.
+   * - T9
+     - Two of the issue's model copies that should pass fail, since the model's own error uses part of each bound. With L1 scaled by 1.009 the L error reaches +1.28 % against die x5y8 at 3.6 GHz, and with R1 divided by 1.09 at 8 GHz the Q error reaches +10.03 % against it at 9.2 GHz (run of ``.ci/run`` on a clean clone of commit 6cea47c).
+     - low
+     - None in the model, whose fit weights each bound alike. Cases just past each bound run on tables made from a die's data instead, and the copies stay in.
+     - Tests ``octagon-model-copy-l-1009-passes`` and ``octagon-model-copy-q-9-passes``, listed misses, run apart by ``tests/all.tcl`` and printed without failing the suite.

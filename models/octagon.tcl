@@ -12,6 +12,10 @@ namespace eval octagon {
     variable bands {l {1e9 4e9} rise {1e9 8e9} q {6.8e9 9.2e9} dc 0.1e9}
     variable fskin 8e9
     variable typical {0.018 0.011}
+
+    # A resistance wrong by a constant factor would hide in the dies' sheet, so the sheet must
+    # lie inside the kit's range for both top metals (RSTM1 15 to 21, RSTM2 7.5 to 14.5 mohm/sq).
+    variable sheets {{0.015 0.021} {0.0075 0.0145}}
 }
 
 # {f re im} rows of the differential impedance of a one-port Touchstone file
@@ -212,15 +216,29 @@ proc octagon::compare {model folder paths} {
     set fixed [octagon::model $model [file join $folder fixed] $frequencies $sheet $leads $fskin]
     set frequency [dict get $bands dc]
     set dc [octagon::model $model [file join $folder dc] [list $frequency] $sheet $leads $frequency]
-    set results [dict create sheet $sheet leads $leads fixed $fixed dies {}]
+    set results [dict create sheet $sheet sheet_ok [sheet_ok $sheet] leads $leads fixed $fixed measured $measured_dies dies {}]
     foreach path $paths measured $measured_dies {
         dict set results dies $path [judge $measured [dict create fixed $fixed dc $dc]]
     }
     return $results
 }
 
-# the dies that fail any bound
+proc octagon::sheet_ok {sheet} {
+    variable typical
+    variable sheets
+    set inside 1
+    foreach nominal $typical range $sheets {
+        lassign $range low high
+        set inside [expr {$inside && $sheet*$nominal >= $low && $sheet*$nominal <= $high}]
+    }
+    return $inside
+}
+
+# the dies that fail any bound; all of them when the dies' sheet lies outside the kit's range
 proc octagon::failing {results} {
+    if {![dict get $results sheet_ok]} {
+        return [dict keys [dict get $results dies]]
+    }
     lmap {path figures} [dict get $results dies] {expr {[passes $figures] ? [continue] : $path}}
 }
 
@@ -228,7 +246,21 @@ proc octagon::report {results} {
     variable bounds
     set lines [list [format "dies' sheet %.4f of typical (TopMetal1 %.2f, TopMetal2 %.2f mohm/sq), lead %.2f um beyond the PCell's 31 um, gap %.2f um" \
         [dict get $results sheet] [expr {18*[dict get $results sheet]}] [expr {11*[dict get $results sheet]}] \
-        [expr {[dict get $results leads lead]*1e6}] [expr {[dict get $results leads gap]*1e6}]]]
+        [expr {[dict get $results leads lead]*1e6}] [expr {[dict get $results leads gap]*1e6}]] \
+        "  dies' sheet inside the kit's range of both top metals: [expr {[dict get $results sheet_ok] ? "pass" : "FAIL"}]"]
+    lappend lines "  f GHz   L nH measured, model      R ohm measured, model     Q measured, model (skin depth at 8 GHz)"
+    foreach frequency {1e9 2e9 4e9 6.8e9 8e9 9.2e9} {
+        set model [at [dict get $results fixed] $frequency]
+        set line [format "  %5.1f  " [expr {$frequency/1e9}]]
+        foreach {name scale format} {inductance 1e9 %.4f real 1 %.3f quality 1 %.2f} {
+            foreach measured [dict get $results measured] {
+                set point [at $measured $frequency]
+                append line [format "$format " [expr {$scale*($name eq "real" ? [lindex $point 1] : [$name $point])}]]
+            }
+            append line [format "$format    " [expr {$scale*($name eq "real" ? [lindex $model 1] : [$name $model])}]]
+        }
+        lappend lines [string trimright $line]
+    }
     dict for {path figures} [dict get $results dies] {
         dict with figures {}
         lappend lines "[file tail $path]:" \

@@ -141,6 +141,17 @@ test octagon-real-imaginary-reads-the-same {the same data as real and imaginary 
     lsort -unique $same
 } -result 1
 
+test octagon-sheet-range {a dies' sheet just inside the kit's range of both top metals passes and just outside fails, on either side} -body {
+    lmap sheet {0.834 1.166 0.832 1.168} {octagon::sheet_ok $sheet}
+} -result {1 1 0 0}
+
+test octagon-model-copy-r-doubled-fails {a model copy with R1 doubled fails on the dies' sheet, which the DC match would otherwise halve} -body {
+    set copy [model_copy r2 {R1 1 m r = \{([^\}]*)\}} {R1 1 m r = {2*(\1)}}]
+    set results [octagon::compare $copy [file join $runs r2] $octagon::dies]
+    puts [octagon::report $results]
+    list [format %.3f [dict get $results sheet]] [llength [octagon::failing $results]]
+} -result {0.475 2}
+
 # Copies of the model itself, as the issue names them. The model's own error reaches +0.36 %
 # in L and +3.5 % in Q, so the two copies that should pass fail and stay as listed misses.
 # A Q copy scales R1 only at the benches' skin frequency, since the comparison matches the DC

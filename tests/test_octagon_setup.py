@@ -113,21 +113,10 @@ def without_lead(lines):
     return lines_without(lines, first, last)
 
 
-def port_moved(shift):
+def port_at(left=-22.2, bottom=0, right=22.2, top=10):
     def edit(lines):
         old = "[-22.2 0 TopMetal1.zmin], [22.2 10 TopMetal1.zmax]"
-        new = f"[-22.2 {shift} TopMetal1.zmin], [22.2 {10 + shift} TopMetal1.zmax]"
-        found = [index for index, line in enumerate(lines) if old in line]
-        assert len(found) == 1
-        index = found[0]
-        return lines[:index] + [lines[index].replace(old, new)] + lines[index + 1:]
-    return edit
-
-
-def port_spans(left, right):
-    def edit(lines):
-        old = "[-22.2 0 TopMetal1.zmin], [22.2 10 TopMetal1.zmax]"
-        new = f"[{left} 0 TopMetal1.zmin], [{right} 10 TopMetal1.zmax]"
+        new = f"[{left} {bottom} TopMetal1.zmin], [{right} {top} TopMetal1.zmax]"
         found = [index for index, line in enumerate(lines) if old in line]
         assert len(found) == 1
         index = found[0]
@@ -141,10 +130,10 @@ def port_spans(left, right):
     (without_port, "no lumped port"),
     (on_metal5, "Metal5, which is not a spiral layer"),
     (without_lead, "1 TopMetal1 leads"),
-    (port_moved(-5), "the port lies at y -5"),
-    (port_moved(5), "the port lies at y 5"),
-    (port_spans(-17.2, 27.2), "the port spans x -17.2 to 27.2"),
-    (port_spans(-22.2, -12.2), "the port spans x -22.2 to -12.2"),
+    (port_at(bottom=-5, top=5), "the port lies at y -5"),
+    (port_at(bottom=5, top=15), "the port lies at y 5"),
+    (port_at(left=-17.2, right=27.2), "the port spans x -17.2 to 27.2"),
+    (port_at(right=-12.2), "the port spans x -22.2 to -12.2"),
 ], ids=["missing", "coordinate", "port", "metal5", "lead", "port_beyond_leads", "port_along_leads",
         "port_shifted", "port_short"])
 def test_bad_setup_fails(edit, message, tmp_path):

@@ -1,6 +1,6 @@
 # shrnotch
 
-shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the method on one block, `notch`, a differential bandstop near 8 GHz that removes a single strong interferer ahead of a receiver. The design is described in the architecture (revision 3) and its design review, which are kept beside the project. The specification is `signoff/notch.limits.toml`, an unchanged copy of the locked one.
+shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the method on one block, `notch`, a differential bandstop near 8 GHz that removes a single strong interferer ahead of a receiver. The design is described in the architecture (revision 3.1) and its design review, which are kept beside the project. The specification is `signoff/notch.limits.toml`, an unchanged copy of the locked one.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the metho
 
 ## Tools
 
-The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python with the klayout module (`PYTHON_EXE`) and pytest, the ihp-sg13g2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is where the project stands now.
+The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python with the klayout module (`PYTHON_EXE`), pytest, scikit-rf and matplotlib, the ihp-sg13g2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is where the project stands now.
 
 ## What is built
 
@@ -22,12 +22,14 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `cells/pair.spice` | pair cell with an NMOS tail and a replica bias, see `doc/pair.md` |
 | `layout/pair.tcl`, `layout/draw.tcl` | Magic layout of the pair and the drawing procedures that every cell layout shares, built by `make layout` |
 | `benches/pair_op.sp`, `pair_settle.sp`, `pair_tone.sp` | operating point, headroom and gm/ID (smallest headroom picked by `benches/headroom.tcl`), start-up and supply step, strong tone with the stand-in tank set to r = 0.9 (`doc/pair_tone.md`), each with a stand-in reference current |
-| `models/inductor2.spice` | the spiral model, with the corners' metal sheets, see `doc/tank.md` |
+| `models/inductor2.spice` | the spiral model, calibrated on the kit vendor's measured octagon, with the corners' metal sheets and TopVia2, see `doc/tank.md` |
+| `models/octagon.tcl`, `models/fit.tcl`, `scripts/zin.py`, `layout/octagon_setup.py` | the model against both measured dies (run in `make test`), the fit of its four numbers (run by hand), the Touchstone reader (scikit-rf) and the set-up's polygons as GDS |
+| `scripts/plot_octagon.py` | `make plots`, measured and model L and Q of the octagon into `doc/octagon.png` |
 | `cells/tank.spice`, `layout/tank.tcl`, `layout/spiral.py` | tank cell (spiral, Ct, pair); the spiral is the kit's PCell drawn by KLayout and read into Magic |
 | `layout/pex.tcl`, `layout/spiral_place.py` | `make pex`, each cell's own extraction with the spirals as inductor2 and their measured lead lengths, and beside it a file of K lines for the spirals' mutual inductance |
 | `checks/spiral.py` | `make check-spiral`, the drawn spiral against the schematic's geometry |
-| `sizer/greenhouse.tcl`, `sizer/spiral.tcl` | Greenhouse segment sum of a spiral's inductance, the second calculation of the model's L; the model's L in Tcl |
-| `sizer/mutual.tcl`, `layout/spiral_paths.py`, `layout/spiral_sense.py` | mutual inductance of drawn spirals by the segment sum on their traced centre lines, and the dipole estimate from each spiral's winding sense, see `doc/mutual.md` |
+| `sizer/greenhouse.tcl`, `sizer/spiral.tcl` | Greenhouse segment sum of a spiral's inductance, the second calculation of the model's L; every element of the model in Tcl, with the model's equations and numbers |
+| `sizer/mutual.tcl`, `layout/spiral_paths.py`, `layout/spiral_sense.py` | mutual inductance of drawn spirals by the segment sum on their traced centre lines, the dipole estimate from each spiral's winding sense, and the self-inductance of a drawn path closed across its port, see `doc/mutual.md` and `doc/tank.md` |
 | `cells/spiral_pair.spice`, `layout/spiral_pair.tcl`, `benches/spiral_pair_ac.sp` | two-spiral test cell and its bench, which prints the split of the two coupled resonances |
 | `benches/tank_ac.sp` | fc, unloaded and enhanced Q of the tank |
 | bias, section, notch, sizer, views | not built yet, each listed in `signoff/pending` |
@@ -38,11 +40,11 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 |---|---|
 | `cells/` | hand-written SPICE, one cell a file |
 | `layout/` | Magic Tcl per cell, KLayout Python for the spiral |
-| `models/` | the spiral model |
+| `models/` | the spiral model, its comparison with the measured octagon and its fit |
 | `checks/` | own layout checks (KLayout Python) |
-| `sizer/` | the sizer's Tcl, so far the spiral's L and the Greenhouse sums of self and mutual inductance |
+| `sizer/` | the sizer's Tcl, so far the spiral model's elements and the Greenhouse sums of self and mutual inductance, on closed octagons and on drawn paths |
 | `benches/` | ngspice decks and their post-scripts |
 | `signoff/` | `notch.toml`, the locked limits and `pending` |
 | `doc/` | design notes and the review table |
-| `tests/` | tcltest tests run by `tests/all.tcl`, pytest tests of the KLayout scripts, `cases/` for own inputs (`spirals.py` draws the GDS cases into `build/tests/cases`, run by `make test` and when pytest starts), `fixtures/` for files from elsewhere, `faults/` for planted bugs |
-| `scripts/` | install script |
+| `tests/` | tcltest tests run by `tests/all.tcl`, pytest tests of the KLayout scripts, `cases/` for own inputs (`spirals.py` draws the GDS cases into `build/tests/cases`, run by `make test` and when pytest starts), `fixtures/` for files from elsewhere (the measured octagon, its set-up and the kit's process specification, see its README), `faults/` for planted bugs |
+| `scripts/` | install script, Touchstone reader, plots |

@@ -8,17 +8,17 @@ The mutual inductance of two spirals is a Greenhouse segment sum over their draw
 
 The second calculation is the dipole estimate. `layout/spiral_sense.py` reads each spiral's winding sense from the shapes at its LA pin alone (the lead, its vias and the strip they land on), its centre from the TopMetal2 extent, and its geometry from the PCell's label. The script shares no code with the tracer. `mutual::dipole` takes each spiral as a dipole of its turns' centre-line octagon areas, and for two coplanar dipoles M = −s1·s2·µ0·A1·A2 / (4π·R³). The kit's PCell winds clockwise from LA to LB seen from above, so a mirror image winds the other way.
 
-The tests in `mutual.test` run both on the GDS cases that `tests/cases/spirals.py` draws, two tank spirals side by side with the gap taken between the outer traces. The figures below are those that the tests printed in the run of `.ci/run` on a clean clone of commit 98ff2b7. k is over the model's L1 of 1.2638 nH (lead 4.25 µm).
+The tests in `mutual.test` run both on the GDS cases that `tests/cases/spirals.py` draws, two tank spirals side by side with the gap taken between the outer traces. The figures below are those that the tests printed in the run of `.ci/run` on a clean clone of commit 6cea47c. k is over the calibrated model's L1 of 1.1397 nH (lead 4.25 µm); the model of revision 3 had 1.2638 nH, which gave the smaller k of the earlier runs.
 
 | Case | Segment sum | Dipole | Ratio | k, segment sum |
 |---|---|---|---|---|
-| 50 µm, second mirrored | +20.33 pH | +13.51 pH | 1.50 | +1.61 % |
-| 50 µm, same sense | −20.33 pH | −13.51 pH | 1.50 | −1.61 % |
+| 50 µm, second mirrored | +20.33 pH | +13.51 pH | 1.50 | +1.78 % |
+| 50 µm, same sense | −20.33 pH | −13.51 pH | 1.50 | −1.78 % |
 | 50 µm, second turned by 180° | negative | negative | | |
-| 110 µm, second mirrored | +8.13 pH | +6.36 pH | 1.28 | +0.64 % |
-| 110 µm, same sense | −8.13 pH | −6.36 pH | 1.28 | −0.64 % |
+| 110 µm, second mirrored | +8.13 pH | +6.36 pH | 1.28 | +0.71 % |
+| 110 µm, same sense | −8.13 pH | −6.36 pH | 1.28 | −0.71 % |
 
-Both calculations agree within the bound of 1.6 and flip sign together with the mirror. The dipole reads low at 50 µm because the spirals' near sides are much closer than their centres. The segment sum matches the figures of the architecture's probe (−1.6 % and −0.6 % for the same sense). The sum is also checked against Maxwell's closed form for two coaxial loops of 80 and 60 µm in one plane (119.13 pH, and 119.04 pH from two 64-gons), and two end panels of its integration give the same sum as twenty to within 0.1 %.
+Both calculations agree within the bound of 1.6 and flip sign together with the mirror. The dipole reads low at 50 µm because the spirals' near sides are much closer than their centres. The segment sum's M matches the architecture's probe, which gave −1.6 % and −0.6 % for the same sense over the L of revision 3. The sum is also checked against Maxwell's closed form for two coaxial loops of 80 and 60 µm in one plane (119.13 pH, and 119.04 pH from two 64-gons), and two end panels of its integration give the same sum as twenty to within 0.1 %.
 
 ## Extraction
 
@@ -26,7 +26,7 @@ signoff accepts no L or K element in a project's extracted netlist (DR22), so th
 
 ```
 * xla and xlb: M 16.681 pH, dipole 11.589 pH
-.param k_xla_xlb = 0.013199
+.param k_xla_xlb = 0.014636
 K_xla_xlb L.xdut.xla.l1 L.xdut.xlb.l1 {k_xla_xlb}
 ```
 
@@ -48,19 +48,19 @@ The bench `benches/spiral_pair_ac.sp` drives both tanks with a current, first in
 
 | Corner | f0 (GHz) | Split (MHz) | Predicted (MHz) | Ratio |
 |---|---|---|---|---|
-| tt, sf, fs | 7.973 | 105.42 | 105.24 | 1.0017 |
-| ss_wcs, ff_wcs | 7.617 | 100.42 | 100.54 | 0.9988 |
-| ss_bcs, ff_bcs | 8.382 | 110.73 | 110.65 | 1.0007 |
+| tt, sf, fs | 8.282 | 121.28 | 121.24 | 1.0004 |
+| ss_wcs, ff_wcs | 7.922 | 116.01 | 115.97 | 1.0004 |
+| ss_bcs, ff_bcs | 8.695 | 127.40 | 127.28 | 1.0010 |
 
-The figures are from the sign-off run of `.ci/run` on a clean clone of commit 98ff2b7, on the extracted netlist. The MIM corner moves f0 and the split with it, and k stays 1.320 %.
+The figures are from the sign-off run of `.ci/run` on a clean clone of commit 6cea47c, on the extracted netlist. The MIM corner moves f0 and the split with it, and k stays 1.4636 %. M is the same 16.68 pH as before the calibration of the spiral model, and k grew from 1.320 % because the model's L fell.
 
 The test `spiral_pair.test` takes the K line out of a copy of the file and runs the bench again at tt, on the schematic and on the extracted netlist. Each resonance moves by what k predicts, within the test's 5 % (figures printed in the same run).
 
 | Netlist | In phase | Antiphase |
 |---|---|---|
-| schematic | +53.0 MHz, predicted +53.0 | −53.9 MHz, predicted −54.0 |
-| extracted | +52.1 MHz, predicted +52.1 | −53.3 MHz, predicted −53.1 |
+| schematic | +61.0 MHz, predicted +60.9 | −62.3 MHz, predicted −62.3 |
+| extracted | +60.0 MHz, predicted +60.0 | −61.3 MHz, predicted −61.3 |
 
 ## Limits
 
-The segment sum takes each trace as one filament on its centre line, which is close for spirals 50 µm or more apart, and ignores the substrate and the other metal. Its self-inductance counterpart sits 8.8 % below the model's L (design review T4), and only the EM study of a spiral (a stretch) would settle both. The row proves that the K file reaches the right inductors with the right sign and size. It does not check k itself, which rests on the two calculations above.
+The segment sum takes each trace as one filament on its centre line, which is close for spirals 50 µm or more apart, and ignores the substrate and the other metal. Its self-inductance counterpart, scaled by the measured octagon, gives the tank's spiral 3.1 % less L than the calibrated model (design review DR27, `doc/tank.md`), and only the EM study of a spiral (a stretch) would settle both. The row proves that the K file reaches the right inductors with the right sign and size. It does not check k itself, which rests on the two calculations above.

@@ -1,6 +1,6 @@
 # Tank cell
 
-The tank is one resonator of the notch. A kit spiral across TANK_P and TANK_N resonates with the tank capacitance Ct, and the pair cell cancels part of the tank's loss (architecture revision 3, sections Tank and pair, Spiral model and Extraction). This note covers the cell as built, the spiral model, the own extraction and the tank's figures on its extracted netlist.
+The tank is one resonator of the notch. A kit spiral across TANK_P and TANK_N resonates with the tank capacitance Ct, and the pair cell cancels part of the tank's loss (architecture revision 3.1, sections Tank and pair, Spiral model and Extraction). This note covers the cell as built, the spiral model and its calibration on the kit vendor's measured octagon, the own extraction and the tank's figures on its extracted netlist.
 
 ## Circuit
 
@@ -17,34 +17,93 @@ The tank is one resonator of the notch. A kit spiral across TANK_P and TANK_N re
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | substrate and ground |
 
-Ct is a first value, 171 fF, which puts the tank with the pair off at 7.9 GHz on the extracted netlist at tt. The block's Cc and Cp will pull the tank down further, and the sizer sets Ct once it exists (issue 5).
+Ct is a first value, 171 fF. With the calibrated spiral model it puts the tank with the pair off at 8.22 GHz on the extracted netlist at tt, where the model of revision 3 gave 7.91 GHz. The block's Cc and Cp will pull the tank down, and the sizer sets Ct once it exists (issue 5).
 
 ## Spiral model
 
-The kit has no inductor model, so `models/inductor2.spice` gives one, with the pins of the kit's LVS deck (p, m, sub) and the PCell's parameters (w, s, d as the inner diameter, nr_r). It is a π model. The values below are for the tank's spiral at tt and 27 °C.
+The kit has no inductor model, so `models/inductor2.spice` gives one, with the pins of the kit's LVS deck (p, m, sub) and the PCell's parameters (w, s, d as the inner diameter, nr_r). It is a π model, and since revision 3.1 of the architecture it is calibrated on the kit vendor's measured octagon (next section). The values below are for the tank's spiral at tt and 27 °C.
 
 | Element | Value | Basis |
 |---|---|---|
-| L1 | 1.2425 nH + 21.2 pH | current-sheet inductance of an octagon (Mohan, c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19), plus 0.6 nH/mm over the PCell's 31 µm lead pair and the `lead` parameter (4.25 µm here) |
-| R1 | 6.3 Ω | ρ·l / (w·δ·(1 − e^(−t/δ))) over 967 µm of TopMetal2 (3 µm) and 122 µm of TopMetal1 (2 µm), from rsh_tm2 and rsh_tm1, with 3.9e-3/K |
-| CS | 0.47 fF | overlap of the crossover, 2.8 µm of oxide |
-| COXP, COXM | 11.4 fF each | oxide under the trace, TopMetal2 11.23 µm and TopMetal1 6.43 µm over the substrate, half on each port |
-| CSUBP, RSUBP and CSUBM, RSUBM | 3.4 fF, 15.3 kohm each | substrate of 50 Ω·cm under each half, return depth taken as 100 µm |
+| L1 | 1.1184 nH + 21.3 pH | current-sheet inductance of an octagon with Mohan's c2 = 2.29, c3 = 0 and c4 = 0.19 and c1 = 0.963 fitted to the measured octagon in place of 1.07, plus the lead pair, (µ0/π)·ln((w + gap)/(0.2235·(w + 2 µm))), 0.604 nH/mm here, over the PCell's 31 µm and the `lead` parameter (4.25 µm) |
+| R1 | 3.64 Ω at 8 GHz, 2.56 Ω at DC | sheet resistance over the PCell's own centre line, 943.9 µm of TopMetal2 and 114.4 µm of TopMetal1; current in a skin on both faces of each strip (the exact ratio for a slab, never below DC); a crowding term in the turns, 142.8·(w/d_avg)²/(1 + (f_c/f)²) with f_c = 2.869·R_sheet/(µ0·w), 0.19 here; four blocks of 3 × 3 TopVia2, 0.49 Ω |
+| CS | 8.05 fF | the gap between the turns as two coupled strips over silicon (Sakurai and Tamaru) and three TopMetal1 crossings under TopMetal2 over 2.8 µm, each a quarter across the port since the nets differ by about half the port voltage |
+| COXP, COXM | 53.0 fF each | a strip over silicon with its fringe (Sakurai and Tamaru), TopMetal2 11.23 µm and TopMetal1 6.43 µm above it, half on each port |
+| CSUBP, RSUBP and CSUBM, RSUBM | 5.44 fF, 9.69 kohm each | the kit's 50 Ω·cm bulk under each half, over a return depth of 61.5 µm fitted to the measured octagon |
 
-The sheet values come from the corners' rsh_tm1 and rsh_tm2, and the model sets the typical 18 and 11 mΩ/sq when no corner does. The skin depth is taken at the parameter fskin, 8 GHz, in every analysis. A resistance that follows ngspice's `hertz` makes ngspice solve the operating point again at every AC point, which with the pair off gave a ragged response. So R1 keeps its 8 GHz value in every analysis, where the skin formula would give about 6 % less or more at the edges of a ±15 % sweep. The temperature coefficient of the aluminium and the substrate's return depth are not in the kit. They are assumptions, and the EM study of one spiral (a stretch) is where they would be checked.
+The sheets come from the corners' rsh_tm1 and rsh_tm2, with the typical 18 and 11 mΩ/sq when no corner sets them. TopVia2 follows the same corner, as in the kit's Magic extraction styles, at 0.5, 1.1 and 2.2 Ω a via for 7, 11 and 15 mΩ/sq of TopMetal2, linear between. The temperature coefficients are the kit's, 3700 ppm/K for TopMetal1 and 3800 ppm/K for TopMetal2 (the kit's process specification, section Resistances, Line Width Deltas, Temperature Coefficients), and the vias are given TopMetal2's, as the specification gives none for them. The skin depth and the crowding are taken at the parameter fskin, 8 GHz, in every analysis. A resistance that follows ngspice's `hertz` makes ngspice solve the operating point again at every AC point, which with the pair off gave a ragged response (design review T1).
 
-Two second calculations tie the model down at this geometry (tests `greenhouse.test` and `inductor2.test`, run by `make test`).
+Over the corners the spiral's R1 at 8 GHz is 2.83 Ω at bcs, 3.64 Ω typical and 4.69 Ω at wcs, and 3.10 Ω at −40 °C and 4.46 Ω at 125 °C. Driven across its ports with the substrate on ground, the spiral alone has a Q at 8 GHz of 17.2 at −40 °C, 14.7 at 27 °C and 12.1 at 125 °C, a fall of 1.42 (ngspice runs of the model, outside the project's tests).
+
+`sizer/spiral.tcl` holds the same equations for the sizer and reads the fitted and kit numbers from the model file, so that they stand in one place. The test `inductor2-sizer-is-the-model` holds every element of the Tcl model to ngspice's within 1e-6 at three geometries, typical at 27 °C and wcs at 125 °C, and `inductor2-kit-numbers` holds the model's coefficients, via resistance, thicknesses, isolator and substrate to the text of the kit's process specification.
+
+## Calibration on measured silicon
+
+The kit's vendor measured a two-turn octagon of TopMetal2 on two dies, as a differential one-port after pad de-embedding, and published its field-solver set-up with the drawn polygons and the stack. The project copies these files by command into `tests/fixtures/` (its README names source and licence).
+
+### Geometry
+
+`layout/octagon_setup.py` writes the set-up's polygons into a GDS on the kit's layers. `checks/spiral.py` measures them and the kit's PCell drawn at the same parameters (w 12 µm, s 3 µm, d 200 µm, two turns) alike (`tests/test_octagon_setup.py`).
+
+| Figure | Set-up | PCell |
+|---|---|---|
+| turns | 2 | 2 |
+| width | 12.000 µm | 12.000 µm |
+| spacing | 3.000 µm | 3.010 µm |
+| outer extent | 254.000 µm | 254.020 µm |
+| leads | 12 µm wide, 44.4 µm apart, at x ±28.2 µm | 12 µm wide, 3 µm apart, at x ±7.5 µm |
+
+The PCell steps each turn out by one 10 nm grid step more, as at the tank. The set-up's leads stand further apart and its inner turn is open between them, so the model takes the space between the leads as its `gap` parameter (44.4 µm here, s for the PCell) in the lead pair's inductance and in the length of the inner turn. Each lead runs 57 µm from the port to the inner turn, of which 27 µm lie inside the octagon's outline and are already counted by the model's trace, so the measured part's lead is the 30 µm outside, `lead` = −1 µm beyond the PCell's 31 µm (design review DR29). The set-up's lumped port spans the gap between the two lead ends, 10 µm deep. The comparison takes the de-embedded measurement's reference plane at the same lead ends. The model's centre-line length from pin to pin agrees with the path that `layout/spiral_paths.py` traces through the drawn polygons within 0.01 % for the tank's spiral (1047.75 against 1047.85 µm), the PCell at the measured geometry (1603.85 against 1603.94 µm) and the set-up (1562.45 against 1562.46 µm), test `octagon-lengths-are-the-traced-paths`.
+
+### Fit
+
+`models/octagon.tcl` reads each die's Touchstone file through `scripts/zin.py` (scikit-rf), runs the model at every measured frequency in ngspice and prints measured and model L, R and Q side by side. The DC resistance is matched first. The dies' mean resistance at 0.1 GHz, 1.497 Ω, is met with both sheets at 0.916 of typical (16.5 and 10.1 mΩ/sq), with the vias following them. The sheet must lie inside the kit's range of both top metals, because a resistance wrong by a constant factor would otherwise hide in it. The dies are 8 % below typical here, not 3 % as the architecture estimated, since the model counts the kit's 36 vias in each block at this width (0.11 Ω in all at the dies' sheet). The set-up draws each via block as one solid block, so the dies' real via arrays are not known. Without the vias the dies would be about 1 % below typical.
+
+Then `models/fit.tcl` fits the four numbers that the kit does not give, by a Nelder–Mead search on the residuals of both dies, each weighted by its bound. The residuals are L from 1 to 4 GHz, the rise of the effective L from 1 to 8 GHz, and Q from 6.8 to 9.2 GHz with the skin depth at 8 GHz, as the benches run the model. With them goes R from 1 to 10 GHz with the skin depth at each frequency, weighted by 5 %, which sets how the crowding term grows with frequency. The numbers in the model come from a run by hand on the tree that became commit 390dd6c, which took 184 steps and left a largest weighted residual of 0.70 of its bound. A second run on commit 6cea47c, started from those numbers, stopped after 148 steps within 0.3 % of them (crowding 142.4, corner 2.857, return depth 61.42 µm) with the same residuals, so the optimum is flat there and the committed numbers stand. The model runs at 27 °C, since the measurement's temperature is not given with the data.
+
+| Number | Value | Mostly set by |
+|---|---|---|
+| c1, current sheet | 0.963 | L from 1 to 4 GHz |
+| crowding | 142.8 | R at 8 GHz against its DC value |
+| corner | 2.869 | R from 1 to 10 GHz with the skin depth at each frequency |
+| hsub, return depth | 61.52 µm | the rise of the effective L and the flat Q across the band |
+
+The comparison against each die runs in `make test` (test `octagon-model-meets-the-bounds`). Figures from the run of `.ci/run` on a clean clone of commit 6cea47c:
+
+| Figure | Bound | Die x2y7 | Die x5y8 |
+|---|---|---|---|
+| L from 1 to 4 GHz, worst | 1 % | −0.70 % at 1.0 GHz | −0.55 % at 1.0 GHz, +0.36 % at 3.6 GHz |
+| rise of the effective L from 1 to 8 GHz | the die's own ±1.5 points | 7.24 % against 7.88 % | 7.24 % against 8.02 % |
+| Q from 6.8 to 9.2 GHz, skin depth at 8 GHz, worst | 10 % | −5.83 % at 6.8 GHz | −5.32 % at 6.8 GHz, +3.5 % at 9.2 GHz |
+| resistance at 0.1 GHz, at the dies' sheet | 3 % | −0.98 % | +0.99 % |
+
+| Frequency | L measured (x2y7, x5y8) | L model | Q measured (x2y7, x5y8) | Q model, skin at 8 GHz | Q model, skin at f |
+|---|---|---|---|---|---|
+| 1 GHz | 1.674, 1.672 nH | 1.663 nH | 6.52, 6.59 | 3.95 | 6.44 |
+| 4 GHz | 1.687, 1.685 nH | 1.690 nH | 17.9, 18.0 | 14.5 | 18.1 |
+| 8 GHz | 1.806, 1.806 nH | 1.783 nH | 23.3, 22.9 | 22.8 | 22.8 |
+
+`make plots` draws `doc/octagon.png`, measured and model L and Q from 0.5 to 20 GHz, with the model both ways. With the skin depth at each frequency the model follows the measured Q within a few per cent up to 12 GHz. Above that the measured L rises faster toward the self-resonance near 25 GHz, which a lumped π model places higher. With the skin depth at 8 GHz, as the benches run it, the model meets the measurement only in the band around 8 GHz and reads Q low below it.
+
+At 8 GHz the fit puts 23 % of the measured octagon's loss in the substrate and 77 % in the metal and vias (the model's Q is 22.8, and 29.6 with the substrate's resistance taken out). The tank's spiral covers less area for its inductance, and there the substrate takes 4 %. The metal's coefficients therefore set the tank's temperature slope, and the return depth, which the fit takes from one octagon, sets the split. Both remain to be checked on a second geometry.
+
+Tests with cases just past each bound, on either side, run on tables made from a die's data (`octagon-l-bound`, `octagon-q-bound`, `octagon-rise-bound`, `octagon-dc-bound`, `octagon-sheet-range`). A missing, empty, cut or garbled Touchstone file fails with its reason, a file cut after 3.5 GHz fails the comparison for lack of frequencies, both dies give the same figures whichever is read first, and the same data in real-imaginary and in magnitude-angle form read the same. Four model copies follow the issue. With L1 scaled by 1.011 and with R1 divided by 1.11 at 8 GHz (Q about 11 % high) the comparison fails, as it must. With L1 scaled by 1.009 and with R1 divided by 1.09 (Q about 9 % high) it fails too, since the model's own error already reaches +0.36 % in L and +3.5 % in Q. These two are listed misses (T9 in the review table). A copy with R1 doubled fails on the dies' sheet, which the DC match would otherwise halve.
+
+### Scaling to the tank
+
+The tank's width of 6 µm is not measured, so the step from 12 to 6 µm rests on the model's terms. The current-sheet expression and the Greenhouse segment sum, each scaled by the same measurement, must agree at the tank within 1.5 % (design review DR27). The test `octagon-scaling-to-the-tank` takes the model's L1 over the segment sum of the drawn path from pin to pin, closed across the port (`mutual::loop` on the path that `layout/spiral_paths.py` traces). The ratio is 0.9483 at the measured octagon and 0.9781 at the tank, so the model's L at the tank is 3.1 % above what the segment sum, scaled at the octagon, gives. The bound is not met, and the test is a listed miss.
+
+The coefficients cannot close the gap. A fit of c1, c2 and c4 to 60 segment sums of two-turn octagons (w 4 to 12 µm, s 2.1 and 3 µm, d 80 to 250 µm) left ±2.7 %, and the same 2.7 % between these two geometries, because the current sheet knows the width only through the fill ratio, while the segment sum's self terms follow it. So the difference is carried as model uncertainty in fc. If the segment sum scales the width correctly, the tank's spiral on silicon has 3.1 % less L than every bench gives, and fc lies about 1.6 % higher. That exceeds the ±1 % left around the tt target of 7.96 GHz (architecture, fc centring). The EM study of a 6 µm spiral, a stretch outside CI, would decide which calculation scales right, and it stays open in `signoff/pending` with this row (shrnotch:review:dr27).
+
+The earlier second calculations at the tank's geometry stay as tests:
 
 | Figure | Model | Second calculation | Ratio |
 |---|---|---|---|
-| L of the turns | 1.2425 nH | Greenhouse segment sum of the two octagons (`sizer/greenhouse.tcl`), 1.1421 nH | 1.088, within the 10 % bound |
-| L with d and the outer diameter swapped | 1.5652 nH | 1.1421 nH | 1.370, fails the bound as it must |
-| Q at 8 GHz | 9.81 | ωL/Rs from the closed-form skin resistance, with the segment sum's L and length, 9.34 | 1.050, bound 15 % |
-| Oxide capacitance of the spiral | 22.6 fF | Magic's capacitance of the bare spiral, 22.1 fF, from signoff's pex in a probe run outside the project | 1.02 |
+| L of the turns | 1.1176 nH | Greenhouse sum of the two closed octagons (`sizer/greenhouse.tcl`), 1.1421 nH | 0.979, within the 10 % bound |
+| L with d and the outer diameter swapped | 1.4076 nH | 1.1421 nH | 1.233, fails the bound as it must |
+| Q at 8 GHz, one port on ground | 14.16 | ωL/R by hand from the segment sum's L and lengths, the same skin, crowding and via terms, 15.77 | 0.898, bound 15 % |
 
-The model's L sits 8.8 % above the segment sum, close to the bound. The segment sum treats each turn as a closed octagon and leaves out the crossover and the leads, so part of the gap is the sum's and part is the current-sheet expression's at this hollow spiral (fill ratio 0.097). The 10 % bound still catches the diameter swap (+37 %) and any factor of 2. If the segment sum is the closer of the two, the tank on silicon resonates about 4 % higher than every bench says, since the benches and the sizer share the model. The EM study of one spiral would decide it, and until then that much of the fc window is at risk (design review T4).
-
-The model's Q falls from 12.4 at the low sheets of bcs to 9.8 typical and 8.3 at the high sheets of wcs, and from 11.6 at −40 °C to 8.1 at 125 °C, a ratio of 1.44 (`inductor2.test`).
+The hand value of Q leaves out the oxide, substrate and turn-to-turn capacitance, which take about 11 % off the model's Q at 8 GHz. The model's L was 8.8 % above the segment sum before the calibration (design review T4). The calibration fixed its absolute value on silicon, so what remains of T4 is the scaling above. The oxide capacitance is now a strip with its fringe, 106 fF under the tank's spiral, where the earlier parallel plate gave 22.6 fF. The kit's Magic coefficients for TopMetal2 over the substrate (3.233 aF/µm² and 31.175 aF/µm an edge) give 82 aF/µm for a lone 6 µm strip against the 98 aF/µm of the strip formula. In series with the substrate the oxide's share of the port capacitance is small, so the split between them rests on the fitted return depth.
 
 ## Layout
 
@@ -54,7 +113,7 @@ The model's Q falls from 12.4 at the low sheets of bcs to 9.8 typical and 8.3 at
 
 ## Extraction
 
-Magic cannot extract an inductor, so `make pex` writes the tank's netlist (`layout/pex.tcl`). It removes the spiral from the layout, extracts the rest with Magic's capacitance extraction, flat, and puts the spiral back as one `inductor2` line with the geometry of the PCell's label. The lead length is measured on the drawn layout by `layout/spiral_place.py` as the longer of the two TopMetal1 strips that carry on past the PCell's lead ends, 4.25 µm. The model adds it to the PCell's own 31 µm. The lead pair and the PCell's leads add 21.2 pH, 1.7 % of L, which lowers fc by 0.8 % (design review DR12). The wiring from Ct to the pair runs on Metal5 over a few µm and is not counted as inductance.
+Magic cannot extract an inductor, so `make pex` writes the tank's netlist (`layout/pex.tcl`). It removes the spiral from the layout, extracts the rest with Magic's capacitance extraction, flat, and puts the spiral back as one `inductor2` line with the geometry of the PCell's label. The lead length is measured on the drawn layout by `layout/spiral_place.py` as the longer of the two TopMetal1 strips that carry on past the PCell's lead ends, 4.25 µm. The model adds it to the PCell's own 31 µm. The lead pair and the PCell's leads add 21.3 pH, 1.9 % of L, which lowers fc by 0.9 % (design review DR12). The wiring from Ct to the pair runs on Metal5 over a few µm and is not counted as inductance.
 
 Two nodes of the extraction, the bodies of the two rhigh, are reached only by capacitors. They have no DC path, so ngspice's operating point fell back to a transient run. `make pex` leaves their 2.6 fF out and says so in the netlist. The netlist holds only kit devices, capacitors and the spiral, and signoff takes it as the tank's extraction. It holds 156.7 fF of wiring (sign-off run of `.ci/run` on a clean clone of commit 4575d5f). Magic finds 178.1 fF on the whole tank with the spiral's metal counted as wiring, as signoff printed in a scratch run with the capacitors taken out of a copy of the netlist, so the rule that the netlist hold at least half of it is met. signoff's LVS of the tank runs the kit's KLayout deck, which extracts the spiral as a device.
 
@@ -64,16 +123,16 @@ Two nodes of the extraction, the bodies of the two rhigh, are reached only by ca
 
 | Corner | T (°C) | VDD (V) | fc0 (GHz) | fc (GHz) | Q0 | Qe | r | IDD (µA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1.2 | 7.909 | 7.772 | 9.71 | 21.7 | 0.553 | 136 |
-| ss_wcs | 125 | 1.08 | 7.722 | 7.569 | 6.54 | 11.9 | 0.448 | 223 |
-| ff_bcs | −40 | 1.32 | 8.100 | 7.971 | 14.68 | 61.7 | 0.762 | 100 |
-| ss_bcs | −40 | 1.08 | 8.130 | 8.006 | 14.73 | 48.4 | 0.696 | 82 |
-| ff_wcs | 125 | 1.32 | 7.689 | 7.539 | 6.54 | 12.8 | 0.490 | 253 |
-| sf | 27 | 1.2 | 7.899 | 7.765 | 9.70 | 21.5 | 0.549 | 135 |
-| fs | 27 | 1.2 | 7.916 | 7.778 | 9.72 | 22.2 | 0.563 | 137 |
+| tt | 27 | 1.2 | 8.218 | 8.089 | 15.24 | 85.7 | 0.822 | 136 |
+| ss_wcs | 125 | 1.08 | 8.030 | 7.888 | 9.33 | 23.8 | 0.608 | 223 |
+| ff_bcs | −40 | 1.32 | 8.411 | 8.286 | 22.13 | 264 | 0.916 | 100 |
+| ss_bcs | −40 | 1.08 | 8.441 | 8.321 | 22.19 | 2223 | 0.990 | 82 |
+| ff_wcs | 125 | 1.32 | 7.996 | 7.859 | 9.35 | 27.9 | 0.664 | 253 |
+| sf | 27 | 1.2 | 8.208 | 8.082 | 15.22 | 82.8 | 0.816 | 135 |
+| fs | 27 | 1.2 | 8.226 | 8.094 | 15.25 | 93.4 | 0.837 | 137 |
 
-Extracted netlist, sign-off run of `.ci/run` on a clean clone of commit 4575d5f. IDD is the supply current with the pair on.
+Extracted netlist, sign-off run of `.ci/run` on a clean clone of commit 6cea47c. IDD is the supply current with the pair on.
 
-At tt the tank's Q0 is the spiral's. The model gives 9.81 at 8 GHz, and with R1 held at its 8 GHz value that is 9.70 at 7.909 GHz, against 9.71 measured. The closed-form value of the spiral alone is 9.34, 4 % lower, since it takes the segment sum's lower L. With the model's 1.2637 nH, fc0 implies 320 fF across the tank. Ct gives 171 fF, and the rest is the pair with its bias off, the wiring and the spiral's oxide. On the schematic the same bench gives 8.699 GHz and 265 fF, so the extraction adds about 55 fF across the tank, most of it the MIM bottom plates and the pair's tank wiring.
+The calibrated model moved every row. At tt, fc0 rose by 3.9 % from 7.909 GHz and Q0 from 9.71 to 15.24, since the model's L fell by 10 % and its resistance at 8 GHz by 42 %, while its shunt grew. The spiral alone, driven across its ports, has a Q of 14.7 at 8 GHz, so at tt the tank's Q0 is still mostly the spiral's. With the model's 1.1397 nH, fc0 implies 329 fF across the tank. Ct gives 171 fF, and the rest is the pair with its bias off, the wiring and the spiral's own shunt.
 
-Q0 spreads from 6.5 to 14.7 over the corners. The metal sheet and the temperature move it together, since wcs runs hot and bcs cold. This is the spread that DR4 asked the model to carry. With the untrimmed stand-in reference, r runs from 0.45 to 0.76, lowest where Q0 is lowest. Holding r is the trim's job (the bias cell, build order 4), not the tank's.
+Q0 spreads from 9.3 to 22.2 over the corners. The metal sheet, the vias and the temperature move it together, since wcs runs hot and bcs cold. This is the spread that DR4 asked the model to carry. With the untrimmed stand-in reference, r runs from 0.61 to 0.99, and at ss_bcs the tank is 1 % short of oscillation. Holding r is the trim's job (the bias cell, build order 4), and the trim range will have to take r down by this much at the cold, low-metal corners as well as up at the hot ones.
