@@ -1,5 +1,5 @@
-# Fits the four numbers of models/inductor2.spice that the kit does not give to the kit
-# vendor's measured octagon, and prints them. Run by hand after a change of the model's form:
+# CI does not run this fit. After a change of the model's form, run it and put the
+# numbers it prints into models/inductor2.spice:
 #   tclsh models/fit.tcl
 package require math::optimize
 source [file join [file dirname [file normalize [info script]]] octagon.tcl]

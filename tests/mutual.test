@@ -135,7 +135,7 @@ proc beside {length distance} {
     expr {2e-7*$length*(log($length/$distance + sqrt(1 + ($length/$distance)**2)) - sqrt(1 + ($distance/$length)**2) + $distance/$length)}
 }
 
-test mutual-loop-of-a-rectangle {a 200 by 100 um rectangle of 6 um strip against the partial inductances by hand, within 1e-9} -body {
+test mutual-loop-of-a-rectangle {a 200 by 100 um rectangle of 6 um strip against Grover's partial inductances worked out in the test, within 1e-9} -body {
     set hand [expr {2*[bar 200e-6 6e-6] + 2*[bar 100e-6 6e-6] - 2*[beside 200e-6 100e-6] - 2*[beside 100e-6 200e-6]}]
     set forward [mutual::loop {0 0 200 0 200 100 0 100} 6e-6]
     set backward [mutual::loop {0 100 200 100 200 0 0 0} 6e-6]

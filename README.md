@@ -23,7 +23,7 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `layout/pair.tcl`, `layout/draw.tcl` | Magic layout of the pair and the drawing procedures that every cell layout shares, built by `make layout` |
 | `benches/pair_op.sp`, `pair_settle.sp`, `pair_tone.sp` | operating point, headroom and gm/ID (smallest headroom picked by `benches/headroom.tcl`), start-up and supply step, strong tone with the stand-in tank set to r = 0.9 (`doc/pair_tone.md`), each with a stand-in reference current |
 | `models/inductor2.spice` | the spiral model, calibrated on the kit vendor's measured octagon, with the corners' metal sheets and TopVia2, see `doc/tank.md` |
-| `models/octagon.tcl`, `models/fit.tcl`, `scripts/zin.py`, `layout/octagon_setup.py` | the model against both measured dies (run in `make test`), the fit of its four numbers (run by hand), the Touchstone reader (scikit-rf) and the set-up's polygons as GDS |
+| `models/octagon.tcl`, `models/fit.tcl`, `scripts/zin.py`, `layout/octagon_setup.py` | the model against both measured dies (run in `make test`), the fit of its four numbers (run on demand, outside CI), the Touchstone reader (scikit-rf) and the set-up's polygons as GDS |
 | `scripts/plot_octagon.py` | `make plots`, measured and model L and Q of the octagon into `doc/octagon.png` |
 | `cells/tank.spice`, `layout/tank.tcl`, `layout/spiral.py` | tank cell (spiral, Ct, pair); the spiral is the kit's PCell drawn by KLayout and read into Magic |
 | `layout/pex.tcl`, `layout/spiral_place.py` | `make pex`, each cell's own extraction with the spirals as inductor2 and their measured lead lengths, and beside it a file of K lines for the spirals' mutual inductance |

@@ -59,7 +59,7 @@ The PCell steps each turn out by one 10 nm grid step more, as at the tank. The s
 
 `models/octagon.tcl` reads each die's Touchstone file through `scripts/zin.py` (scikit-rf), runs the model at every measured frequency in ngspice and prints measured and model L, R and Q side by side. The DC resistance is matched first. The dies' mean resistance at 0.1 GHz, 1.497 Ω, is met with both sheets at 0.916 of typical (16.5 and 10.1 mΩ/sq), with the vias following them. The sheet must lie inside the kit's range of both top metals, because a resistance wrong by a constant factor would otherwise hide in it. The dies are 8 % below typical here, not 3 % as the architecture estimated, since the model counts the kit's 36 vias in each block at this width (0.11 Ω in all at the dies' sheet). The set-up draws each via block as one solid block, so the dies' real via arrays are not known. Without the vias the dies would be about 1 % below typical.
 
-Then `models/fit.tcl` fits the four numbers that the kit does not give, by a Nelder–Mead search on the residuals of both dies, each weighted by its bound. The residuals are L from 1 to 4 GHz, the rise of the effective L from 1 to 8 GHz, and Q from 6.8 to 9.2 GHz with the skin depth at 8 GHz, as the benches run the model. With them goes R from 1 to 10 GHz with the skin depth at each frequency, weighted by 5 %, which sets how the crowding term grows with frequency. The numbers in the model come from a run by hand on the tree that became commit 390dd6c, which took 184 steps and left a largest weighted residual of 0.70 of its bound. A second run on commit 6cea47c, started from those numbers, stopped after 148 steps within 0.3 % of them (crowding 142.4, corner 2.857, return depth 61.42 µm) with the same residuals, so the optimum is flat there and the committed numbers stand. The model runs at 27 °C, since the measurement's temperature is not given with the data.
+Then `models/fit.tcl` fits the four numbers that the kit does not give, by a Nelder–Mead search on the residuals of both dies, each weighted by its bound. The residuals are L from 1 to 4 GHz, the rise of the effective L from 1 to 8 GHz, and Q from 6.8 to 9.2 GHz with the skin depth at 8 GHz, as the benches run the model. With them goes R from 1 to 10 GHz with the skin depth at each frequency, weighted by 5 %, which sets how the crowding term grows with frequency. The numbers in the model come from a run outside CI on the tree that became commit 390dd6c, which took 184 steps and left a largest weighted residual of 0.70 of its bound. A second run on commit 6cea47c, started from those numbers, stopped after 148 steps within 0.3 % of them (crowding 142.4, corner 2.857, return depth 61.42 µm) with the same residuals, so the optimum is flat there and the committed numbers stand. The model runs at 27 °C, since the measurement's temperature is not given with the data.
 
 | Number | Value | Mostly set by |
 |---|---|---|
@@ -101,7 +101,7 @@ The earlier second calculations at the tank's geometry stay as tests:
 |---|---|---|---|
 | L of the turns | 1.1176 nH | Greenhouse sum of the two closed octagons (`sizer/greenhouse.tcl`), 1.1421 nH | 0.979, within the 10 % bound |
 | L with d and the outer diameter swapped | 1.4076 nH | 1.1421 nH | 1.233, fails the bound as it must |
-| Q at 8 GHz, one port on ground | 14.16 | ωL/R by hand from the segment sum's L and lengths, the same skin, crowding and via terms, 15.77 | 0.898, bound 15 % |
+| Q at 8 GHz, one port on ground | 14.16 | ωL/R worked out in the test from the segment sum's L and lengths with the same skin, crowding and via terms, 15.77 | 0.898, bound 15 % |
 
 The hand value of Q leaves out the oxide, substrate and turn-to-turn capacitance, which take about 11 % off the model's Q at 8 GHz. The model's L was 8.8 % above the segment sum before the calibration (design review T4). The calibration fixed its absolute value on silicon, so what remains of T4 is the scaling above. The oxide capacitance is now a strip with its fringe, 106 fF under the tank's spiral, where the earlier parallel plate gave 22.6 fF. The kit's Magic coefficients for TopMetal2 over the substrate (3.233 aF/µm² and 31.175 aF/µm an edge) give 82 aF/µm for a lone 6 µm strip against the 98 aF/µm of the strip formula. In series with the substrate the oxide's share of the port capacitance is small, so the split between them rests on the fitted return depth.
 
