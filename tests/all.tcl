@@ -5,7 +5,7 @@ configure -testdir [file dirname [file normalize [info script]]] -tmpdir [file j
 file mkdir [configure -tmpdir]
 
 # runAllTests clears the counts when it ends, so keep the last ones it reports.
-set counts {}
+set counts {0 0}
 proc ::tcltest::cleanupTestsHook {} {
     set ::counts [list $::tcltest::numTests(Passed) $::tcltest::numTests(Failed)]
 }

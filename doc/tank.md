@@ -33,7 +33,7 @@ The kit has no inductor model, so `models/inductor2.spice` gives one, with the p
 
 The sheets come from the corners' rsh_tm1 and rsh_tm2, with the typical 18 and 11 mΩ/sq when no corner sets them. TopVia2 follows the same corner, as in the kit's Magic extraction styles, at 0.5, 1.1 and 2.2 Ω a via for 7, 11 and 15 mΩ/sq of TopMetal2, linear between. The temperature coefficients are the kit's, 3700 ppm/K for TopMetal1 and 3800 ppm/K for TopMetal2 (the kit's process specification, section Resistances, Line Width Deltas, Temperature Coefficients), and the vias are given TopMetal2's, as the specification gives none for them. The skin depth and the crowding are taken at the parameter fskin, 8 GHz, in every analysis. A resistance that follows ngspice's `hertz` makes ngspice solve the operating point again at every AC point, which with the pair off gave a ragged response (design review T1).
 
-Over the corners the spiral's R1 at 8 GHz is 2.83 Ω at bcs, 3.64 Ω typical and 4.69 Ω at wcs, and 3.10 Ω at −40 °C and 4.46 Ω at 125 °C. Driven across its ports with the substrate on ground, the spiral alone has a Q at 8 GHz of 17.2 at −40 °C, 14.7 at 27 °C and 12.1 at 125 °C, a fall of 1.42 (ngspice runs of the model, outside the project's tests).
+Over the corners the spiral's R1 at 8 GHz is 2.83 Ω at bcs, 3.64 Ω typical and 4.69 Ω at wcs, and 3.10 Ω at −40 °C and 4.46 Ω at 125 °C (`spiral::elements` on commit 6cea47c, which test `inductor2-sizer-is-the-model` holds equal to the model). Driven across its ports with the substrate on ground, the spiral alone has a Q at 8 GHz of 17.2 at −40 °C, 14.7 at 27 °C and 12.1 at 125 °C, a fall of 1.42 (ngspice runs of the model, outside the project's tests).
 
 `sizer/spiral.tcl` holds the same equations for the sizer and reads the fitted and kit numbers from the model file, so that they stand in one place. The test `inductor2-sizer-is-the-model` holds every element of the Tcl model to ngspice's within 1e-6 at three geometries, typical at 27 °C and wcs at 125 °C, and `inductor2-kit-numbers` holds the model's coefficients, via resistance, thicknesses, isolator and substrate to the text of the kit's process specification.
 
@@ -85,7 +85,7 @@ The comparison against each die runs in `make test` (test `octagon-model-meets-t
 
 `make plots` draws `doc/octagon.png`, measured and model L and Q from 0.5 to 20 GHz, with the model both ways. With the skin depth at each frequency the model follows the measured Q within a few per cent up to 12 GHz. Above that the measured L rises faster toward the self-resonance near 25 GHz, which a lumped π model places higher. With the skin depth at 8 GHz, as the benches run it, the model meets the measurement only in the band around 8 GHz and reads Q low below it.
 
-At 8 GHz the fit puts 23 % of the measured octagon's loss in the substrate and 77 % in the metal and vias (the model's Q is 22.8, and 29.6 with the substrate's resistance taken out). The tank's spiral covers less area for its inductance, and there the substrate takes 4 %. The metal's coefficients therefore set the tank's temperature slope, and the return depth, which the fit takes from one octagon, sets the split. Both remain to be checked on a second geometry.
+At 8 GHz the fit puts 23 % of the measured octagon's loss in the substrate and 77 % in the metal and vias (the model's Q is 22.8, and 29.6 with the substrate's resistance taken out, in ngspice runs of the model on commit 6cea47c outside the project's tests). The tank's spiral covers less area for its inductance, and there the substrate takes 4 %. The metal's coefficients therefore set the tank's temperature slope, and the return depth, which the fit takes from one octagon, sets the split. Both remain to be checked on a second geometry.
 
 Tests with cases just past each bound, on either side, run on tables made from a die's data (`octagon-l-bound`, `octagon-q-bound`, `octagon-rise-bound`, `octagon-dc-bound`, `octagon-sheet-range`). A missing, empty, cut or garbled Touchstone file fails with its reason, a file cut after 3.5 GHz fails the comparison for lack of frequencies, both dies give the same figures whichever is read first, and the same data in real-imaginary and in magnitude-angle form read the same. Four model copies follow the issue. With L1 scaled by 1.011 and with R1 divided by 1.11 at 8 GHz (Q about 11 % high) the comparison fails, as it must. With L1 scaled by 1.009 and with R1 divided by 1.09 (Q about 9 % high) it fails too, since the model's own error already reaches +0.36 % in L and +3.5 % in Q. These two are listed misses (T9 in the review table). A copy with R1 doubled fails on the dies' sheet, which the DC match would otherwise halve.
 
