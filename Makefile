@@ -6,10 +6,20 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 # spiral geometry, read from the tank schematic
 spiral = $(shell sed -n 's/.*inductor2.* $(1)=\([0-9.]*\)u\{0,1\}.*/\1/p' cells/tank.spice)
 
-.PHONY: size tables netlists layout pex views test check-spiral signoff check datasheet crossings plots
+.PHONY: size trend tables netlists layout pex views test check-spiral signoff check datasheet crossings plots
 
-size tables netlists views datasheet crossings:
+netlists views datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
+
+size:
+	tclsh sizer/shrnotch.tcl size configs/wide.tcl
+
+trend:
+	tclsh sizer/shrnotch.tcl trend configs/wide.tcl
+
+# The tables are committed; this remakes them from the kit's models.
+tables:
+	tclsh sizer/tables.tcl -jobs 4
 
 layout: build/gds/pair.gds build/gds/tank.gds build/gds/spiral_pair.gds
 

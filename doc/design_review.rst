@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, and T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, and S1 to S7 while building the sizer's first part.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -232,3 +232,38 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - low
      - None in the model, whose fit weights each bound alike. Cases just past each bound run on tables made from a die's data instead, and the copies stay in.
      - Tests ``octagon-model-copy-l-1009-passes`` and ``octagon-model-copy-q-9-passes``, listed misses, run apart by ``tests/all.tcl`` and printed without failing the suite.
+   * - S1
+     - The pair's capacitance across the tank taken as (Cgg + Cdd)/2 of each device leaves out the gate-drain coupling of the cross-coupled devices, which the differential swing sees at twice the node voltage. For the wide pair (24 and 48 fingers at 50 µA a side) that gives 68.3 fF where the whole admittance gives 103.1 fF, so the tank's fc would come out about 5 % high against ngspice, past the proof's 3 %.
+     - high
+     - The tables carry Cgd and Cdg with the overlaps, and ``pair::y`` solves the pair's nodes with them, the NMOS gates through Ck and Rb.
+     - Test ``pair-capacitance-gate-drain`` and the fc of ``proof-narrow`` and ``proof-wide``.
+   * - S2
+     - In the first critical-gm bench, ``let grew = late > early`` redirected the output of ``let`` to a file named ``early``, since ``>`` in an ngspice control line is a redirect. Every step then read as decaying, and the bench put the critical gm of the first wide sizing at 5.323 mS where the sizer gave 2.647 mS.
+     - high
+     - The comparison is written ``gt``. A growth fast enough to limit before the early window also counts, since its early envelope lies above the kick's.
+     - The gm_crit figure of ``proof-narrow`` and ``proof-wide``.
+   * - S3
+     - The proof benches' operating point fell into gmin stepping at every run, and at one tail current of the wide sizing (about 137 µA) it looped without end on rhigh's vmax warnings and wrote 2.3 GB of output.
+     - high
+     - The proof tank starts the operating point at the sizer's own (``.nodeset`` of VTN, the tank's DC level and the NMOS gates), and the bisection changes the tail with ``alter`` instead of parsing the circuit again.
+     - ``tests/proof.test`` ends, and no run folder of it shows gmin stepping (run on the working tree before the commit of the sizer).
+   * - S4
+     - At a gm/ID of 16 the sizer put 12 NMOS fingers in the wide pair. Its gm/ID over the weak-inversion value falls to 0.555 at 125 °C with 1.72 times the current (the stand-in reference's rise from 27 °C), below the 0.618 of pair_gm_id (DR7).
+     - medium
+     - The sizer prints that ratio at 27 and 125 °C and marks it when it is below 0.618. Both configurations take a gm/ID of 20, which gives 24 fingers in the wide pair and 0.709.
+     - The output of ``make size``. No test holds the configurations to it, and the window of issue 13 will size the current over temperature from the bias.
+   * - S5
+     - The planted bug that swaps L and C in the tank's admittance is caught only because the faulted sizer stops, since the swapped tank has no peak of |Z| between 4 and 14 GHz. No figure of the comparison is reached.
+     - low
+     - None. A swap that leaves a resonance in the sweep cannot be drawn in the admittance, where L and C appear only as ωL and ωC, without also moving the resonance far outside it.
+     - Test ``fault-sizer_lc_swapped``, which says whether the sizer stopped or a figure failed.
+   * - S6
+     - For the narrow configuration the finger count swung between two even counts from one round to the next, and the loop ended after 30 rounds without a sizing.
+     - medium
+     - A count that comes back is taken as a swing, and the larger of the two is kept for the rounds that follow.
+     - Test ``proof-narrow``, which sizes the narrow configuration first.
+   * - S7
+     - ``scripts/install.sh`` checked for tcllib by piping ``package require`` into tclsh, which goes on after an error read from stdin and exits 0, so a machine without tcllib would not have been given it.
+     - medium
+     - The check hands tclsh its script as a file, and asks for every tcllib package that the sizer and the tests load.
+     - Tried by hand here, a missing package now exits 1. No test holds it, since CI's machine has tcllib.

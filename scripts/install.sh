@@ -14,7 +14,10 @@ fi
 
 packages=()
 command -v make >/dev/null || packages+=(make)
-echo 'package require math::special' | tclsh >/dev/null 2>&1 || packages+=(tcllib)
+command -v patch >/dev/null || packages+=(patch)
+# tclsh reading a script from stdin goes on after an error, so the script is given as a file.
+tclsh <(printf 'package require %s\n' math::special math::complexnumbers math::interpolate cmdline) >/dev/null 2>&1 \
+    || packages+=(tcllib)
 if [ ${#packages[@]} -gt 0 ]; then
     apt-get update -qq
     apt-get install -y -qq "${packages[@]}"

@@ -2,14 +2,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+source [file join $root benches ngspice.tcl]
+
 proc kit {} {
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]]} {
-        error "the ihp-sg13g2 kit is not under PDK_ROOT"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    return [ngspice::kit]
 }
 
 proc read_file {path} {
@@ -36,23 +32,7 @@ proc bench_deck {bench process temp vdd} {
 }
 
 proc run_deck {folder deck} {
-    file mkdir $folder
-    file copy -force [file join [kit] .spiceinit] [file join $folder .spiceinit]
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    set saved [array get ::env PDK]
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    unset ::env(PDK)
-    array set ::env $saved
-    if {$status} {
-        error "ngspice failed in $folder: [string range $output end-1500 end]"
-    }
-    return $output
+    return [ngspice::run $folder $deck]
 }
 
 # name = value lines, the last one of each name

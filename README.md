@@ -6,8 +6,8 @@ shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the metho
 
 | Command | What it does |
 |---|---|
-| `make size` | the main job, sizing of the wide configuration (the sizer is not built yet, so it stops with a message) |
-| `make check` | builds the layouts and the tank's extraction, runs the spiral check and the own tests (`tclsh tests/all.tcl` and pytest) and runs `signoff run signoff/notch.toml` whole |
+| `make size` | the main job, sizing of the tank and pair of the wide configuration (`configs/wide.tcl`), printed and written to `build/sizer/` |
+| `make check` | builds the layouts and the tank's extraction, runs the spiral check and the own tests (`tclsh tests/all.tcl`, which includes the sizer's proof against ngspice, and pytest) and runs `signoff run signoff/notch.toml` whole |
 
 `.ci/run` installs what the flow needs (`scripts/install.sh`), runs `make check` with an empty HOME and prints `signoff/pending`.
 
@@ -32,7 +32,10 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `sizer/mutual.tcl`, `layout/spiral_paths.py`, `layout/spiral_sense.py` | mutual inductance of drawn spirals by the segment sum on their traced centre lines, the dipole estimate from each spiral's winding sense, and the self-inductance of a drawn path closed across its port, see `doc/mutual.md` and `doc/tank.md` |
 | `cells/spiral_pair.spice`, `layout/spiral_pair.tcl`, `benches/spiral_pair_ac.sp` | two-spiral test cell and its bench, which prints the split of the two coupled resonances |
 | `benches/tank_ac.sp` | fc, unloaded and enhanced Q of the tank |
-| bias, section, notch, sizer, views | not built yet, each listed in `signoff/pending` |
+| `sizer/shrnotch.tcl`, `sizer/*.tcl` | the sizer, `package require shrnotch`, with `size` and `trend` for a configuration in `configs/`; tank and pair so far, see `doc/sizer.md` |
+| `sizer/tables.tcl`, `sizer/tables/` | `make tables`, the device tables of the kit's low-voltage MOS that the sizer reads, committed with their generator |
+| `benches/proof/` | tank-level proof benches (fc, Q0, Qe, critical gm) that read the sizer's .param file, and `proof.tcl`, which compares them with the sizer |
+| bias, section, notch, the sizer's network and window, views | not built yet, each listed in `signoff/pending` |
 
 ## Layout of the repository
 
@@ -42,8 +45,9 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `layout/` | Magic Tcl per cell, KLayout Python for the spiral |
 | `models/` | the spiral model, its comparison with the measured octagon and its fit |
 | `checks/` | own layout checks (KLayout Python) |
-| `sizer/` | the sizer's Tcl, so far the spiral model's elements and the Greenhouse sums of self and mutual inductance, on closed octagons and on drawn paths |
-| `benches/` | ngspice decks and their post-scripts |
+| `sizer/` | the sizer's Tcl package and command line, its device tables, the spiral model's elements and the Greenhouse sums of self and mutual inductance |
+| `configs/` | the sizer's configurations, `narrow.tcl` and `wide.tcl` |
+| `benches/` | ngspice decks and their post-scripts, `proof/` for the sizer's proof |
 | `signoff/` | `notch.toml`, the locked limits and `pending` |
 | `doc/` | design notes and the review table |
 | `tests/` | tcltest tests run by `tests/all.tcl`, pytest tests of the KLayout scripts, `cases/` for own inputs (`spirals.py` draws the GDS cases into `build/tests/cases`, run by `make test` and when pytest starts), `fixtures/` for files from elsewhere (the measured octagon, its set-up and the kit's process specification, see its README), `faults/` for planted bugs |
