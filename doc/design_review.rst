@@ -246,7 +246,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The proof benches' operating point fell into gmin stepping at every run, and at one tail current of the wide sizing (about 137 µA) it looped without end on rhigh's vmax warnings and wrote 2.3 GB of output.
      - high
      - The proof tank starts the operating point at the sizer's own (``.nodeset`` of VTN, the tank's DC level and the NMOS gates), and the bisection changes the tail with ``alter`` instead of parsing the circuit again.
-     - ``tests/proof.test`` ends, and no run folder of it shows gmin stepping (run on the working tree before the commit of the sizer).
+     - ``tests/proof.test`` ends in the ``.ci/run`` on a clean clone of commit 3564ccb. That no run folder shows gmin stepping was read here on a run before the commit, and no test holds it.
    * - S4
      - At a gm/ID of 16 the sizer put 12 NMOS fingers in the wide pair. Its gm/ID over the weak-inversion value falls to 0.555 at 125 °C with 1.72 times the current (the stand-in reference's rise from 27 °C), below the 0.618 of pair_gm_id (DR7).
      - medium

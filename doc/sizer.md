@@ -76,4 +76,4 @@ fc falls by 7.0 % from 10 to 20 fingers and by 11.1 % from 20 to 40 in the sizer
 
 ## Runs
 
-The figures of this note come from `tclsh tests/proof.test`, run on the working tree that became the sizer's commit, which prints every comparison, both planted bugs and the trend.
+The figures of this note come from `tests/proof.test` in the `.ci/run` on a clean clone of commit 3564ccb, which prints every comparison, both planted bugs and the trend, and from `make size` and `make trend` on that commit. The ratio of 68 to 103 fF in the section on sizing was worked out with `pair::capacitance` on the wide pair, with and without its gate-drain terms.
