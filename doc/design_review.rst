@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, and S1 to S7 while building the sizer's first part.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, and M1 is the pair's headroom under mismatch, found at review.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -267,3 +267,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - medium
      - The check hands tclsh its script as a file, and asks for every tcllib package that the sizer and the tests load.
      - Tried by hand here, a missing package now exits 1. No test holds it, since CI's machine has tcllib.
+   * - M1
+     - In 300 mismatch samples of ``pair_op`` on the extracted pair at ss_bcs, −40 °C and 1.08 V, the feed PMOS XMRF's headroom falls to 49.6 mV, below the 50 mV of pair_headroom, which is held only at nominal (65.4 mV, σ 5.0 mV). At ff_bcs, 125 °C and 1.08 V the least is 54.8 mV. The spread is that of BIAS, and most of it is the threshold mismatch of the four-finger replica diode XMRN. The IREF mirror adds the rest.
+     - high
+     - Not made yet. Row pair_headroom_mc holds the 3σ of 40 samples at both crossings. It is met on the pair as it is (54.2 and 55.9 mV), so the pending row keeps the 300-sample miss. On the schematic a replica at four times IREF cut σ to 3.3 mV, with a least of 54.4 mV in 300 samples (``doc/pair.md``). Its layout is the next step.
+     - open: ``shrnotch:mc:pair_headroom``. Figures from ``signoff sim`` runs of 300 and 40 samples on the extracted pair before commit. The row pair_headroom_mc runs in every ``signoff run``.

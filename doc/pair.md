@@ -68,6 +68,30 @@ The bias starts and settles without a loop. After a 10 ns supply ramp and after 
 
 Under a strong tone the tail holds the average current and the pair no longer latches. That is review case R3, described in `doc/pair_tone.md` and held by the row pair_release.
 
+## Headroom under mismatch
+
+pair_headroom holds the smallest headroom at 50 mV only at nominal. With mismatch the feed PMOS XMRF misses it. In `signoff sim signoff/notch.toml pair_op --samples 300` on the extracted cell (its fixed seeds), the two crossings of least headroom gave the ranges below.
+
+| Crossing | Nominal (mV) | 300 samples (mV) | σ (mV) | Device |
+|---|---|---|---|---|
+| ss_bcs, −40 °C, 1.08 V | 65.4 | 49.6 to 81.4 | 5.0 | XMRF |
+| ff_bcs, 125 °C, 1.08 V | 60.0 | 54.8 to 63.7 | 1.3 | the tail copy XMRT, then the tail |
+
+XMRF's headroom is VDD − BIAS less its Vdsat. Over the 300 samples at ss its correlation with BIAS is −0.999. So the spread is the spread of BIAS (σ 5.0 mV), and not that of XMRF's own Vdsat. BIAS is the replica diode XMRN's Vgs on top of VTR. VTR spreads by only 1.75 mV and correlates with the headroom at −0.42. The current into the stack, read on the twin of the IREF diode, correlates at −0.23. Most of the spread therefore comes from XMRN, four fingers of 1.2 × 0.13 µm, whose threshold mismatch passes straight into BIAS. The IREF mirror adds the rest.
+
+The row pair_headroom_mc holds mean − 3σ of 40 fixed-seed samples at 50 mV, at ss_bcs and ff_bcs, at −40 and 125 °C and 1.08 V. On the pair as it is, it is met. At ss_bcs, −40 °C it gives 54.2 mV, because the 40 samples spread less than the 300 do (σ about 3.7 mV). At ff_bcs, 125 °C it gives 55.9 mV. These come from `signoff sim` with `--samples 40` on the extracted cell, run here before commit. The row therefore does not show the miss, and the pending row shrnotch:mc:pair_headroom holds it until the smallest of 300 samples clears 50 mV at both crossings.
+
+Three changes to the schematic were tried in scratch copies with `signoff sim ... --schematic --samples 300` at ss_bcs, −40 °C, 1.08 V. On the schematic the cell as it is gives 48.6 to 79.9 mV (σ 5.3). The tail keeps 24 fingers, so the tail still carries 12 × IREF in each case.
+
+| Change | 300 samples (mV) | σ (mV) | Extra supply current |
+|---|---|---|---|
+| none | 48.6 to 79.9 | 5.3 | none |
+| replica current 2 × IREF: XMRN 8 fingers, XMRT 4, XMRF 16 | 52.0 to 75.4 | 4.1 | IREF |
+| replica current 4 × IREF: XMRN 16 fingers, XMRT 8, XMRF 32 | 54.4 to 74.3 | 3.3 | 3 × IREF |
+| the same, with XMRR and XMRF at L 0.6 µm and twice the width | 54.8 to 71.1 | 2.9 | 3 × IREF |
+
+The spread falls more slowly than the area grows. XMRN must stay at the pair's length and current density, so that VTN stays at VTR. The margin gained is set by its threshold mismatch at L 0.13 µm. The nominal headroom stays near 65 mV in every case. Widening XMRF alone cannot add much, since at 6.7 µA it is close to weak inversion, where Vdsat no longer falls. Lowering BIAS through VTR would take the tail's margin at ff_bcs, which the issue forbids. The four-times replica is the candidate for the next change. Its layout, with the wider tail row and mirror row, is not drawn yet.
+
 ## Checks of the benches
 
 `benches/pair_op.sp` cannot probe the cell's devices by name on an extracted netlist, so it holds a twin of each device at the cell's node voltages and reads Vdsat, gm and the currents from the twins. signoff notes them as kit devices in no layout. `tests/pair_op.test` checks that every cell device has a twin of its size, and in a second ngspice run on the schematic compares each twin's Vdsat, drain current and gm with those of the device in the cell, within 1 %, at tt, 27 °C, 1.2 V and at ss, 125 °C, 1.08 V. It also checks that the bench prints a headroom for every device.
