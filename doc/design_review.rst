@@ -266,7 +266,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - ``scripts/install.sh`` checked for tcllib by piping ``package require`` into tclsh, which goes on after an error read from stdin and exits 0, so a machine without tcllib would not have been given it.
      - medium
      - The check hands tclsh its script as a file, and asks for every tcllib package that the sizer and the tests load.
-     - Tried by hand here, a missing package now exits 1. No test holds it, since CI's machine has tcllib.
+     - A run with a package name that does not exist now exits 1. No test holds it, since CI's machine has tcllib.
    * - M1
      - In 300 mismatch samples of ``pair_op`` on the extracted pair at ss_bcs, −40 °C and 1.08 V, the feed PMOS XMRF's headroom falls to 49.6 mV, below the 50 mV of pair_headroom, which is held only at nominal (65.4 mV, σ 5.0 mV). At ff_bcs, 125 °C and 1.08 V the least is 54.8 mV. The spread is that of BIAS, and most of it is the threshold mismatch of the four-finger replica diode XMRN. The IREF mirror adds the rest.
      - high
