@@ -15,14 +15,6 @@ proc tank::elements {tank} {
     return [spiral::elements $w $s $d $turns -lead $lead -temp [dict get $tank temp] -rsh1 $rsh1 -rsh2 $rsh2]
 }
 
-proc tank::inductance {tank} {
-    return [dict get [elements $tank] l1]
-}
-
-proc tank::capacitance {tank} {
-    return [expr {2*[kit::mim [dict get $tank ct]]}]
-}
-
 proc tank::series {a b} {
     return [/ [* $a $b] [+ $a $b]]
 }
