@@ -25,10 +25,10 @@ XTP2 TN TP VD VD sg13_lv_pmos w=57.6u l=0.13u ng=48
 XTN1 TP GP TS 0 sg13_lv_nmos w=28.8u l=0.13u ng=24
 XTN2 TN GN TS 0 sg13_lv_nmos w=28.8u l=0.13u ng=24
 XTT TS TR 0 0 sg13_lv_nmos w=96u l=1u ng=24
-XTRN BI BI TR 0 sg13_lv_nmos w=4.8u l=0.13u ng=4
-XTRT TR TR 0 0 sg13_lv_nmos w=8u l=1u ng=2
-XTRR RF RF VD VD sg13_lv_pmos w=32u l=0.3u ng=8
-XTRF BI RF VD VD sg13_lv_pmos w=32u l=0.3u ng=8
+XTRN BI BI TR 0 sg13_lv_nmos w=19.2u l=0.13u ng=16
+XTRT TR TR 0 0 sg13_lv_nmos w=32u l=1u ng=8
+XTRR RF RF VD VD sg13_lv_pmos w=32u l=0.3u ng=4
+XTRF BI RF VD VD sg13_lv_pmos w=128u l=0.3u ng=16
 
 * One finger of the NMOS pair in weak inversion, on the pair's source, for the gm/ID plateau
 IWEAK 0 WG 20n

@@ -13,16 +13,17 @@ XCK2 GATE_N TANK_P cap_cmim w=12u l=12u
 XRB1 BIAS GATE_P VSS rhigh w=0.5u l=8u
 XRB2 BIAS GATE_N VSS rhigh w=0.5u l=8u
 
-* tail, 12 x IREF
+* tail, 12 x IREF, three times its copy XMRT
 XMT VTN VTR VSS VSS sg13_lv_nmos w=96u l=1u ng=24
 XCT VTN VSS cap_cmim w=20u l=20u
 
-* replica stack: a diode at the pair's current density over a diode copy of the tail
-XMRN BIAS BIAS VTR VSS sg13_lv_nmos w=4.8u l=0.13u ng=4
-XMRT VTR VTR VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+* replica stack at 4 x IREF: a diode at the pair's current density over a diode
+* copy of the tail; its size sets the mismatch of BIAS (design review M1)
+XMRN BIAS BIAS VTR VSS sg13_lv_nmos w=19.2u l=0.13u ng=16
+XMRT VTR VTR VSS VSS sg13_lv_nmos w=32u l=1u ng=8
 XCB BIAS VSS cap_cmim w=20u l=20u
 
-* IREF is drawn out through a diode; its copy feeds the replica stack
-XMRR IREF IREF VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8
-XMRF BIAS IREF VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8
+* IREF is drawn out through a diode; its copy at 4 x IREF feeds the replica stack
+XMRR IREF IREF VDD VDD sg13_lv_pmos w=32u l=0.3u ng=4
+XMRF BIAS IREF VDD VDD sg13_lv_pmos w=128u l=0.3u ng=16
 .ends pair

@@ -131,17 +131,17 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - A tone with 0.13 V on each tank node raises the PMOS average current as much as the NMOS current, by about 2.2 times at an inversion coefficient of 1, so the tank's DC level hardly moves. Holding that level at the replica's drain fixes the quiescent Vsg but not the current, and r still rises with the interferer.
      - high
      - Holds, and was worse than stated: on the first cell a current tone of the same size latched the pair into a free-running oscillation of about 0.5 V per node that stayed after the tone was removed (566 mV at tt on the extracted cell). Revision 3 gives the pair an NMOS tail under the NMOS pair, biased by a replica stack, which holds the average current, so the pair's large-signal conductance falls with swing. No loop holds the tank common mode.
-     - Row pair_release at every corner on the extracted pair, with the stand-in tank set to r = 0.9 at each run's own point: met, 0.036 to 0.063 mV after release, while the held tone raised the supply current by 1.4 to 3.8 % (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d). The planted case tail_bypass (VTN tied to VSS) fails the row at six of seven corners with up to 639 mV. Study in ``doc/pair_tone.md``.
+     - Row pair_release at every corner on the extracted pair, with the stand-in tank set to r = 0.9 at each run's own point: met, 0.0034 to 0.0053 mV after release, while the held tone raised the supply current by 0.7 to 1.6 % (``signoff run`` on the pair with the replica at four times IREF, run before its commit; on commit 5a3f38d, before that change, 0.036 to 0.063 mV and 1.4 to 3.8 %). The planted case tail_bypass (VTN tied to VSS) fails the row at six of seven corners with up to 647 mV. Study in ``doc/pair_tone.md``.
    * - R4
      - No gating bench would show the tank common-mode loop oscillating, for example at 5 MHz in one corner. The op and AC benches linearise about the DC solution, the kick bench reads only the differential voltage and ends at 57 ns, and bias_startup runs the bias cell alone with the loop open.
      - medium
      - Revision 3 has no loop through the tanks (DR23). The PMOS pair sets the tank's DC level, the tail sets the current and the replica stack sets BIAS. A whole-block startup bench with the calibrated code, a 10 ns supply ramp and a 50 mV step gates the supply current and each tank's common mode, and a planted fault that removes the bias cell's start-up branch must fail it.
-     - Rows pair_settle_ramp and pair_settle_step for the pair's bias, met (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d). The whole-block rows are open: not built yet (``notch:spec:settle_idd``, ``notch:spec:settle_vcm``, ``notch:spec:started``, ``shrnotch:fault:startup_removed``, ``shrnotch:review:r4``).
+     - Rows pair_settle_ramp and pair_settle_step for the pair's bias, met (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d, and ``signoff run`` on the pair with the replica at four times IREF, run before its commit). The whole-block rows are open: not built yet (``notch:spec:settle_idd``, ``notch:spec:settle_vcm``, ``notch:spec:started``, ``shrnotch:fault:startup_removed``, ``shrnotch:review:r4``).
    * - DR21
      - A tail over the PMOS pair leaves no common-mode reference at 1.08 V. At ss, 125 °C and 0.15 mA per side Vsg(p) is 0.478 V and the NMOS Vdsat 0.202 V, so the NMOS trough needs a common mode of at least 0.396 V while the tail's 50 mV headroom allows at most 0.323 V.
      - high
      - The tail sits under the NMOS pair, whose gates are AC-coupled, and a replica stack holds its drain a little above its Vdsat. The DC headroom of every device is the binding bound, and the trough of a strong tone is printed by the p1db bench.
-     - Row pair_headroom on the extracted pair at every corner and point, met at 60 mV or more, with the NMOS pair at 115 mV or more and the tail at 69 mV or more (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d). The p1db figures are open: not built yet (``shrnotch:bench:p1db``).
+     - Row pair_headroom on the extracted pair at every corner and point, met at 60 mV or more, with the NMOS pair at 115 mV or more and the tail at 69 mV or more (``signoff run`` on the pair with the replica at four times IREF, run before its commit; the same figures on commit 5a3f38d). Under mismatch see M1. The p1db figures are open: not built yet (``shrnotch:bench:p1db``).
    * - DR22
      - signoff refuses L and K elements in a project's own extracted netlist, and the draft put lead inductors and K lines there, so no row could have been simulated.
      - high
@@ -151,12 +151,12 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - A common-mode loop of about 1 MHz cannot settle within the startup window. BIAS has to travel about 0.5 V after power-up, the amplifier slews at 37 to 164 mV/µs, and the settle rows fail at every corner.
      - high
      - No loop through the tanks. The PMOS pair sets the tank's DC level, the tail sets the current, and the replica stack sets BIAS directly.
-     - For the pair, rows pair_settle_ramp and pair_settle_step on the extracted pair, met, with the supply current flat to 0.0084 % peak to peak from 1.5 µs on (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d). The block rows settle_idd, settle_vcm and started are open: not built yet (``notch:spec:settle_idd``, ``notch:spec:settle_vcm``, ``notch:spec:started``).
+     - For the pair, rows pair_settle_ramp and pair_settle_step on the extracted pair, met, with the supply current flat to 0.0042 % peak to peak from 1.5 µs on (``signoff run`` on the pair with the replica at four times IREF, run before its commit). The block rows settle_idd, settle_vcm and started are open: not built yet (``notch:spec:settle_idd``, ``notch:spec:settle_vcm``, ``notch:spec:started``).
    * - DR24
      - With a loop holding the common mode, a supply change lands on the tail. At ss and 125 °C the tail current at 1.08 V was 0.90 to 0.96 of that at 1.2 V, so r fell by 3 to 8 % and the depth-limited crossing reached r = 0.74 against a bound of 0.755.
      - medium
      - The replica holds the tail's drain, so a supply change lands on the NMOS pair's Vds. The window takes the drift of r from the pair as built, with the trim step counted.
-     - pair_op prints the tail current at every corner and point, which from 1.2 V falls by 3 to 6 % at 1.08 V and rises by 2 to 5 % at 1.32 V (sign-off run of ``.ci/run`` on a clean clone of commit 5a3f38d), mostly from the feed PMOS of the replica. The window report is open: not built yet (``shrnotch:sizer``).
+     - pair_op prints the tail current at every corner and point, which from 1.2 V falls by 2.4 to 6.5 % at 1.08 V and rises by 2.2 to 5.0 % at 1.32 V (``signoff run`` on the pair with the replica at four times IREF, run before its commit), mostly from the feed PMOS of the replica. The window report is open: not built yet (``shrnotch:sizer``).
    * - DR25
      - The mutual-inductance check could not catch a swapped sign. Tank B is mirrored, so the true coupling is about +1.6 % where two spirals of the same sense give −1.6 %, and a sign error would put the net coupling near 3.9 % and split the stopband.
      - medium
@@ -268,7 +268,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The check hands tclsh its script as a file, and asks for every tcllib package that the sizer and the tests load.
      - A run with a package name that does not exist now exits 1. No test holds it, since CI's machine has tcllib.
    * - M1
-     - In 300 mismatch samples of ``pair_op`` on the extracted pair at ss_bcs, −40 °C and 1.08 V, the feed PMOS XMRF's headroom falls to 49.6 mV, below the 50 mV of pair_headroom, which is held only at nominal (65.4 mV, σ 5.0 mV). At ff_bcs, 125 °C and 1.08 V the least is 54.8 mV. The spread is that of BIAS, and most of it is the threshold mismatch of the four-finger replica diode XMRN. The IREF mirror adds the rest.
+     - In 300 mismatch samples of ``pair_op`` on the extracted pair at ss_bcs, −40 °C and 1.08 V, the feed PMOS XMRF's headroom fell to 49.6 mV, below the 50 mV of pair_headroom, which is held only at nominal (65.4 mV, σ 5.0 mV). At ff_bcs, 125 °C and 1.08 V the least was 54.8 mV. The spread was that of BIAS, and most of it was the threshold mismatch of the four-finger replica diode XMRN. The IREF mirror added the rest.
      - high
-     - Not made yet. Row pair_headroom_mc holds the 3σ of 40 samples at both crossings. It is met on the pair as it is (54.2 and 55.9 mV), so the pending row keeps the 300-sample miss. On the schematic a replica at four times IREF cut σ to 3.3 mV, with a least of 54.4 mV in 300 samples (``doc/pair.md``). Its layout is the next step.
-     - open: ``shrnotch:mc:pair_headroom``. Figures from ``signoff sim`` runs of 300 and 40 samples on the extracted pair before commit. The row pair_headroom_mc runs in every ``signoff run``.
+     - Made. The replica stack runs at four times IREF: XMRN 16 pair fingers, XMRT 8 tail fingers, XMRF 128 µm, in schematic and layout, so the tail carries three times its copy, still 12 × IREF. It costs 3 × IREF of supply current and 8.3 µm of cell width. Before the change, row pair_headroom_mc (3σ of 40 samples) was met (54.2 and 55.9 mV), because 40 samples spread less than 300, so the 300-sample miss was carried in ``signoff/pending`` until now. Study in ``doc/pair.md``, section Headroom under mismatch.
+     - Row pair_headroom_mc, met at 59.1 mV at ss_bcs, −40 °C and 57.96 mV at ff_bcs, 125 °C (``signoff run`` before the commit). ``signoff sim signoff/notch.toml pair_op --samples 300`` on the extracted pair: least 59.1 mV (σ 3.0) at ss_bcs, −40 °C, 1.08 V and 58.2 mV (σ 0.74) at ff_bcs, 125 °C, 1.08 V. The same with ``--schematic``: 54.6 and 57.7 mV. The 300-sample runs are not part of CI.

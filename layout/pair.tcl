@@ -31,10 +31,12 @@ horizontal metal2 $nmos_drain_y -12.95 -6.48
 horizontal metal2 $nmos_drain_y -5.76 5.76
 horizontal metal2 $nmos_drain_y 6.48 12.95
 
+# Each half of the replica diode is eight fingers between dummies, its inner
+# end 0.6 from the pair.
 set replica {}
-foreach left {-15.84 13.5} {
-    set row [transistor_row n $left 0 s {{rail rail 1} {BIAS BIAS 2} {rail rail 1}}]
-    rail_strap $row $left [expr {$left + 2.34}]
+foreach left {-18.9 13.5} {
+    set row [transistor_row n $left 0 s {{rail rail 1} {BIAS BIAS 8} {rail rail 1}}]
+    rail_strap $row $left [expr {$left + 5.4}]
     lappend replica $row
 }
 
@@ -44,26 +46,28 @@ set gate_upper -1.15
 set gate_lower -1.95
 gate_stubs $nmos_pair [dict create GATE_N $gate_upper] [expr {$gate_upper - 0.15}]
 gate_stubs $nmos_pair [dict create GATE_P [list $gate_upper $gate_lower]] [expr {$gate_lower - 0.15}]
-horizontal metal2 $gate_upper -22.18 -6.99
-horizontal metal2 $gate_upper -5.25 22.18
+# The p+ ring round the NMOS rows, and Rb 1.17 outside it
+set ring_x 24.97
+set rb_x [expr {$ring_x + 1.17}]
+horizontal metal2 $gate_upper [expr {-$rb_x - 0.18}] -6.99
+horizontal metal2 $gate_upper -5.25 [expr {$rb_x + 0.18}]
 horizontal metal2 $gate_lower -12.45 11.37
 vertical metal2 -12.3 [expr {$gate_lower - 0.15}] [expr {$gate_upper + 0.15}]
 
 # Tail and its diode copy
 
 set tail_base -7.0
-set tail [transistor_row n -19.47 $tail_base n {
+set tail [transistor_row n -23.61 $tail_base n {
     {rail rail 1}
-    {VTR VTN 12} {VTR VTR 2} {VTR VTN 12}
+    {VTR VTN 12} {VTR VTR 8} {VTR VTN 12}
     {rail rail 1}
 } 4.0 1.0]
 set tail_drain_y [expr {$tail_base - 0.7}]
 drain_stripes $tail [dict create VTN $tail_drain_y] [expr {$tail_base - 0.95}]
-horizontal metal2 $tail_drain_y [expr {[contact_x $tail 2] - 0.15}] [expr {[contact_x $tail 26] + 0.15}] 0.5
-rail_strap $tail -20.65 20.65 1.0
+horizontal metal2 $tail_drain_y [expr {[contact_x $tail 2] - 0.15}] [expr {[contact_x $tail 32] + 0.15}] 0.5
+rail_strap $tail [expr {0.18 - $ring_x}] [expr {$ring_x - 0.18}] 1.0
 set tail_bar_y [expr {([dict get $tail bar_y1] + [dict get $tail bar_y2]) / 2.0}]
 
-set ring_x 20.83
 set ring_y1 [expr {$tail_base - 1.76}]
 set ring_y2 3.46
 tap_ring p -$ring_x $ring_y1 $ring_x $ring_y2
@@ -80,8 +84,8 @@ foreach x {-9.18 -3.06 3.06 9.18} {
 # Replica diode to VTR and BIAS
 set bias_y -9.63
 foreach row $replica side {-1 1} {
-    set source_x [contact_x $row [expr {$side < 0 ? 0 : 4}]]
-    set drain_x [contact_x $row 2]
+    set source_x [contact_x $row [expr {$side < 0 ? 0 : 10}]]
+    set drain_x [contact_x $row [expr {$side < 0 ? 2 : 8}]]
     cut via2 $source_x 0.6
     vertical metal3 $source_x [expr {$tail_bar_y - 0.2}] 0.8
     via_stack $source_x $tail_bar_y 1 3
@@ -150,7 +154,6 @@ place_label TANK_N metal3 11.73 [expr {$pin_y - 0.3}] 2 0.15 0.3
 # Ck
 
 set ck_y -1.15
-set rb_x 22.0
 set ck_x [expr {$rb_x + 0.4 + 1.1 + 6.6}]
 foreach {side net tank_x} {-1 GATE_P -11.73 1 GATE_N 12.75} {
     set x [expr {$side * $ck_x}]
@@ -172,26 +175,29 @@ horizontal metal2 $bias_y [expr {-$rb_x - 0.18}] [expr {$rb_x + 0.18}] 0.37
 
 # PMOS mirror
 
-set mirror_base -16.05
-set mirror [transistor_row p -6.27 $mirror_base s {
+# The IREF diode R (4 fingers) and its copy F (16 fingers), each letter a pair
+# of fingers, both centred on the row: dummy, F F R F F F F R F F, dummy.
+set mirror_base -20.05
+set mirror_ring_x 8.93
+set mirror [transistor_row p -7.63 $mirror_base s {
     {rail rail 1}
-    {IREF IREF 2} {IREF BIAS 2} {IREF BIAS 2} {IREF IREF 2}
-    {IREF IREF 2} {IREF BIAS 2} {IREF BIAS 2} {IREF IREF 2}
+    {IREF BIAS 2} {IREF BIAS 2} {IREF IREF 2} {IREF BIAS 2} {IREF BIAS 2}
+    {IREF BIAS 2} {IREF BIAS 2} {IREF IREF 2} {IREF BIAS 2} {IREF BIAS 2}
     {rail rail 1}
-} 4.0 0.3]
-set mirror_drain_y [expr {$mirror_base + 4.65}]
-drain_stripes $mirror [dict create BIAS $mirror_drain_y] [expr {$mirror_base + 4.8}]
-horizontal metal2 $mirror_drain_y [expr {[contact_x $mirror 4] - 0.15}] [expr {[contact_x $mirror 14] + 0.15}]
-foreach index {4 14} {
+} 8.0 0.3]
+set mirror_drain_y [expr {$mirror_base + 8.65}]
+drain_stripes $mirror [dict create BIAS $mirror_drain_y] [expr {$mirror_base + 8.8}]
+horizontal metal2 $mirror_drain_y [expr {[contact_x $mirror 2] - 0.15}] [expr {[contact_x $mirror 20] + 0.15}]
+foreach index {2 20} {
     set x [contact_x $mirror $index]
     vertical metal3 $x [expr {$mirror_drain_y - 0.2}] [expr {$bias_y + 0.2}]
     cut via2 $x $mirror_drain_y
     cut via2 $x $bias_y
 }
-rail_strap $mirror -7.39 7.39 1.0
+rail_strap $mirror [expr {0.18 - $mirror_ring_x}] [expr {$mirror_ring_x - 0.18}] 1.0
 set mirror_ring_y1 [expr {$mirror_base - 1.95}]
-set mirror_ring_y2 [expr {$mirror_base + 5.51}]
-well_ring -7.57 $mirror_ring_y1 7.57 $mirror_ring_y2 [expr {$mirror_base + 2.0}]
+set mirror_ring_y2 [expr {$mirror_base + 9.51}]
+well_ring -$mirror_ring_x $mirror_ring_y1 $mirror_ring_x $mirror_ring_y2 [expr {$mirror_base + 4.0}]
 
 set iref_y [expr {$mirror_base - 0.45}]
 set bottom_edge -31.7
@@ -203,15 +209,15 @@ place_label IREF metal3 0 [expr {$bottom_edge + 0.3}] 3 0.15 0.3
 
 set cap_y [expr {$bottom_edge + 10.6}]
 set cap_top [expr {$cap_y + 9.8}]
-mim_cap ct -19.1 $cap_y 20 20
-mim_cap cb 19.1 $cap_y 20 20
+mim_cap ct -20.5 $cap_y 20 20
+mim_cap cb 20.5 $cap_y 20 20
 via_stack -12.0 $tail_drain_y 2 5
 top_via -12.0 $tail_drain_y
 vertical metal6 -12.0 $cap_top $tail_drain_y 1.7
 via_stack 12.0 $bias_y 2 5
 top_via 12.0 $bias_y
 vertical metal6 12.0 $cap_top $bias_y 1.7
-foreach x {-17.5 17.5} {
+foreach x {-21.5 21.5} {
     via_stack $x [expr {$ring_y1 + 0.18}] 1 5
     vertical metal5 $x [expr {$cap_y + 10.0}] [expr {$ring_y1 + 0.38}] 0.6
 }

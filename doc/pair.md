@@ -6,7 +6,7 @@ The pair is the negative-conductance half of one tank. It cancels a fraction r o
 
 The PMOS pair is cross-coupled at DC with its sources on VDD. At common mode it behaves as two diodes, so it sets the tank's DC level at VDD − Vsg. The NMOS pair is cross-coupled through the MIM capacitors Ck. Its sources share the node VTN, which a 0.6 pF MIM decouples to VSS, and its gates are fed from BIAS through the rhigh resistors Rb. An NMOS tail from VTN to VSS sets the current of the whole pair. The tank nodes have no other DC path, so the PMOS pair carries the same current.
 
-BIAS comes from a replica stack beside the pair. A diode NMOS made of four pair fingers sits on a diode copy of the tail (two tail fingers), and a PMOS copy of IREF feeds the stack. The copy of the tail sets VTR, which is also the tail's gate. The diode above it runs at the pair's current density, so BIAS lies one pair Vgs above VTR. The NMOS pair is a source follower from BIAS, so VTN settles one pair Vgs below BIAS, which is VTR again. The tail therefore runs at its copy's gate and drain voltage, and carries 12 times the replica's current whatever VTN turns out to be. VTN sits at the gate voltage of the tail copy, 0.26 to 0.36 V, which is 60 mV or more above the tail's Vdsat (table below). There is no loop, and nothing in the bias looks at the tank nodes.
+BIAS comes from a replica stack beside the pair. A diode NMOS made of 16 pair fingers sits on a diode copy of the tail (eight tail fingers), and a PMOS mirror at four times IREF feeds the stack. The copy of the tail sets VTR, which is also the tail's gate. The diode above it runs at the pair's current density, so BIAS lies one pair Vgs above VTR. The NMOS pair is a source follower from BIAS, so VTN settles one pair Vgs below BIAS, which is VTR again. The tail therefore runs at its copy's gate and drain voltage, and carries three times the replica's current, 12 × IREF, whatever VTN turns out to be. VTN sits at the gate voltage of the tail copy, 0.26 to 0.36 V, which is 60 mV or more above the tail's Vdsat (table below). There is no loop, and nothing in the bias looks at the tank nodes.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -23,10 +23,11 @@ BIAS comes from a replica stack beside the pair. A diode NMOS made of four pair 
 | XRB1, XRB2 | rhigh | 0.5 × 8 µm, about 20 kohm | gate bias Rb |
 | XMT | sg13_lv_nmos | 24 × 4 µm / 1 µm | tail |
 | XCT | cap_cmim | 20 × 20 µm | VTN decoupling |
-| XMRN | sg13_lv_nmos | 4 × 1.2 µm / 0.13 µm | replica diode at the pair's density |
-| XMRT | sg13_lv_nmos | 2 × 4 µm / 1 µm | diode copy of the tail, gives the tail's gate |
+| XMRN | sg13_lv_nmos | 16 × 1.2 µm / 0.13 µm | replica diode at the pair's density |
+| XMRT | sg13_lv_nmos | 8 × 4 µm / 1 µm | diode copy of the tail, gives the tail's gate |
 | XCB | cap_cmim | 20 × 20 µm | BIAS decoupling |
-| XMRR, XMRF | sg13_lv_pmos | 8 × 4 µm / 0.3 µm each | IREF diode and the copy that feeds the replica |
+| XMRR | sg13_lv_pmos | 4 × 8 µm / 0.3 µm | IREF diode |
+| XMRF | sg13_lv_pmos | 16 × 8 µm / 0.3 µm | copy at 4 × IREF that feeds the replica |
 
 The tail's length and width were chosen against two headroom limits. The tail's own headroom is smallest at ff and 125 °C, where its gate voltage is lowest and its Vdsat highest. The feed PMOS XMRF has only VDD − BIAS, which is smallest at ss, −40 °C and 1.08 V, where BIAS is highest. A narrower tail raises VTN and BIAS together and trades one margin for the other. With 4 µm fingers at 1 µm both end near 60 to 65 mV. The kit's short devices have a soft saturation knee, and even at 1 µm the tail current rises by 6 to 9 % per 100 mV of Vds (probe outside the project), so the tail must run at its copy's Vds for the ratio to hold. That is why the tail's gate comes from a diode copy and not from a separate mirror. The NMOS pair keeps the 24 fingers of the first cell, sized for an inversion coefficient of at most 1 at 125 °C (design review DR7).
 
@@ -36,61 +37,65 @@ Until the bias cell exists, `pair_op` and `pair_settle` draw IREF with a bench s
 
 ## Layout
 
-`layout/pair.tcl` draws the cell in Magic with the procedures of `layout/draw.tcl`, which the tank layout shares and the bias and notch layouts will share, and `make layout` writes `build/gds/pair.gds`. The NMOS pair row is dummy, A, B, B, A, dummy with 12-finger halves and its sources on VTN. The replica diode XMRN is split into two halves of two fingers at both ends of the same row, each with its own dummies, because its source is VTR and cannot share diffusion with VTN. The tail row below is dummy, tail 12, copy 2, tail 12, dummy, with the copy in its centre under one gate bar. Both rows sit in one closed p+ tie ring. The PMOS pair (dummy, A, B, B, A, dummy, 24-finger halves) sits in a closed n+ ring in NWell, and the PMOS mirror is interdigitated (dummy, R F F R R F F R, dummy) in a ring of its own. Ck and Rb stand beside the NMOS ring as mirrored pairs, and XCT and XCB below it on either side of the mirror. TANK_P, TANK_N and IREF are pins on Metal3, VDD and VSS on the Metal1 rings, and GATE_P, GATE_N, BIAS, VTN and VTR are labelled for probing. `layout/rhigh_marks.py` adds the nSD and EXTBlock layers that Magic leaves off rhigh. The cell measures 73.4 × 45.6 µm (3344 µm²).
+`layout/pair.tcl` draws the cell in Magic with the procedures of `layout/draw.tcl`, which the tank layout shares and the bias and notch layouts will share, and `make layout` writes `build/gds/pair.gds`. The NMOS pair row is dummy, A, B, B, A, dummy with 12-finger halves and its sources on VTN. The replica diode XMRN is split into two halves of eight fingers at both ends of the same row, each with its own dummies, because its source is VTR and cannot share diffusion with VTN. The tail row below is dummy, tail 12, copy 8, tail 12, dummy, with the copy in its centre under one gate bar. Both rows sit in one closed p+ tie ring. The PMOS pair (dummy, A, B, B, A, dummy, 24-finger halves) sits in a closed n+ ring in NWell, and the PMOS mirror is interdigitated in pairs of 8 µm fingers (dummy, F F R F F F F R F F, dummy; each letter two fingers) in a ring of its own. Ck and Rb stand beside the NMOS ring as mirrored pairs, and XCT and XCB below it on either side of the mirror. TANK_P, TANK_N and IREF are pins on Metal3, VDD and VSS on the Metal1 rings, and GATE_P, GATE_N, BIAS, VTN and VTR are labelled for probing. `layout/rhigh_marks.py` adds the nSD and EXTBlock layers that Magic leaves off rhigh. The cell measures 81.7 × 45.6 µm (3721 µm²). The replica at four times IREF (section Headroom under mismatch) made it 8.3 µm wider than the 73.4 µm before.
 
-The tank straps were redrawn to cut their capacitance. TANK_P and TANK_N no longer run side by side, each half row has a short Metal2 strap of its own, and the two nets cross only at a few Metal3 verticals. Summed over the `Cw` lines of `signoff extract` for each layout:
+The tank straps were redrawn to cut their capacitance. TANK_P and TANK_N no longer run side by side, each half row has a short Metal2 strap of its own, and the two nets cross only at a few Metal3 verticals. Summed over the `Cw` lines of the extracted netlist for each layout (for this cell, the netlist of the sign-off run named under Results):
 
 | Wiring capacitance (fF) | First cell, TANK_P / TANK_N | This cell |
 |---|---|---|
 | TANK_P to TANK_N | 30.4 | 4.1 |
-| to every other net | 38.8 / 38.7 | 28.8 / 28.6 |
-| total on each net | 69.2 / 69.1 | 32.9 / 32.7 |
+| to every other net | 38.8 / 38.7 | 29.0 / 28.8 |
+| total on each net | 69.2 / 69.1 | 33.1 / 32.9 |
 
-For the sizer this is 4.1 + 28.7/2, about 18.5 fF of differential capacitance across each tank from the pair's wiring, in place of about 50 fF before. On the stand-in tank the extracted cell resonates at 7.789 GHz where the schematic gives 8.010 GHz at tt (sign-off run of pair_tone and `signoff sim --schematic`), which is 15 fF more across the tank. Most of what is left is the finger stripes and gates of the rows themselves. Wire resistance is not extracted (`parasitics = "c"`).
+For the sizer this is 4.1 + 28.9/2, about 18.5 fF of differential capacitance across each tank from the pair's wiring, in place of about 50 fF before. On the stand-in tank the extracted cell resonates at 7.789 GHz where the schematic gives 8.010 GHz at tt (sign-off run of pair_tone and `signoff sim --schematic`), which is 15 fF more across the tank. Most of what is left is the finger stripes and gates of the rows themselves. Wire resistance is not extracted (`parasitics = "c"`).
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit 5a3f38d, on the extracted netlist, at all seven corners and at −40, 27 and 125 °C and 1.08, 1.2 and 1.32 V. The passive corners do not move the operating point, since no DC current flows in Rb or the MIMs, so ss_wcs equals ss_bcs and ff_bcs equals ff_wcs.
+The figures come from `signoff run signoff/notch.toml`, run here on the cell with the replica at four times IREF before it was committed, on the extracted netlist, at all seven corners and at −40, 27 and 125 °C and 1.08, 1.2 and 1.32 V. The passive corners do not move the operating point, since no DC current flows in Rb or the MIMs, so ss_wcs equals ss_bcs and ff_bcs equals ff_wcs.
 
 | Corner | Smallest headroom (mV, device, point) | NMOS pair headroom (mV) | Tail headroom (mV) | Tail current at 27 / 125 °C, 1.2 V (µA) | Tail over IREF | VTN (V) | gm/ID over weak-inversion gm/ID at 125 °C | Tank DC level (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 98, tail, 125 °C 1.08 V | 206 | 98 | 117.0 / 206.1 | 11.3 to 12.7 | 0.29 to 0.33 | 0.676 | 0.62 to 0.94 |
-| ss_wcs, ss_bcs | 65, XMRF, −40 °C 1.08 V | 115 | 128 | 111.5 / 198.0 | 10.4 to 12.2 | 0.32 to 0.36 | 0.642 | 0.56 to 0.87 |
+| tt | 98, tail, 125 °C 1.08 V | 206 | 98 | 117.0 / 206.1 | 11.2 to 12.7 | 0.29 to 0.32 | 0.676 | 0.62 to 0.94 |
+| ss_wcs, ss_bcs | 66, XMRF, −40 °C 1.08 V | 115 | 128 | 111.5 / 198.0 | 10.4 to 12.2 | 0.32 to 0.36 | 0.642 | 0.56 to 0.87 |
 | ff_bcs, ff_wcs | 60, XMRT, 125 °C 1.08 V | 297 | 69 | 122.0 / 213.6 | 11.9 to 13.1 | 0.26 to 0.29 | 0.694 | 0.69 to 1.01 |
-| sf | 109, XMRF, −40 °C 1.08 V | 223 | 119 | 116.1 / 205.0 | 11.1 to 12.6 | 0.31 to 0.35 | 0.660 | 0.66 to 0.98 |
-| fs | 78, tail, 125 °C 1.08 V | 189 | 78 | 117.8 / 206.9 | 11.4 to 12.7 | 0.27 to 0.31 | 0.685 | 0.59 to 0.90 |
+| sf | 110, XMRF, −40 °C 1.08 V | 223 | 119 | 116.1 / 205.0 | 11.1 to 12.6 | 0.31 to 0.35 | 0.660 | 0.66 to 0.98 |
+| fs | 78, tail, 125 °C 1.08 V | 189 | 78 | 117.8 / 206.9 | 11.4 to 12.7 | 0.27 to 0.30 | 0.685 | 0.59 to 0.90 |
 
-The rows pair_headroom (at least 50 mV) and pair_gm_id (at least 0.618 at 125 °C, an inversion coefficient of at most 1; the worst is 0.642, about 0.87) are met at every point. XMRT is a diode, so its headroom is its Vgs − Vdsat. The cell draws 0.082 to 0.253 mA from VDD, without the bias cell.
+The rows pair_headroom (at least 50 mV) and pair_gm_id (at least 0.618 at 125 °C, an inversion coefficient of at most 1; the worst is 0.642, about 0.87) are met at every point. XMRT is a diode, so its headroom is its Vgs − Vdsat. The cell draws 0.100 to 0.307 mA from VDD, without the bias cell. Of that, 4 × IREF goes through the replica stack, three times IREF more than before the change of the next section.
 
-The tail current moves with supply. From 1.2 V it falls by 3 to 6 % at 1.08 V and rises by 2 to 5 % at 1.32 V, most at −40 °C. Most of it is channel-length modulation in the feed PMOS, whose Vds is VDD − BIAS while the IREF diode's stays at its Vsg. The rest is the NMOS pair's own drain-induced shift, which moves VTN by up to 40 mV over the supply range while VTR stays put. This drift goes into the window as the architecture's section Compensation window asks. A longer feed PMOS would cut it at the cost of the 65 mV at ss and −40 °C.
+The tail current moves with supply. From 1.2 V it falls by 2.4 to 6.5 % at 1.08 V and rises by 2.2 to 5.0 % at 1.32 V, most at −40 °C. Most of it is channel-length modulation in the feed PMOS, whose Vds is VDD − BIAS while the IREF diode's stays at its Vsg. The rest is the NMOS pair's own drain-induced shift, which moves VTN by up to 40 mV over the supply range while VTR stays put. This drift goes into the window as the architecture's section Compensation window asks. A longer feed PMOS would cut it at the cost of the 66 mV at ss and −40 °C.
 
-The bias starts and settles without a loop. After a 10 ns supply ramp and after a 50 mV supply step the supply current is flat to within 0.0084 % peak to peak from 1.5 µs on, at every corner and point (rows pair_settle_ramp and pair_settle_step), and VTN and the tank common mode are flat to 0.1 mV.
+The bias starts and settles without a loop. After a 10 ns supply ramp and after a 50 mV supply step the supply current is flat to within 0.0042 % peak to peak from 1.5 µs on, at every corner and point (rows pair_settle_ramp and pair_settle_step), and VTN and the tank common mode are flat to 0.1 mV.
 
 Under a strong tone the tail holds the average current and the pair no longer latches. That is review case R3, described in `doc/pair_tone.md` and held by the row pair_release.
 
 ## Headroom under mismatch
 
-pair_headroom holds the smallest headroom at 50 mV only at nominal. With mismatch the feed PMOS XMRF misses it. In `signoff sim signoff/notch.toml pair_op --samples 300` on the extracted cell (its fixed seeds), the two crossings of least headroom gave the ranges below.
+Before the change of this section, pair_headroom held the smallest headroom at 50 mV only at nominal. With mismatch the feed PMOS XMRF missed it (design review M1). `signoff sim signoff/notch.toml pair_op --samples 300` on the extracted cell (its fixed seeds) gave these ranges at the two crossings of least headroom. The "now" columns are the same command on the cell as it now stands, run here before commit.
 
-| Crossing | Nominal (mV) | 300 samples (mV) | σ (mV) | Device |
-|---|---|---|---|---|
-| ss_bcs, −40 °C, 1.08 V | 65.4 | 49.6 to 81.4 | 5.0 | XMRF |
-| ff_bcs, 125 °C, 1.08 V | 60.0 | 54.8 to 63.7 | 1.3 | the tail copy XMRT, then the tail |
+| Crossing | Device | Before: nominal, 300 samples, σ (mV) | Now: nominal, 300 samples, σ (mV) |
+|---|---|---|---|
+| ss_bcs, −40 °C, 1.08 V | XMRF | 65.4; 49.6 to 81.4; 5.0 | 65.6; 59.1 to 75.4; 3.0 |
+| ff_bcs, 125 °C, 1.08 V | the tail copy XMRT, then the tail | 60.0; 54.8 to 63.7; 1.3 | 60.0; 58.2 to 61.9; 0.74 |
 
-XMRF's headroom is VDD − BIAS less its Vdsat. Over the 300 samples at ss its correlation with BIAS is −0.999. So the spread is the spread of BIAS (σ 5.0 mV), and not that of XMRF's own Vdsat. BIAS is the replica diode XMRN's Vgs on top of VTR. VTR spreads by only 1.75 mV and correlates with the headroom at −0.42. The current into the stack, read on the twin of the IREF diode, correlates at −0.23. Most of the spread therefore comes from XMRN, four fingers of 1.2 × 0.13 µm, whose threshold mismatch passes straight into BIAS. The IREF mirror adds the rest.
+The same command with `--schematic` on the new cell gives 54.6 to 74.5 mV (σ 3.3) at ss_bcs and 57.7 to 62.0 mV at ff_bcs. The extracted and the schematic netlists list their devices in a different order, so the same seeds draw different samples, and the lower least of the two is the schematic's. The tail's own headroom at ff_bcs, 125 °C, 1.08 V keeps its nominal 69 mV, and its least in the 300 extracted samples is 62.8 mV.
 
-The row pair_headroom_mc holds mean − 3σ of 40 fixed-seed samples at 50 mV, at ss_bcs and ff_bcs, at −40 and 125 °C and 1.08 V. On the pair as it is, it is met. At ss_bcs, −40 °C it gives 54.2 mV, because the 40 samples spread less than the 300 do (σ about 3.7 mV). At ff_bcs, 125 °C it gives 55.9 mV. These come from `signoff sim` with `--samples 40` on the extracted cell, run here before commit. The row therefore does not show the miss, and the pending row shrnotch:mc:pair_headroom holds it until the smallest of 300 samples clears 50 mV at both crossings.
+XMRF's headroom is VDD − BIAS less its Vdsat. In the 300 samples at ss before the change, its correlation with BIAS was −0.999. So the spread was the spread of BIAS (σ 5.0 mV), and not that of XMRF's own Vdsat. BIAS is the replica diode XMRN's Vgs on top of VTR. VTR spread by only 1.75 mV and correlated with the headroom at −0.42. The current into the stack, read on the twin of the IREF diode, correlated at −0.23. Most of the spread therefore came from XMRN, then four fingers of 1.2 × 0.13 µm, whose threshold mismatch passes straight into BIAS. The IREF mirror added the rest. The issue put the blame on the IREF mirror, but these correlations put most of it on XMRN.
 
-Three changes to the schematic were tried in scratch copies with `signoff sim ... --schematic --samples 300` at ss_bcs, −40 °C, 1.08 V. On the schematic the cell as it is gives 48.6 to 79.9 mV (σ 5.3). The tail keeps 24 fingers, so the tail still carries 12 × IREF in each case.
+Three changes to the schematic were tried in scratch copies with `signoff sim ... --schematic --samples 300` at ss_bcs, −40 °C, 1.08 V. On the schematic the cell as it was gave 48.6 to 79.9 mV (σ 5.3). The tail kept 24 fingers, so the tail carried 12 × IREF in each case.
 
 | Change | 300 samples (mV) | σ (mV) | Extra supply current |
 |---|---|---|---|
 | none | 48.6 to 79.9 | 5.3 | none |
-| replica current 2 × IREF: XMRN 8 fingers, XMRT 4, XMRF 16 | 52.0 to 75.4 | 4.1 | IREF |
-| replica current 4 × IREF: XMRN 16 fingers, XMRT 8, XMRF 32 | 54.4 to 74.3 | 3.3 | 3 × IREF |
+| replica current 2 × IREF: XMRN 8 fingers, XMRT 4, XMRF 16 of 4 µm | 52.0 to 75.4 | 4.1 | IREF |
+| replica current 4 × IREF: XMRN 16 fingers, XMRT 8, XMRF 32 of 4 µm | 54.4 to 74.3 | 3.3 | 3 × IREF |
 | the same, with XMRR and XMRF at L 0.6 µm and twice the width | 54.8 to 71.1 | 2.9 | 3 × IREF |
 
-The spread falls more slowly than the area grows. XMRN must stay at the pair's length and current density, so that VTN stays at VTR. The margin gained is set by its threshold mismatch at L 0.13 µm. The nominal headroom stays near 65 mV in every case. Widening XMRF alone cannot add much, since at 6.7 µA it is close to weak inversion, where Vdsat no longer falls. Lowering BIAS through VTR would take the tail's margin at ff_bcs, which the issue forbids. The four-times replica is the candidate for the next change. Its layout, with the wider tail row and mirror row, is not drawn yet.
+The spread falls more slowly than the area grows. XMRN must stay at the pair's length and current density so that VTN stays at VTR, so the margin gained is set by its threshold mismatch at L 0.13 µm. The nominal headroom stays near 65 mV in every case. Widening XMRF alone cannot add much, since at 6.7 µA it is close to weak inversion, where Vdsat no longer falls. Lowering BIAS through VTR would take the tail's margin at ff_bcs, which the issue forbids.
+
+The cell now has the four-times replica: XMRN 16 fingers, XMRT 8, and the mirror with the same widths as the trial (XMRR 32 µm, XMRF 128 µm at L 0.3 µm) drawn as 8 µm fingers, so that the mirror row stays 20 fingers long. The longer mirror of the last trial gained only 0.4 mV on the least and would have needed twice the gate area, so it was not taken. The cost is 3 × IREF more supply current (20 µA at −40 °C and 50 µA at 125 °C on the stand-in reference) and 8.3 µm more cell width. The IREF node also carries four times the gate area it had, which the bias cell will drive. pair_settle_ramp and pair_settle_step are met with it on the stand-in source (section Results).
+
+The row pair_headroom_mc holds mean − 3σ of 40 fixed-seed samples at 50 mV, at ss_bcs and ff_bcs, at −40 and 125 °C and 1.08 V. It did not fail on the pair before the change. At ss_bcs, −40 °C it gave 54.2 mV, because the 40 samples spread less than the 300 did (σ about 3.7 mV), and at ff_bcs, 125 °C it gave 55.9 mV (`signoff sim --samples 40` on the extracted cell, run here before that commit). That is why the 300-sample miss was carried in `signoff/pending` until this change. On the cell as it now stands, the sign-off run named under Results gives 59.1 mV at ss_bcs, −40 °C and 57.96 mV at ff_bcs, 125 °C.
 
 ## Checks of the benches
 

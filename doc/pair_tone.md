@@ -31,23 +31,25 @@ The released swing was compared at three maximum steps on the extracted pair, wi
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 5a3f38d, on the extracted pair, at each corner's own temperature and supply.
+The figures below come from `signoff run signoff/notch.toml`, run here on the pair with the replica at four times IREF (`doc/pair.md`, section Headroom under mismatch) before it was committed, on the extracted pair, at each corner's own temperature and supply.
 
 | Corner | IREF for r = 0.9 (µA) | f0 (GHz) | Small-signal G of the pair (mS) | Fundamental current for 0.26 V (µA) | Large-signal over small-signal G, held | Supply current rise, held (%) | Common-mode shift, held (mV) | Node swing, driven (mV) | Node swing after release (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13.46 | 7.789 | −1.200 | 125.9 | 0.71 | 2.5 | +43.3 | 129.8 | 0.056 |
-| ss_wcs | 22.71 | 7.791 | −1.457 | 126.5 | 0.78 | 1.4 | +34.0 | 132.8 | 0.037 |
-| ff_bcs | 9.37 | 7.780 | −1.071 | 131.8 | 0.64 | 3.4 | +49.9 | 129.3 | 0.063 |
-| ss_bcs | 11.02 | 7.793 | −1.071 | 147.8 | 0.58 | 3.8 | +53.7 | 131.6 | 0.058 |
-| ff_wcs | 19.57 | 7.783 | −1.458 | 117.2 | 0.81 | 1.5 | +30.3 | 127.8 | 0.036 |
-| sf | 13.57 | 7.784 | −1.200 | 122.6 | 0.72 | 2.5 | +42.7 | 128.3 | 0.054 |
-| fs | 13.15 | 7.793 | −1.200 | 131.1 | 0.69 | 2.6 | +44.1 | 131.5 | 0.058 |
+| tt | 13.47 | 7.786 | −1.200 | 127.8 | 0.71 | 1.1 | +44.1 | 130.1 | 0.0051 |
+| ss_wcs | 22.76 | 7.788 | −1.457 | 123.5 | 0.79 | 0.7 | +34.6 | 130.6 | 0.0036 |
+| ff_bcs | 9.37 | 7.777 | −1.071 | 132.8 | 0.64 | 1.5 | +50.8 | 129.2 | 0.0041 |
+| ss_bcs | 11.06 | 7.790 | −1.071 | 151.8 | 0.57 | 1.6 | +54.8 | 132.7 | 0.0034 |
+| ff_wcs | 19.58 | 7.780 | −1.458 | 121.7 | 0.80 | 0.7 | +30.8 | 129.8 | 0.0039 |
+| sf | 13.59 | 7.781 | −1.200 | 127.6 | 0.71 | 1.1 | +43.5 | 130.3 | 0.0050 |
+| fs | 13.16 | 7.790 | −1.200 | 135.2 | 0.68 | 1.2 | +44.9 | 132.9 | 0.0053 |
 
-The held-tone figures at tt and ss_wcs are the ones that the first cell printed in schematic runs: there the supply current rose by 60 and 36 % and the common mode by 12 and 9 mV, and the pair's conductance grew by 8 and 4 %. With the tail the supply current rises by only 1.4 to 3.8 %, the common mode rises by 30 to 54 mV, and the conductance under the tone falls to 0.58 to 0.81 of its small-signal value. The current tone that the held run drew therefore gives 128 to 133 mV per node when it drives the tank alone, the same state as the held run, and after the tone is removed the swing decays at every corner to 0.036 to 0.063 mV. The row pair_release is met at every corner. The supply current still drifted by 0.2 to 0.5 % between the last two 5 ns windows of the held run, so the held figures are good to about that.
+The held-tone figures at tt and ss_wcs are the ones that the first cell printed in schematic runs: there the supply current rose by 60 and 36 % and the common mode by 12 and 9 mV, and the pair's conductance grew by 8 and 4 %. With the tail the supply current rises by only 0.7 to 1.6 %, the common mode rises by 31 to 55 mV, and the conductance under the tone falls to 0.57 to 0.80 of its small-signal value. The current tone that the held run drew therefore gives 129 to 133 mV per node when it drives the tank alone, the same state as the held run, and after the tone is removed the swing decays at every corner to 0.0034 to 0.0053 mV. The row pair_release is met at every corner. The supply current still drifted by at most 0.07 % between the last two 5 ns windows of the held run, so the held figures are good to about that.
+
+In the run of commit 5a3f38d, before the replica carried four times IREF, the supply current rose by 1.4 to 3.8 % and the released swing was 0.036 to 0.063 mV. The rise is smaller now mainly because the quiescent current it is divided by includes 3 × IREF more. The released swing is about ten times smaller. The likely cause is that BIAS now sits on a replica diode with four times the gm, so the common mode settles faster after the release, but this was not checked with a separate run.
 
 ## Planted case
 
-`tests/faults/tail_bypass.patch` is a deliberate test bug that ties VTN to VSS in the schematic and the layout, which leaves a tail-less pair biased from the same replica. signoff plants it in a copy and runs pair_release there (`[[fault]]` tail_bypass). In the sign-off run above it was caught at six of seven corners: the search brought IREF down to 0.006 to 0.55 µA to reach r = 0.9, and the pair then latched at 428 to 639 mV per node, the most at ff_bcs. At ff_wcs the swing decayed to 0.004 mV.
+`tests/faults/tail_bypass.patch` is a deliberate test bug that ties VTN to VSS in the schematic and the layout, which leaves a tail-less pair biased from the same replica. signoff plants it in a copy and runs pair_release there (`[[fault]]` tail_bypass). In the sign-off run above it was caught at six of seven corners: the search brought IREF down to 0.006 to 0.55 µA to reach r = 0.9, and the pair then latched at 431 to 647 mV per node, the most at ff_bcs. At ff_wcs the swing decayed to 0.026 mV.
 
 ## Checks of the bench
 
