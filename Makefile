@@ -6,7 +6,7 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 # spiral geometry, read from the tank schematic
 spiral = $(shell sed -n 's/.*inductor2.* $(1)=\([0-9.]*\)u\{0,1\}.*/\1/p' cells/tank.spice)
 
-.PHONY: size trend tables netlists layout pex views test check-spiral signoff check datasheet crossings plots
+.PHONY: size trend tables netlists layout pex views test check-spiral check-rings signoff check datasheet crossings plots
 
 netlists views datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
@@ -52,6 +52,11 @@ build/pex/%.spice: layout/pex.tcl build/gds/%.gds cells/%.spice layout/spiral_pl
 check-spiral: build/gds/tank.gds
 	$(PYTHON) checks/spiral.py build/gds/tank.gds $(call spiral,w) $(call spiral,s) $(call spiral,d) $(call spiral,nr_r)
 
+# Every MOS diffusion in a closed guard ring of its type; the spiral cells have no MOS.
+check-rings: layout
+	$(PYTHON) checks/rings.py build/gds/pair.gds build/gds/tank.gds
+	$(PYTHON) checks/rings.py --allow-none build/gds/spiral.gds build/gds/spiral_pair.gds
+
 build/tests/cases/drawn: $(wildcard tests/cases/*.py)
 	mkdir -p build/tests/cases build/klayout
 	for generator in $^; do $(KLAYOUT) -r $$generator || exit 1; done
@@ -70,4 +75,4 @@ doc/octagon.png: models/octagon.tcl models/inductor2.spice scripts/zin.py script
 signoff: layout pex
 	signoff run signoff/notch.toml
 
-check: layout pex check-spiral test signoff
+check: layout pex check-spiral check-rings test signoff

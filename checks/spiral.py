@@ -4,20 +4,18 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layout_file import CheckError, read_layout  # noqa: E402
+
 GRID = 0.01
 TOLERANCE = GRID / 2
 TOP_METAL_2 = (134, 0)
 MARKER = (27, 0)
 SPIRAL_CELL = "inductor2"
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Cut for the y extent at this fraction of the half width, to stay clear of the
 # crossovers and leads near the middle and short of the corners of the top and bottom flats.
 FLAT_POSITION = 0.35
-
-
-class CheckError(Exception):
-    pass
 
 
 class Spiral:
@@ -52,28 +50,6 @@ def drawn_spacing(space):
 
 def outer_extent(width, space, inner, turns):
     return inner + 2 * turns * width + 2 * (turns - 1) * drawn_spacing(space)
-
-
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"no such file: {path}")
-
-    with open(path, "rb") as stream:
-        head = stream.read(len(GDS_HEADER))
-    if not head:
-        raise CheckError(f"{path} is empty")
-    if head != GDS_HEADER:
-        raise CheckError(f"{path} is not a GDS stream: it does not start with a HEADER record")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).removesuffix(" in Layout.read")
-        raise CheckError(f"cannot read {path}: {reason}") from None
-    if layout.cells() == 0:
-        raise CheckError(f"{path} holds no cells")
-    return layout
 
 
 def is_spiral_cell(cell):

@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, and M1 is the pair's headroom under mismatch, found at review.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, and G1 and G2 were found while writing the guard-ring check.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -272,3 +272,13 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - high
      - Made. The replica stack runs at four times IREF: XMRN 16 pair fingers, XMRT 8 tail fingers, XMRF 128 µm, in schematic and layout, so the tail carries three times its copy, still 12 × IREF. It costs 3 × IREF of supply current and 8.3 µm of cell width. Before the change, row pair_headroom_mc (3σ of 40 samples) was met (54.2 and 55.9 mV), because 40 samples spread less than 300, so the 300-sample miss was carried in ``signoff/pending`` until now. Study in ``doc/pair.md``, section Headroom under mismatch.
      - Row pair_headroom_mc, met at 59.1 mV at ss_bcs, −40 °C and 57.96 mV at ff_bcs, 125 °C (``signoff run`` before the commit). ``signoff sim signoff/notch.toml pair_op --samples 300`` on the extracted pair: least 59.1 mV (σ 3.0) at ss_bcs, −40 °C, 1.08 V and 58.2 mV (σ 0.74) at ff_bcs, 125 °C, 1.08 V. The same with ``--schematic``: 54.6 and 57.7 mV. The 300-sample runs are not part of CI.
+   * - G1
+     - A closed ring of Activ with no contact on it ties nothing, but a check that looks only for a closed Activ ring of the right type around each MOS diffusion would pass it.
+     - medium
+     - ``checks/rings.py`` counts an Activ polygon as a tap only when at least one contact lies on it. It does not count contacts beyond one, nor follow the ring's Metal1 to the supply.
+     - Test test_closed_ring_without_contact_fails in ``tests/test_rings.py`` (case drawn by ``tests/cases/rings.py``), passing.
+   * - G2
+     - A gate on a tap ring, such as a poly line drawn across it, makes the ring's Activ count as a MOS diffusion.
+     - low
+     - None needed: the ring then no longer encloses anything, and the check fails rather than passes. The layouts here have no poly across a ring.
+     - Reasoning only; no test case is drawn for it.

@@ -97,6 +97,16 @@ The cell now has the four-times replica: XMRN 16 fingers, XMRT 8, and the mirror
 
 The row pair_headroom_mc holds mean − 3σ of 40 fixed-seed samples at 50 mV, at ss_bcs and ff_bcs, at −40 and 125 °C and 1.08 V. It did not fail on the pair before the change. At ss_bcs, −40 °C it gave 54.2 mV, because the 40 samples spread less than the 300 did (σ about 3.7 mV), and at ff_bcs, 125 °C it gave 55.9 mV (`signoff sim --samples 40` on the extracted cell, run here before that commit). That is why the 300-sample miss was carried in `signoff/pending` until this change. On the cell as it now stands, the sign-off run named under Results gives 59.1 mV at ss_bcs, −40 °C and 57.96 mV at ff_bcs, 125 °C.
 
+## Guard rings and the layout faults
+
+`checks/rings.py` (KLayout Python, run by `make check-rings` and in `make check`) reads every built GDS flat and checks the rule of the architecture's section Layout: every MOS device of a pair is enclosed by a closed guard ring of its type. It takes each merged Activ polygon that GatPoly crosses as one MOS diffusion, so a row of fingers counts once, and calls it PMOS when its gates lie in pSD. An Activ polygon that no gate crosses and that carries at least one contact is a tap: a p+ tap when it lies in pSD outside NWell, an n+ tap when it lies wholly in NWell outside pSD. A closed ring of Activ with no contact ties nothing and does not count. A ring is closed when its merged polygon has a hole, and the diffusion must lie wholly inside the hole of a ring of its own type. A gap of any width, down to one grid step, leaves no hole. Each violation is printed as "ring missing" with the diffusion's gate count, its box in µm and the cell that holds it, and the check then exits with 1. A missing, empty, garbled or cut-off GDS, a cell without shapes, two top cells, and a layout without a MOS device (unless `--allow-none`, which the two passive spiral cells get) exit with 2.
+
+On the pair it finds six diffusions (the NMOS pair row, the two replica halves, the tail row, the PMOS pair row and the mirror row) with 224 gates. That is the 212 fingers of the schematic and the 12 dummies, a count that `tests/test_rings.py` compares with `cells/pair.spice`. All six pass, in the pair and in the tank. A gate on a tap ring (a poly line across it) would make the ring count as a diffusion, and the check would then fail rather than pass. The check does not look at how many contacts a ring has or whether its Metal1 reaches the supply, so a sparsely contacted ring would pass here.
+
+`tests/test_rings.py` runs it on the cases that `tests/cases/rings.py` draws: a clean pair, the same pair placed mirrored in a top cell, a ring with a slot inside its width, a ring gap 0.17 µm wide (a contact is 0.16 µm), a ring one 5 nm grid step short of closing, a closed ring with no contact, an NMOS in an n+ ring, a PMOS in a p+ ring, two pairs where only the second and then only the first lacks its PMOS ring, and the broken files above.
+
+Two faults of the specification are planted in the pair layout by signoff (`[[fault]]` entries in `signoff/notch.toml`). `tests/faults/ring_deleted.patch` leaves out the PMOS pair's n+ ring and keeps its NWell, and `make check-rings` must print "ring missing". `tests/faults/spacing_cut.patch` draws the left TANK_P drain strap of the NMOS pair 0.53 µm longer, so that its end is 0.19 µm from the TANK_N strap against the Metal2 space of 0.21 µm, and drc of the pair must fail.
+
 ## Checks of the benches
 
 `benches/pair_op.sp` cannot probe the cell's devices by name on an extracted netlist, so it holds a twin of each device at the cell's node voltages and reads Vdsat, gm and the currents from the twins. signoff notes them as kit devices in no layout. `tests/pair_op.test` checks that every cell device has a twin of its size, and in a second ngspice run on the schematic compares each twin's Vdsat, drain current and gm with those of the device in the cell, within 1 %, at tt, 27 °C, 1.2 V and at ss, 125 °C, 1.08 V. It also checks that the bench prints a headroom for every device.
