@@ -6,7 +6,7 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 # spiral geometry, read from the tank schematic
 spiral = $(shell sed -n 's/.*inductor2.* $(1)=\([0-9.]*\)u\{0,1\}.*/\1/p' cells/tank.spice)
 
-.PHONY: size trend tables netlists layout pex views test check-spiral check-rings signoff check datasheet crossings plots
+.PHONY: size trend tables netlists layout pex fingers views test check-spiral check-rings signoff check datasheet crossings plots
 
 netlists views datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
@@ -41,7 +41,16 @@ build/gds/spiral_pair.gds: layout/spiral_pair.tcl layout/draw.tcl build/gds/spir
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/spiral_pair.tcl </dev/null >build/gds/spiral_pair.txt 2>&1 \
 		|| { tail -n 40 build/gds/spiral_pair.txt; exit 1; }
 
-pex: build/pex/tank.spice build/pex/spiral_pair.spice
+pex: build/pex/pair.spice build/pex/tank.spice build/pex/spiral_pair.spice
+
+# One instance a finger, for the tests that compare it with the merged netlist
+fingers: build/pex/pair.fingers.spice build/pex/tank.fingers.spice
+
+build/pex/%.fingers.spice: layout/pex.tcl build/gds/%.gds cells/%.spice layout/spiral_place.py layout/spiral_paths.py \
+		layout/spiral_sense.py sizer/mutual.tcl sizer/greenhouse.tcl sizer/spiral.tcl
+	mkdir -p build/pex
+	CELL=$* MERGE=none magic -dnull -noconsole -rcfile $(MAGICRC) layout/pex.tcl </dev/null >build/pex/$*.fingers.txt 2>&1 \
+		|| { tail -n 40 build/pex/$*.fingers.txt; exit 1; }
 
 build/pex/%.spice: layout/pex.tcl build/gds/%.gds cells/%.spice layout/spiral_place.py layout/spiral_paths.py \
 		layout/spiral_sense.py sizer/mutual.tcl sizer/greenhouse.tcl sizer/spiral.tcl
@@ -62,7 +71,7 @@ build/tests/cases/drawn: $(wildcard tests/cases/*.py)
 	for generator in $^; do $(KLAYOUT) -r $$generator || exit 1; done
 	touch $@
 
-test: build/pex/tank.spice build/pex/spiral_pair.spice build/tests/cases/drawn
+test: pex fingers build/tests/cases/drawn
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
@@ -75,4 +84,4 @@ doc/octagon.png: models/octagon.tcl models/inductor2.spice scripts/zin.py script
 signoff: layout pex
 	signoff run signoff/notch.toml
 
-check: layout pex check-spiral check-rings test signoff
+check: layout pex fingers check-spiral check-rings test signoff

@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, and G1 and G2 were found while writing the guard-ring check.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, and M2 while merging the fingers of the extracted netlists.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -66,7 +66,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - CI did not close on 2 cores. The plan's table summed to 51 minutes, faults take about 20 minutes instead of 12 because four of five patches remake the layout, and the start-up bench adds 4 to 25 minutes.
      - high
      - One kick run is measured first and the budget is built from it. The layout is built per cell, the start-up bench runs on the bias cell alone outside CI, and a 5 ps kick step is used only after it agrees with 2 ps.
-     - The CI time stated in each issue's closing note. The budget table ``doc/ci_budget.md`` is open: not built yet (``shrnotch:budget:ci``). The strong-tone bench's step was chosen the same way, 5 ps against 2 ps within 2 % of the released swing (``doc/pair_tone.md``).
+     - The CI time stated in each issue's closing note. ``doc/ci_budget.md`` holds the measured time of one run of each bench on the merged netlists and projects the block at about 20 minutes on 8 cores and about 68 on 2, so on 2 cores it is still open (``shrnotch:budget:two_cores``). The kick step is 4 ps, the longest that agrees with 2 ps within 2 % on the tank (``tests/kick_step.test``); 5 ps is 2.5 % off. The strong-tone bench's step was chosen the same way, 5 ps against 2 ps within 2 % of the released swing (``doc/pair_tone.md``).
    * - DR11
      - The PCell's d is the inner diameter, but the plan sized in outer diameter. Passing 160 µm as d draws 188 µm outside and 1.57 nH instead of 1.24 nH, which puts fc at 7.13 GHz while LVS and every bench still agree. The PCell's lEstim is a fixed 33.3 pH.
      - medium
@@ -96,7 +96,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - Two kick transients per run and the added Monte Carlo rows do not fit CI. About 570 kick-length runs per landing come to about 14 million steps, which is about 2 hours on two cores at an estimated 1 ms per step on the extracted netlist.
      - high
      - kick and kick_open are separate benches, the hot-and-cold kick Monte Carlo row is dropped, and ``make pex`` merges parallel fingers. The budget keeps runs, steps and measured time per step, planned at 45 minutes.
-     - open: not built yet (``shrnotch:budget:ci``)
+     - ``make pex`` merges the fingers of every cell and the pair has its own extraction (``doc/merge.md``, ``tests/merge.test``): the tank's kick at 4 ps takes 4.7 s instead of 41 s, pair_tone 6.8 s instead of 88 s. ``doc/ci_budget.md`` counts 594 kick runs for the block and projects about 20 minutes on 8 cores and about 68 on 2; open on 2 cores (``shrnotch:budget:two_cores``).
    * - DR17
      - The terminated ring-down has two modes (τ of 0.39 and 0.53 ns at r = 0.62) and depends only weakly on r. Depth and the open-port bound hold at every corner only for τcal between 0.61 and 0.77 ns, and matching the wrong mode lands r at 0.91 or 0.37.
      - high
@@ -282,3 +282,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - low
      - None needed: the ring then no longer encloses anything, and the check fails rather than passes. The layouts here have no poly across a ring.
      - Reasoning only; no test case is drawn for it.
+   * - M2
+     - In a Monte Carlo run of ``pair_op`` each twin device of the bench draws a mismatch of its own, so the figures read on twins (the tail current itail_ua, gm, gm/ID and the Vdsat in each headroom) carry the twin's spread and not the cell device's. The node voltages and the supply current are the cell's own.
+     - medium
+     - Not made yet. The kit's MOS subcircuits take ``mm_ok=0``, which turns their mismatch off, so the twins could carry it and read nominal devices at the cell's node voltages. The headroom of XMRF that pair_headroom_mc holds is VDD − BIAS less the twin's Vdsat, and almost all of its spread is BIAS (correlation −0.999 over 300 samples, ``doc/pair.md``), so that row is hardly touched. ``tests/merge.test`` reads the tail through a probe of its own for that reason.
+     - open: ``shrnotch:review:m2``. Found by reading the decks that ``signoff sim`` writes. No test holds it yet.

@@ -14,18 +14,42 @@ if {![info exists ::env(CELL)]} {
 }
 set cell $::env(CELL)
 set layout build/gds/$cell.gds
+set schematic_path cells/$cell.spice
 set netlist build/pex/$cell.spice
 set couplings build/pex/$cell.k
+# A test case names its own layout, schematic and netlist
+foreach {key name} {GDS layout SCHEMATIC schematic_path NETLIST netlist} {
+    if {[info exists ::env($key)]} {
+        set $name $::env($key)
+    }
+}
+if {![file isfile $layout]} {
+    error "no layout $layout"
+}
+if {![file isfile $schematic_path]} {
+    error "no schematic $schematic_path"
+}
+# Fingers of one device are merged into one instance with M=, which the kit's
+# MOS subcircuits take as m. MERGE=none keeps one instance a finger, for the
+# tests that compare the two netlists; it writes $cell.fingers.spice.
+set merge [expr {[info exists ::env(MERGE)] ? $::env(MERGE) : "aggressive"}]
+if {$merge ni {aggressive none}} {
+    error "MERGE is aggressive or none, not $merge"
+}
+if {$merge eq "none"} {
+    set netlist [file rootname $netlist].fingers.spice
+    set couplings [file rootname $couplings].fingers.k
+}
 set spiral_cell inductor2
 
 # Ports and spirals of the schematic
 
-set channel [open cells/$cell.spice r]
+set channel [open $schematic_path r]
 set schematic [split [read $channel] "\n"]
 close $channel
 set ports [lrange [lsearch -inline $schematic ".subckt $cell *"] 2 end]
 if {$ports eq ""} {
-    error "cells/$cell.spice has no .subckt $cell"
+    error "$schematic_path has no .subckt $cell"
 }
 set named [dict create]
 foreach line $schematic {
@@ -39,7 +63,8 @@ foreach line $schematic {
 
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set spirals {}
-foreach line [split [string trim [exec $python layout/spiral_place.py $layout $cell]] "\n"] {
+set placements [expr {[dict size $named] > 0 ? [exec $python layout/spiral_place.py $layout $cell] : ""}]
+foreach line [split [string trim $placements] "\n"] {
     foreach key {pin w s d nr_r LA LB lead} {
         if {![dict exists $line $key]} {
             error "spiral_place.py gave no $key: $line"
@@ -91,16 +116,20 @@ foreach spiral $spirals {
 
 # Extraction
 
-file mkdir build/pex
-extract path build/pex
+set scratch build/pex/ext_${cell}_$merge
+file mkdir $scratch
+extract path $scratch
 extract all
 ext2spice hierarchy off
 ext2spice format ngspice
 ext2spice cthresh 0
 ext2spice subcircuit top on
-ext2spice -p build/pex -o build/pex/$cell.magic.spice
+ext2spice merge $merge
+# Ports shorted in the layout come out as a zero-ohm resistor, so that both names stay ports
+ext2spice short resistor
+ext2spice -p $scratch -o $scratch/$cell.magic.spice
 
-set channel [open build/pex/$cell.magic.spice r]
+set channel [open $scratch/$cell.magic.spice r]
 set lines [split [read $channel] "\n"]
 close $channel
 
@@ -115,8 +144,12 @@ foreach line $lines {
         lappend body $line
     }
 }
-if {[lsort [lrange $header 2 end]] ne [lsort $ports]} {
-    error "Magic's $cell has ports [lrange $header 2 end], not $ports"
+# Labels for probing (the pair's BIAS, VTN and the like) come out as ports too;
+# they stay nets inside the cell. Every port of the schematic must be there.
+foreach port $ports {
+    if {$port ni [lrange $header 2 end]} {
+        error "Magic's $cell has ports [lrange $header 2 end], without $port of the schematic"
+    }
 }
 
 # A node that only capacitors reach, such as the body of an rhigh, has no DC
@@ -134,8 +167,15 @@ foreach port $ports {
     dict set terminals $port 1
 }
 foreach line $body {
-    if {[string index $line 0] ni {X C}} {
+    if {[string index $line 0] ni {X C R}} {
         error "unexpected line in Magic's netlist: $line"
+    }
+    if {[string index $line 0] eq "R"} {
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]] || [lindex $line 3] != 0} {
+            error "a resistor other than a short between ports in Magic's netlist: $line"
+        }
+        dict set terminals [lindex $line 1] 1
+        dict set terminals [lindex $line 2] 1
     }
     if {[string index $line 0] eq "X"} {
         set nodes {}
@@ -156,6 +196,10 @@ foreach line $body {
         set dropped [expr {$dropped + [farads $value]}]
         continue
     }
+    if {[string index $name 0] eq "R"} {
+        # ngspice would raise a zero-ohm resistor to 1e-12 ohm, which upsets its solution
+        set line [list $name $first $second 1m]
+    }
     lappend kept [string map {/ _} $line]
 }
 
@@ -174,10 +218,15 @@ foreach spiral $placed {
 }
 puts $channel ".ends $cell"
 close $channel
-file delete build/pex/$cell.magic.spice
+file delete $scratch/$cell.magic.spice
 
 # Mutual inductance of every pair of spirals, as K lines on the inductor inside
 # each instance; a bench places the cell as XDUT.
+
+if {[llength $placed] == 0} {
+    file delete $couplings
+    return
+}
 
 source sizer/mutual.tcl
 set drawn [mutual::drawn $layout $cell]

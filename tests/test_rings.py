@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "rings.py"
 CASES = ROOT / "build" / "tests" / "cases"
@@ -34,56 +36,30 @@ def test_pair_placed_rotated_in_a_top_cell_passes():
     assert "block: 2 MOS diffusions" in output
 
 
-def test_gap_just_wider_than_a_contact_fails():
-    status, output = run("rings_gap_contact.gds")
+# Cases with one MOS diffusion out of its ring: the case, and the words its one violation must hold
+ONE_VIOLATION = [
+    # a gap 0.17 um wide, just wider than a 0.16 um contact
+    ("rings_gap_contact.gds", ["PMOS diffusion of 4 gates at (0.000, 5.000; 2.400, 6.200) um in cell pair", "n+ ring in NWell"]),
+    # a ring one 5 nm grid step short of closing
+    ("rings_grid_short.gds", ["NMOS diffusion of 4 gates at (0.000, 0.000; 2.400, 1.200) um in cell pair", "p+ tie ring"]),
+    ("rings_nmos_in_nring.gds", ["NMOS diffusion", "inside a ring of the other type"]),
+    ("rings_pmos_in_pring.gds", ["PMOS diffusion"]),
+    # two pairs, only the second and then only the first without its PMOS ring
+    ("rings_second_bare.gds", ["PMOS diffusion of 4 gates at (20.000, 5.000; 22.400, 6.200) um in cell pair_bare"]),
+    ("rings_first_bare.gds", ["PMOS diffusion of 4 gates at (0.000, 5.000; 2.400, 6.200) um in cell pair_bare"]),
+    ("rings_uncontacted.gds", ["NMOS diffusion", "inside a closed ring with no contact"]),
+]
+
+
+@pytest.mark.parametrize("case, words", ONE_VIOLATION)
+def test_one_diffusion_out_of_its_ring_fails(case, words):
+    status, output = run(case)
     assert status == 1, output
     lines = missing(output)
     assert len(lines) == 1, output
-    assert "PMOS diffusion of 4 gates at (0.000, 5.000; 2.400, 6.200) um in cell pair" in lines[0]
-    assert "n+ ring in NWell" in lines[0]
+    for word in words:
+        assert word in lines[0], output
     assert "FAIL: 1 violations" in output
-
-
-def test_ring_one_grid_step_short_fails():
-    status, output = run("rings_grid_short.gds")
-    assert status == 1, output
-    lines = missing(output)
-    assert len(lines) == 1, output
-    assert "NMOS diffusion of 4 gates at (0.000, 0.000; 2.400, 1.200) um in cell pair" in lines[0]
-    assert "p+ tie ring" in lines[0]
-
-
-def test_nmos_inside_an_n_ring_fails():
-    status, output = run("rings_nmos_in_nring.gds")
-    assert status == 1, output
-    lines = missing(output)
-    assert len(lines) == 1, output
-    assert "NMOS diffusion" in lines[0]
-    assert "inside a ring of the other type" in lines[0]
-
-
-def test_pmos_inside_a_p_ring_fails():
-    status, output = run("rings_pmos_in_pring.gds")
-    assert status == 1, output
-    lines = missing(output)
-    assert len(lines) == 1, output
-    assert "PMOS diffusion" in lines[0]
-
-
-def test_second_of_two_pairs_without_ring_fails():
-    status, output = run("rings_second_bare.gds")
-    assert status == 1, output
-    lines = missing(output)
-    assert len(lines) == 1, output
-    assert "PMOS diffusion of 4 gates at (20.000, 5.000; 22.400, 6.200) um in cell pair_bare" in lines[0]
-
-
-def test_first_of_two_pairs_without_ring_fails():
-    status, output = run("rings_first_bare.gds")
-    assert status == 1, output
-    lines = missing(output)
-    assert len(lines) == 1, output
-    assert "PMOS diffusion of 4 gates at (0.000, 5.000; 2.400, 6.200) um in cell pair_bare" in lines[0]
 
 
 def test_a_failing_file_fails_the_run_in_either_order():
@@ -179,12 +155,3 @@ def test_the_pair_layout_has_every_finger_in_its_ring():
     fingers = schematic_fingers("nmos") + schematic_fingers("pmos")
     assert fingers == 212, fingers
     assert f"{fingers + PAIR_DUMMIES} gates" in output, output
-
-
-def test_closed_ring_without_contact_fails():
-    status, output = run("rings_uncontacted.gds")
-    assert status == 1, output
-    lines = missing(output)
-    assert len(lines) == 1, output
-    assert "NMOS diffusion" in lines[0]
-    assert "inside a closed ring with no contact" in lines[0]

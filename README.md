@@ -7,7 +7,7 @@ shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the metho
 | Command | What it does |
 |---|---|
 | `make size` | the main job, sizing of the tank and pair of the wide configuration (`configs/wide.tcl`), printed and written to `build/sizer/` |
-| `make check` | builds the layouts and the tank's extraction, runs the spiral check and the own tests (`tclsh tests/all.tcl`, which includes the sizer's proof against ngspice, and pytest) and runs `signoff run signoff/notch.toml` whole |
+| `make check` | builds the layouts and each cell's extraction (merged, and one instance a finger for the tests), runs the spiral and guard-ring checks and the own tests (`tclsh tests/all.tcl`, which includes the sizer's proof against ngspice, and pytest) and runs `signoff run signoff/notch.toml` whole |
 
 `.ci/run` installs what the flow needs (`scripts/install.sh`), runs `make check` with an empty HOME and prints `signoff/pending`.
 
@@ -26,13 +26,14 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `models/octagon.tcl`, `models/fit.tcl`, `scripts/zin.py`, `layout/octagon_setup.py` | the model against both measured dies (run in `make test`), the fit of its four numbers (run on demand, outside CI), the Touchstone reader (scikit-rf) and the set-up's polygons as GDS |
 | `scripts/plot_octagon.py` | `make plots`, measured and model L and Q of the octagon into `doc/octagon.png` |
 | `cells/tank.spice`, `layout/tank.tcl`, `layout/spiral.py` | tank cell (spiral, Ct, pair); the spiral is the kit's PCell drawn by KLayout and read into Magic |
-| `layout/pex.tcl`, `layout/spiral_place.py` | `make pex`, each cell's own extraction with the spirals as inductor2 and their measured lead lengths, and beside it a file of K lines for the spirals' mutual inductance |
+| `layout/pex.tcl`, `layout/spiral_place.py` | `make pex`, each cell's own extraction (pair, tank, two-spiral cell) with the fingers of each device merged, the spirals as inductor2 and their measured lead lengths, and beside it a file of K lines for the spirals' mutual inductance; `make fingers` the same with one instance a finger, for the tests (`doc/merge.md`) |
 | `checks/spiral.py` | `make check-spiral`, the drawn spiral against the schematic's geometry |
 | `checks/rings.py` | `make check-rings`, every MOS diffusion of every built layout in a closed guard ring of its type, see `doc/pair.md` |
 | `sizer/greenhouse.tcl`, `sizer/spiral.tcl` | Greenhouse segment sum of a spiral's inductance, the second calculation of the model's L; every element of the model in Tcl, with the model's equations and numbers |
 | `sizer/mutual.tcl`, `layout/spiral_paths.py`, `layout/spiral_sense.py` | mutual inductance of drawn spirals by the segment sum on their traced centre lines, the dipole estimate from each spiral's winding sense, and the self-inductance of a drawn path closed across its port, see `doc/mutual.md` and `doc/tank.md` |
 | `cells/spiral_pair.spice`, `layout/spiral_pair.tcl`, `benches/spiral_pair_ac.sp` | two-spiral test cell and its bench, which prints the split of the two coupled resonances |
 | `benches/tank_ac.sp` | fc, unloaded and enhanced Q of the tank |
+| `benches/tank_kick.sp` | the kick of the tank alone, a stretch row, and the study of the kick's time step in `tests/kick_step.test`; the CI budget in `doc/ci_budget.md` |
 | `sizer/shrnotch.tcl`, `sizer/*.tcl` | the sizer, `package require shrnotch`, with `size` and `trend` for a configuration in `configs/`; tank and pair so far, see `doc/sizer.md` |
 | `sizer/tables.tcl`, `sizer/tables/` | `make tables`, the device tables of the kit's low-voltage MOS that the sizer reads, committed with their generator |
 | `benches/proof/` | tank-level proof benches (fc, Q0, Qe, critical gm) that read the sizer's .param file, and `proof.tcl`, which compares them with the sizer |

@@ -47,7 +47,7 @@ The tank straps were redrawn to cut their capacitance. TANK_P and TANK_N no long
 | to every other net | 38.8 / 38.7 | 29.0 / 28.8 |
 | total on each net | 69.2 / 69.1 | 33.1 / 32.9 |
 
-For the sizer this is 4.1 + 28.9/2, about 18.5 fF of differential capacitance across each tank from the pair's wiring, in place of about 50 fF before. On the stand-in tank the extracted cell resonates at 7.789 GHz where the schematic gives 8.010 GHz at tt (sign-off run of pair_tone and `signoff sim --schematic`), which is 15 fF more across the tank. Most of what is left is the finger stripes and gates of the rows themselves. Wire resistance is not extracted (`parasitics = "c"`).
+For the sizer this is 4.1 + 28.9/2, about 18.5 fF of differential capacitance across each tank from the pair's wiring, in place of about 50 fF before. On the stand-in tank the extracted cell resonates at 7.789 GHz where the schematic gives 8.010 GHz at tt (sign-off run of pair_tone and `signoff sim --schematic`), which is 15 fF more across the tank. Most of what is left is the finger stripes and gates of the rows themselves. Wire resistance is not extracted (`parasitics = "c"`). Since the fingers are merged (`doc/merge.md`), the pair's rows run on the netlist of `make pex` instead of signoff's own. It holds 168.3 fF of wiring in all, where signoff's extraction finds 180.3 fF: 4.1 fF between TANK_P and TANK_N as before, and 27.3 / 27.5 fF to the other nets instead of 29.0 / 28.8 fF.
 
 ## Results
 
@@ -95,7 +95,7 @@ The spread falls more slowly than the area grows. XMRN must stay at the pair's l
 
 The cell now has the four-times replica: XMRN 16 fingers, XMRT 8, and the mirror with the same widths as the trial (XMRR 32 µm, XMRF 128 µm at L 0.3 µm) drawn as 8 µm fingers, so that the mirror row stays 20 fingers long. The longer mirror of the last trial gained only 0.4 mV on the least and would have needed twice the gate area, so it was not taken. The cost is 3 × IREF more supply current (20 µA at −40 °C and 50 µA at 125 °C on the stand-in reference) and 8.3 µm more cell width. The IREF node also carries four times the gate area it had, which the bias cell will drive. pair_settle_ramp and pair_settle_step are met with it on the stand-in source (section Results).
 
-The row pair_headroom_mc holds mean − 3σ of 40 fixed-seed samples at 50 mV, at ss_bcs and ff_bcs, at −40 and 125 °C and 1.08 V. It did not fail on the pair before the change. At ss_bcs, −40 °C it gave 54.2 mV, because the 40 samples spread less than the 300 did (σ about 3.7 mV), and at ff_bcs, 125 °C it gave 55.9 mV (`signoff sim --samples 40` on the extracted cell, run here before that commit). That is why the 300-sample miss was carried in `signoff/pending` until this change. On the cell as it now stands, the sign-off run named under Results gives 59.1 mV at ss_bcs, −40 °C and 57.96 mV at ff_bcs, 125 °C.
+The row pair_headroom_mc holds mean − 3σ of 40 fixed-seed samples at 50 mV, at ss_bcs and ff_bcs, at −40 and 125 °C and 1.08 V. It did not fail on the pair before the change. At ss_bcs, −40 °C it gave 54.2 mV, because the 40 samples spread less than the 300 did (σ about 3.7 mV), and at ff_bcs, 125 °C it gave 55.9 mV (`signoff sim --samples 40` on the extracted cell, run here before that commit). That is why the 300-sample miss was carried in `signoff/pending` until this change. On the cell as it now stands, the sign-off run named under Results gives 59.1 mV at ss_bcs, −40 °C and 57.96 mV at ff_bcs, 125 °C. Those runs, and the 300-sample ones above, were on the netlist with one instance a finger. On the merged netlist that the rows now use (`doc/merge.md`) the sign-off run of that change gives 54.0 mV at ss_bcs, −40 °C, the least of the row. The same 300-sample command on it gives a least of 56.7 mV (σ 3.3) at ss_bcs, −40 °C and 57.2 mV (σ 0.80) at ff_bcs, 125 °C, both run here before commit. A merged device draws one width and length for all its fingers. In 200 samples at ss_bcs, −40 °C, 1.08 V, σ of BIAS was 3.3 mV on either netlist, so the lower 40-sample figure is the spread of a different set of draws and not the merge (`doc/merge.md`).
 
 ## Guard rings and the layout faults
 

@@ -1,0 +1,74 @@
+# CI budget
+
+`.ci/run` must end within 60 minutes on this machine (8 cores), with the figure on 2 cores beside it (architecture, section Budgets). This note gives the time of one run of each bench on the merged netlists, the number of runs that `signoff run` makes now and will make for the whole block, and the projection. It is to be renewed when a bench changes.
+
+## One run of each bench
+
+Each figure is the wall time of one `signoff sim signoff/notch.toml BENCH --corner tt --at temp=27 --at vdd=1.2 -j 1` command under `taskset` on one core of this machine, run here on 2026-12-24 with six such commands at once, each on a core of its own. It includes signoff's own work before and after ngspice, about 1.2 s (a pair_op run of one operating point took 1.5 s in all). "Merged" is the tree of the change that merged the fingers (`doc/merge.md`), "by finger" the tree of commit 31ed20a, where the pair ran on signoff's own extraction and the tank on `make pex` without merging. The kick of the tank by finger was run with the same deck straight in ngspice.
+
+| Bench | Merged (s) | By finger (s) |
+|---|---|---|
+| pair_op, one point and its 40 mismatch samples | 13.6, so about 0.30 a sample | 35.1, about 0.84 a sample |
+| pair_settle | 2.2 | 11.4 |
+| pair_tone | 6.8 | 87.7 |
+| pair_tone with the planted fault tail_bypass, latched, at ff_bcs | 8.9 | not run here |
+| tank_ac | 1.8 | 3.4 |
+| tank_kick, 57 ns at a 4 ps step | 4.7 | 41.1 |
+| spiral_pair_ac (tt only) | 1.3 | 1.3 |
+
+## The kick's time step
+
+`tests/kick_step.test` runs `benches/tank_kick.sp` on the merged tank at tt, 27 °C, 1.2 V, with the stand-in reference raised by 1.28 so that the envelope ratio is 0.15. In its run here before commit:
+
+| Maximum step | 2 ps | 3 ps | 4 ps | 5 ps | 10 ps | 20 ps |
+|---|---|---|---|---|---|---|
+| Envelope ratio | 0.15214 | 0.15308 | 0.15411 | 0.15590 | 0.16870 | 0.21005 |
+| Off 2 ps by | | 0.6 % | 1.3 % | 2.5 % | 10.9 % | 38.1 % |
+| Wall time (s) | 9.2 | 4.7 | 3.1 | 2.5 | 1.4 | 1.2 |
+
+The times in this table are of ngspice alone, with other work on the machine. A probe at 1 ps gave 0.15177, 0.24 % under 2 ps. Of the architecture's candidates 5 and 10 ps, neither agrees with 2 ps within 2 %. 4 ps does, and the test holds the bench at 4 ps as the longest step that agrees. The block's kick benches will take 4 ps unless their own check against 2 ps says otherwise. The ratio at 4 ps grows by 1.3 % over 2 ps, so the error is towards a slower decay, on the safe side for the kick rows' upper limits.
+
+## Runs of `signoff run` now
+
+| Bench | Rows | Runs |
+|---|---|---|
+| pair_op | pair_headroom (7 corners × 9 points), pair_gm_id (the same runs at 125 °C), pair_headroom_mc (2 corners × 2 points × 40 samples) | 63 + 160 |
+| pair_settle | pair_settle_ramp, pair_settle_step | 63 |
+| pair_tone | pair_release | 7 |
+| tank_ac | four stretch rows | 7 |
+| tank_kick | a stretch row | 7 |
+| spiral_pair_ac | spiral_pair_split and its stretch row | 7 |
+| faults | tail_bypass (pair_release, 7 latched runs), tank_short (LVS), spacing_cut (DRC), ring_deleted (`make check-rings`) | 7 and three checks |
+
+From the times above that is about 70 s of CPU for pair_op, 60 s for pair_settle, 40 s for pair_tone, 25 s for the kick, 60 s for the latched fault runs and a few seconds for the rest, about 270 s in all. The sign-off run of this change on 6 cores (here, before commit) took 37 s for the spec stage and 55 s for the faults. Before the merge, the CI run of commit 31ed20a took 215 s and 388 s for the same stages on 8 cores.
+
+| CI run | 8 cores | 2 cores |
+|---|---|---|
+| commit 17e5d1d, fingers not merged, three cells | 677 s | 1731 s |
+| commit 31ed20a, as above with the ring check and two more faults | 790 s | CI20_2 |
+
+## Projection for the block
+
+The whole block adds the rows of the specification on the notch cell. The counts follow the rows and faults as they stand in `signoff/notch.limits.toml` and `signoff/notch.toml`. A Monte Carlo row without corners runs at the typical corner.
+
+| Kind of run | Rows and faults | Runs |
+|---|---|---|
+| kick, 57 ns | kick (63), kick_mc (9 points × 40 samples at tt), kick_open (14), kick_open_mc (2 × 40), faults nmos_fingers_doubled (63) and nmos_fingers_doubled_open (14) | 594 |
+| ac with calibration | fc, s21_fc, s21_lo, s21_hi, one_band, cal_ok (63, shared), s21_fc_mc_low (2 × 40), fault cp_open (63) | 206 |
+| startup, 2 µs | settle_idd, settle_vcm, started (63, shared), fault startup_removed (63) | 126 |
+| op | idd, headroom (63, shared) | 63 |
+| p1db, noise | stretch rows | 7 each |
+| the cells' rows and faults as now | | about 270 s of CPU |
+
+None of the block's benches exists yet, so their times are estimates, not runs. A block kick holds two tanks, the section and the bias, so it is taken as 2.4 times the tank's kick, 8.5 s at 4 ps. The calibration before it, six AC sweeps of about 300 points, is taken at 1.5 s from tank_ac's two sweeps of 1001 and 2001 points in about 0.6 s. So a kick run is about 10 s, an ac run with calibration about 3 s, a startup run about 2.5 s (pair_settle's 1 s for one pair, times 2.5) and an op run 0.6 s.
+
+| | CPU (s) |
+|---|---|
+| 594 kick runs | 5900 |
+| 206 ac runs | 620 |
+| 126 startup runs | 320 |
+| 63 op runs, p1db and noise | 150 |
+| the cells as now | 270 |
+| sum | about 7300 |
+
+Besides the simulations, `.ci/run` spends about 15 s installing, a minute on layouts and extraction, and 3 to 4 minutes on the own tests, which run one after another. DRC and LVS of the block will add to that. On 8 cores that projects to about 7300 / 8 + 300 s, close to 20 minutes, inside the 60 minutes. On 2 cores it is about 7300 / 2 + 400 s, close to 68 minutes, over the 60. The runs that push it over are kick_mc's 360 samples, about 3600 s of CPU by themselves, half of the whole. Every one of them calibrates and runs 57 ns, as the Definitions require, so neither can be shortened. On 2 cores the block stays over 60 minutes unless the kick runs become cheaper. The block benches will hold no twin devices, which the pair's benches carry.
