@@ -45,7 +45,8 @@ From the times above that is about 70 s of CPU for pair_op, 60 s for pair_settle
 | CI run | 8 cores | 2 cores |
 |---|---|---|
 | commit 17e5d1d, fingers not merged, three cells | 677 s | 1731 s |
-| commit 31ed20a, as above with the ring check and two more faults | 790 s | CI20_2 |
+| commit 31ed20a, as above with the ring check and two more faults | 790 s | 1620 s |
+| commit b64b30a, fingers merged, the kick bench and the merge and step tests | 362 s (spec stage 40 s, faults 51 s) | run on the next commit, which changed only this note |
 
 ## Projection for the block
 
