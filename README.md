@@ -34,7 +34,7 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `cells/spiral_pair.spice`, `layout/spiral_pair.tcl`, `benches/spiral_pair_ac.sp` | two-spiral test cell and its bench, which prints the split of the two coupled resonances |
 | `benches/tank_ac.sp` | fc, unloaded and enhanced Q of the tank |
 | `benches/tank_kick.sp` | the kick of the tank alone, a stretch row, and the study of the kick's time step in `tests/kick_step.test`; the CI budget in `doc/ci_budget.md` |
-| `sizer/shrnotch.tcl`, `sizer/*.tcl` | the sizer, `package require shrnotch`, with `size` and `trend` for a configuration in `configs/`; tank and pair so far, and the ac figures and absorption of a sampled response (`sizer/acfig.tcl`), see `doc/sizer.md` |
+| `sizer/shrnotch.tcl`, `sizer/*.tcl` | the sizer, `package require shrnotch`, with `size` and `trend` for a configuration in `configs/`; tank and pair so far, the ac figures and absorption of a sampled response (`sizer/acfig.tcl`) and a nodal solver for Sdd21 and Sdd11 (`sizer/nodal.tcl`), see `doc/sizer.md` |
 | `sizer/tables.tcl`, `sizer/tables/` | `make tables`, the device tables of the kit's low-voltage MOS that the sizer reads, committed with their generator |
 | `benches/proof/` | tank-level proof benches (fc, Q0, Qe, critical gm) that read the sizer's .param file, and `proof.tcl`, which compares them with the sizer |
 | bias, section, notch, the sizer's network and window, views | not built yet, each listed in `signoff/pending` |

@@ -80,6 +80,14 @@ fc falls by 7.0 % from 10 to 20 fingers and by 11.1 % from 20 to 40 in the sizer
 
 `tests/acfig.test` checks it on resonators from a matched 100-ohm line to ground, each a series R, L, C, for which the crossings and the absorption have closed forms. One 20 dB dip gives one band with fc and stopband width equal to the hand values within 1e-6 and 1e-3 points. Two dips at 7 and 9 GHz give two bands. Dips of 9.99 and 10.01 dB give no band and one band. A resonator above the window, and fc at 9.5 or 6 GHz on sweeps that end at 11.6 or start at 4.5 GHz, fail. Swapping the depths of two unequal dips in one band leaves fc within 0.1 %. Swapping mirrors the response in log f about 8 GHz, and the two fc multiply to 64 GHz² within 1e-6. The absorption of one resonator matches the closed form, 4·R·Z0/((2R + Z0)² + (2·K·x)²) integrated less its end line, within 1e-4 (85.4783 MHz both, in the test's run here before commit). A lossier resonator absorbs more.
 
+## Nodal solution
+
+`sizer/nodal.tcl` (namespace `nodal`) solves a linear network at one frequency in plain complex arithmetic, the start of the sizer's model of the whole block. A network is a list of R, C, L, K, fixed admittance (Y, for a tank from `tank.tcl`) and current-source elements. Inductor currents are unknowns of their own (modified nodal analysis), so a K line couples two inductors as it does in ngspice. `nodal::sdd` puts 50 Ω on each of IN_P, IN_N, OUT_P and OUT_N, drives the input with +1 and −1 V behind its two 50 Ω, and returns Sdd21 and Sdd11. It takes the network to be balanced, so no common mode is excited. A node without a path to ground, an element of unknown kind, a value that is no number or not above zero, a K of 1 or more, and a K that names no inductor all fail. The elimination is dense. One solve of a ladder with 80 unknowns (40 nodes and 40 inductor currents) took 43 ms on one core here, so a sweep of 1000 points of a network that size would take about 45 s.
+
+`tests/nodal.test` checks it against closed forms: 100 Ω in series gives Sdd21 = 2/3 and Sdd11 = 1/3, and a fixed admittance across a through line gives 2/(2 + Y·Z0). It also runs a second simulation. ngspice's AC analysis of the same ideal network has a low-pass π section on each side, the two sides' inductors coupled by K = −0.2, and a series R, L, C across the output whose L is coupled to one side's by 0.05. In the test's run here before commit, the two agreed at 6, 7, 8, 9 and 10 GHz to within 2e-8 dB in |Sdd21| and |Sdd11| and 5e-8 degree in phase. The test's bounds are 0.01 dB and 0.1 degree.
+
+The network of the block itself, with the π section, the taps, Cc, Cp, the tanks and the four spirals' mutual inductances, is not built yet. Nor are the sizing and window that use it.
+
 ## Runs
 
 The figures of this note come from `tests/proof.test` in the `.ci/run` on a clean clone of commit 3564ccb, which prints every comparison, both planted bugs and the trend, and from `make size` and `make trend` on that commit. The ratio of 68 to 103 fF in the section on sizing was worked out with `pair::capacitance` on the wide pair, with and without its gate-drain terms.
