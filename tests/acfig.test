@@ -64,14 +64,14 @@ proc resistance {depth} {
     return [expr {$t*$z0/(2*(1 - $t))}]
 }
 
-test acfig-one-band-fc-from-crossings {one resonator 20 dB deep at 8 GHz: one band, fc the geometric mean of its crossings by hand} -body {
+test acfig-one-band-fc-from-crossings {one resonator 20 dB deep at 8 GHz: one band, fc the geometric mean of its crossings in closed form} -body {
     set g [resistance 20]
     set figures [figures_of $fine [list [list 8e9 $g $k]]]
     # |S21|^2 = 4(R^2 + X^2)/((2R + Z0)^2 + 4X^2) = 0.1 at the crossings
     set delta [expr {sqrt((0.1*(2*$g + $z0)**2 - 4*$g*$g)/3.6)/$k}]
-    set hand [expr {sqrt((8e9 - $delta)*(8e9 + $delta))/1e9}]
-    list [dict get $figures bands10] [expr {abs([dict get $figures fc_ghz]/$hand - 1) < 1e-6}] \
-        [format %.2f [dict get $figures s21_fc_db]] [expr {abs([dict get $figures stop10_pct] - 100*2*$delta/($hand*1e9)) < 1e-3}]
+    set closed [expr {sqrt((8e9 - $delta)*(8e9 + $delta))/1e9}]
+    list [dict get $figures bands10] [expr {abs([dict get $figures fc_ghz]/$closed - 1) < 1e-6}] \
+        [format %.2f [dict get $figures s21_fc_db]] [expr {abs([dict get $figures stop10_pct] - 100*2*$delta/($closed*1e9)) < 1e-3}]
 } -result {1 1 -20.00 1}
 
 test acfig-two-bands {two resonators 20 dB deep at 7 and 9 GHz give two separate -10 dB bands} -body {
@@ -114,7 +114,7 @@ test acfig-unequal-dips-either-order {two dips of 25 and 15 dB at 8/1.01 and 8*1
     list [dict get $one bands10] [dict get $two bands10] [expr {abs($fc1*$fc2/64 - 1) < 1e-6}] [expr {abs($fc1/$fc2 - 1) < 1e-3}]
 } -result {1 1 1 1}
 
-test acfig-absorption-by-hand {one lossy series resonator from the matched line to ground: a equals the integral of 4*R*Z0/|2Z + Z0|^2 less its end line, by hand} -body {
+test acfig-absorption-closed-form {one lossy series resonator from the matched line to ground: a equals the integral of 4*R*Z0/|2Z + Z0|^2 less its end line, in closed form} -body {
     set r [resistance 20]
     lassign [response $fine [list [list 8e9 $r $k]]] s21 s11
     set lo 7.2e9
@@ -127,10 +127,10 @@ test acfig-absorption-by-hand {one lossy series resonator from the matched line 
     set x2 [expr {$hi - 8e9}]
     set integral [expr {$top/($a*$q)*(atan($q*$x2/$a) - atan($q*$x1/$a))}]
     set ends [expr {0.5*($top/($a*$a + ($q*$x1)**2) + $top/($a*$a + ($q*$x2)**2))*($hi - $lo)}]
-    set hand [expr {($integral - $ends)/1e6}]
+    set closed [expr {($integral - $ends)/1e6}]
     set found [ac::absorption $fine $s21 $s11 $lo $hi]
-    puts "absorption of one resonator: [format %.4f $found] MHz, by hand [format %.4f $hand] MHz"
-    expr {abs($found/$hand - 1) < 1e-4}
+    puts "absorption of one resonator: [format %.4f $found] MHz, closed form [format %.4f $closed] MHz"
+    expr {abs($found/$closed - 1) < 1e-4}
 } -result 1
 
 test acfig-absorption-rises-with-loss {a resonator of four times the series resistance, more loss and a shallower dip, absorbs more} -body {

@@ -14,12 +14,12 @@ proc magnitude {z} {
     return [expr {hypot($re, $im)}]
 }
 
-test nodal-series-resistor {100 ohm in series, differential: Sdd21 = 200/300 and Sdd11 = 100/300 by hand} -body {
+test nodal-series-resistor {100 ohm in series, differential: Sdd21 = 200/300 and Sdd11 = 100/300 in closed form} -body {
     lassign [nodal::sdd {{R r1 IN_P OUT_P 50} {R r2 IN_N OUT_N 50}} 8e9] s21 s11
     list [format %.9f [magnitude $s21]] [format %.9f [magnitude $s11]]
 } -result {0.666666667 0.333333333}
 
-test nodal-shunt-admittance {a fixed admittance of 0.01 + 0.02j S across a through line: Sdd21 = 2/(2 + Y*Z0) with Z0 = 100 ohm by hand} -body {
+test nodal-shunt-admittance {a fixed admittance of 0.01 + 0.02j S across a through line: Sdd21 = 2/(2 + Y*Z0) with Z0 = 100 ohm in closed form} -body {
     lassign [nodal::sdd {{R r1 IN_P OUT_P 1e-6} {R r2 IN_N OUT_N 1e-6} {Y y1 OUT_P OUT_N {0.01 0.02}}} 8e9] s21
     # 2/(3 + 2j) = (6 - 4j)/13
     list [format %.5f [lindex $s21 0]] [format %.5f [lindex $s21 1]]
