@@ -88,6 +88,13 @@ test acfig-dip-just-past-10-db {a dip of 10.01 dB gives one band} -body {
     dict get [figures_of $fine [list [list 8e9 [resistance 10.01] $k]]] bands10
 } -result 1
 
+test acfig-no-band-deeper-dip-either-order {without a -10 dB band, fc is the minimum of the deeper of two dips of 8 and 6 dB, in either order; each resonator pulls the other's minimum by about 13 MHz, so fc is held within 50 MHz of 7 or 9 GHz} -body {
+    set one [figures_of $fine [list [list 7e9 [resistance 8] $k] [list 9e9 [resistance 6] $k]]]
+    set two [figures_of $fine [list [list 7e9 [resistance 6] $k] [list 9e9 [resistance 8] $k]]]
+    list [dict get $one bands10] [expr {abs([dict get $one fc_ghz] - 7) < 0.05}] \
+        [dict get $two bands10] [expr {abs([dict get $two fc_ghz] - 9) < 0.05}]
+} -result {0 1 0 1}
+
 test acfig-minimum-at-the-edge-fails {a resonator above the search window leaves the minimum at its edge} -body {
     figures_of $fine [list [list 12.5e9 [resistance 20] $k]]
 } -returnCodes error -match glob -result {ac: the minimum of |Sdd21| lies at the edge of the search window*}

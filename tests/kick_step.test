@@ -51,19 +51,8 @@ proc kick_run {step} {
     if {![file exists $tank]} {
         error "$tank is missing; run make pex first"
     }
-    set models [file join [kit] models]
-    set body [split [read_file [file join $root benches tank_kick.sp]] \n]
     set own [bench_step]
-    set rest [string map [list "tran $own 57n 0 $own" "tran $step 57n 0 $step"] [join [lrange $body 1 end] \n]]
-    set deck [join [list [lindex $body 0] \
-        ".lib $models/cornerMOSlv.lib mos_tt" \
-        ".lib $models/cornerRES.lib res_typ" \
-        ".lib $models/cornerCAP.lib cap_typ" \
-        ".temp 27" \
-        ".param vdd=1.2" \
-        ".include [file join $root models inductor2.spice]" \
-        ".include $tank" \
-        $rest] \n]
+    set deck [string map [list "tran $own 57n 0 $own" "tran $step 57n 0 $step"] [bench_deck tank_kick tt 27 1.2 $tank]]
     set start [clock milliseconds]
     set found [figures [run_deck [file join $runs $step] $deck]]
     set elapsed [expr {[clock milliseconds] - $start}]

@@ -20,19 +20,7 @@ proc netlist_path {name} {
 
 # A bench at tt with a cell netlist in place of the schematic
 proc netlist_run {folder bench netlist temp vdd} {
-    global root
-    set models [file join [kit] models]
-    set body [split [read_file [file join $root benches $bench.sp]] \n]
-    set deck [join [list [lindex $body 0] \
-        ".lib $models/cornerMOSlv.lib mos_tt" \
-        ".lib $models/cornerRES.lib res_typ" \
-        ".lib $models/cornerCAP.lib cap_typ" \
-        ".temp $temp" \
-        ".param vdd=$vdd" \
-        ".include [file join $root models inductor2.spice]" \
-        ".include $netlist" \
-        {*}[lrange $body 1 end]] \n]
-    return [figures [run_deck $folder $deck]]
+    return [figures [run_deck $folder [bench_deck $bench tt $temp $vdd $netlist]]]
 }
 
 proc mos_instances {netlist} {

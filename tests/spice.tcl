@@ -15,8 +15,13 @@ proc read_file {path} {
     return $text
 }
 
-proc bench_deck {bench process temp vdd} {
+# A bench's deck at one process corner, temperature and supply, on the pair's
+# schematic or on the netlist given (the spiral model is included for a tank)
+proc bench_deck {bench process temp vdd {netlist ""}} {
     global root
+    if {$netlist eq ""} {
+        set netlist [file join $root cells pair.spice]
+    }
     set models [file join [kit] models]
     set body [read_file [file join $root benches $bench.sp]]
     set title [lindex [split $body \n] 0]
@@ -27,7 +32,8 @@ proc bench_deck {bench process temp vdd} {
         ".lib $models/cornerCAP.lib cap_typ" \
         ".temp $temp" \
         ".param vdd=$vdd" \
-        ".include [file join $root cells pair.spice]" \
+        ".include [file join $root models inductor2.spice]" \
+        ".include $netlist" \
         $rest] \n]
 }
 

@@ -6,7 +6,7 @@ Magic writes the pair's probe labels (GATE_P, GATE_N, BIAS, VTN, VTR) as ports. 
 
 ## What the merge keeps
 
-The kit's MOS subcircuits take `m` as a parameter. They pass it to the PSP model as its multiplier, and scale the Vth and mobility mismatch by 1/sqrt(m·l·w). So a merged instance has the current, the capacitance and the threshold spread of its fingers together. Extraction here is C only, and the fingers of a device share their nets, so nothing else can differ. `tests/merge.test` compares the two netlists in ngspice at tt, 27 °C and 1.2 V:
+The kit's MOS subcircuits take `m` as a parameter. They pass it to the PSP model as its multiplier, and scale the Vth and mobility mismatch by 1/sqrt(m·l·w). So a merged instance has the current, the capacitance and the threshold spread of its fingers together. Extraction here is C only, and the fingers of a device share their nets, so nothing else can differ. `tests/merge.test` compares the two netlists in ngspice at tt, 27 °C and 1.2 V. The table gives the figures of its run here before commit, which the CI runs of commits b64b30a and e8aa5fe printed alike:
 
 | Figure | Merged | One instance a finger |
 |---|---|---|

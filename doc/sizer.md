@@ -76,9 +76,9 @@ fc falls by 7.0 % from 10 to 20 fingers and by 11.1 % from 20 to 40 in the sizer
 
 ## AC figures and absorption
 
-`sizer/acfig.tcl` (namespace `ac`, part of the package) computes the ac figures of the architecture's Definitions from a sampled response, the frequencies and the linear magnitudes of Sdd21 and Sdd11: fc as the geometric mean of the outer −10 dB crossings of |Sdd21| in 5 to 11.5 GHz (or the frequency of its minimum when there is no band), |Sdd21| at fc, 0.85·fc and 1.15·fc, the number of −10 dB bands, the stopband width, the largest |Sdd21| between the outer crossings, the worst |Sdd11| over the two passbands and |Sdd11| at fc. It also computes the stopband absorption a of the section Bias and trim: 1 − |Sdd11|² − |Sdd21|² integrated by trapezoids from 0.85·fc to 1.15·fc, less the straight line through its end values, in MHz. Crossings and values between samples are interpolated linearly in dB. It fails, rather than extrapolates, when the sweep does not hold the search window, when the minimum sits at an edge of the window, when a band reaches the window's edge, when 0.7·fc or 1.3·fc lies outside the sweep, and on a short, unequal, unordered or non-numeric input. s21_edge_db is not computed yet. The whole-block network that is to feed it is not built yet either.
+`sizer/acfig.tcl` (namespace `ac`, part of the package) computes the ac figures of the architecture's Definitions from a sampled response, the frequencies and the linear magnitudes of Sdd21 and Sdd11: fc as the geometric mean of the outer −10 dB crossings of |Sdd21| in 5 to 11.5 GHz (or the frequency of its minimum when there is no band), |Sdd21| at fc, 0.85·fc and 1.15·fc, the number of −10 dB bands, the stopband width, the largest |Sdd21| between the outer crossings, the worst |Sdd11| over the two passbands and |Sdd11| at fc. It also computes the stopband absorption a of the section Bias and trim: 1 − |Sdd11|² − |Sdd21|² integrated by trapezoids from 0.85·fc to 1.15·fc, less the straight line through its end values, in MHz. Crossings and values between samples are interpolated linearly in dB. The largest |Sdd21| between the outer crossings counts the crossings themselves, so one clean band gives exactly −10 dB and only a split band gives more. It fails, rather than extrapolates, when the sweep does not hold the search window, when the minimum sits at an edge of the window, when a band reaches the window's edge, when 0.7·fc or 1.3·fc lies outside the sweep, and on a short, unequal, unordered or non-numeric input. s21_edge_db is not computed yet. The whole-block network that is to feed it is not built yet either.
 
-`tests/acfig.test` checks it on resonators from a matched 100-ohm line to ground, each a series R, L, C, for which the crossings and the absorption have closed forms. One 20 dB dip gives one band with fc and stopband width equal to the closed-form values within 1e-6 and 1e-3 points. Two dips at 7 and 9 GHz give two bands. Dips of 9.99 and 10.01 dB give no band and one band. A resonator above the window, and fc at 9.5 or 6 GHz on sweeps that end at 11.6 or start at 4.5 GHz, fail. Swapping the depths of two unequal dips in one band leaves fc within 0.1 %. Swapping mirrors the response in log f about 8 GHz, and the two fc multiply to 64 GHz² within 1e-6. The absorption of one resonator matches the closed form, 4·R·Z0/((2R + Z0)² + (2·K·x)²) integrated less its end line, within 1e-4 (85.4783 MHz both, in the test's run here before commit). A lossier resonator absorbs more.
+`tests/acfig.test` checks it on resonators from a matched 100-ohm line to ground, each a series R, L, C, for which the crossings and the absorption have closed forms. One 20 dB dip gives one band with fc and stopband width equal to the closed-form values within 1e-6 and 1e-3 points. Two dips at 7 and 9 GHz give two bands. Without a band, fc is the deeper of two dips of 8 and 6 dB in either order. Dips of 9.99 and 10.01 dB give no band and one band. A resonator above the window, and fc at 9.5 or 6 GHz on sweeps that end at 11.6 or start at 4.5 GHz, fail. Swapping the depths of two unequal dips in one band leaves fc within 0.1 %. Swapping mirrors the response in log f about 8 GHz, and the two fc multiply to 64 GHz² within 1e-6. The absorption of one resonator matches the closed form, 4·R·Z0/((2R + Z0)² + (2·K·x)²) integrated less its end line, within 1e-4 (85.4783 MHz both, in the test's run here before commit). A lossier resonator absorbs more.
 
 ## Nodal solution
 
