@@ -17,9 +17,10 @@ size:
 trend:
 	tclsh sizer/shrnotch.tcl trend configs/wide.tcl
 
-# The tables are committed; this remakes them from the kit's models.
+# The tables are committed; this remakes them from the kit's models and the pair's schematic.
 tables:
 	tclsh sizer/tables.tcl -jobs 4
+	tclsh sizer/drift.tcl -jobs 4
 
 layout: build/gds/pair.gds build/gds/tank.gds build/gds/spiral_pair.gds
 

@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, and M2 while merging the fingers of the extracted netlists.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, and W1 to W3 while building the sizer's network and window.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -21,17 +21,17 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - With tank B coupled to the line only through Cp, the one-port has a pole between its two zeros, so the stopband splits. At Cc' = 0.13 pF and Cp' = 0.01 pF the dips at 7.79 and 8.05 GHz leave a peak of −9.7 dB between them at r = 0.65.
      - high
      - Both tanks shunt the line, each through its own Cc, at two taps separated by a 90° section, with Cp between the tanks. The lumped check gave a 6.0 % stopband and −26 dB at r = 0.65.
-     - open: not built yet (``notch:spec:one_band``, ``shrnotch:sizer``)
+     - The sizer's network of the wide design has one −10 dB band at every corner and temperature up to r = 1.5, its split bound (``make size``, ``tests/window.test`` whole-wide). Open for the block itself (``notch:spec:one_band``).
    * - DR2
      - Tank B with A's Ct and no Cc resonates near 10.5 GHz, where its loss is only 0.66 to 0.76 of the loss at 8 GHz. At r = 0.81 its net conductance is −0.08 mS, so it oscillates and Sdd21 reaches +6.4 dB at 10.54 GHz.
      - high
      - The two-tap topology loads both tanks alike. The sizer bounds r by the tank loss at every frequency where a resonance can form.
-     - open: not built yet (``shrnotch:sizer``, ``notch:spec:kick``)
+     - The sizer counts every mode of the block between 4 and 14 GHz, terminated and with open ports, from the winding of det(I + M·D) along the decay line (``doc/sizer.md``, tests ``settle-just-inside`` and ``settle-just-past``). Open for the block (``notch:spec:kick``).
    * - DR3
      - An open-loop constant-gm bias cannot hold r. The resistor corner alone spreads r by 1.48 and the top metal adds 1.23 and 0.86, against a window of about 1.41. Set at the window top for ff_bcs, ss_wcs falls to r = 0.637, below the depth bound.
      - high
      - A 5-bit reference-current trim is set once per part at 27 °C and 1.2 V. Since revision 3 it is calibrated on the stopband absorption measured at IN and OUT (R1). The constant-gm reference then only has to hold temperature and supply.
-     - open: not built yet (``shrnotch:cell:bias``, ``notch:spec:cal_ok``)
+     - The sizer calibrates every corner to a_cal with the 5-step search and sizes the trim so that every corner lands on codes 1 to 30 (``make size``, tests ``search-*`` and ``range-ends``). Open until the bias cell and the benches exist (``shrnotch:cell:bias``, ``notch:spec:cal_ok``).
    * - DR4
      - The spiral model used only the typical metal sheet. Low metal takes r to 0.996 with an envelope of 0.69 at 50 ns, and high metal gives an enhanced Q of 28 where depth fails, yet no run covered either.
      - high
@@ -41,7 +41,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - With the ports open, tank A resonates near 10 to 11 GHz, where its loss is 0.71 to 0.79 of that at fc. At r = 0.7 its net conductance there is −0.10 mS and it oscillates. The next release drives the notch from an LNA output.
      - high
      - The window carries an open-port bound. A project row runs the kick with 10 kohm on every port terminal at the high-r crossings.
-     - open: not built yet (``notch:spec:kick_open``)
+     - The sizer's open-port bound of the wide design is 1.18 to 1.24 and sets the top of its window at every corner (``make size``). Open for the block (``notch:spec:kick_open``).
    * - DR6
      - The kick Monte Carlo ran only at tt, although r is highest at ss_bcs and ff_bcs at −40 °C. With a σ of 2 to 3 % in r, the worst of 40 samples there sits near r = 0.99 with an envelope of 0.43. The depth floor had the same gap.
      - medium
@@ -56,12 +56,12 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - Supply current goes as 1/(µR²), so at bcs and 125 °C it rises to 3 to 4 times the typical 1.5 mA, up to about 6 mA.
      - medium
      - The sizer reports the worst-corner current, the trim lowers the code where the resistor is low, and tt is held at 1.3 mA or less.
-     - open: not built yet (``notch:spec:idd``)
+     - The sizer's worst supply current of two pair cells after calibration is 0.534 mA (wide, ff_wcs, 125 °C, 1.32 V, ``make size``), without the bias cell. Open for the block (``notch:spec:idd``).
    * - DR9
      - MIM moves fc by +5.4 % at bcs and −4.7 % at wcs, so a centring of ±1 % was wrong on the high side. With tt at 8.07 GHz, ff_bcs reaches 8.62 GHz.
      - medium
      - tt is centred between 7.87 and 8.05 GHz, with a target of 7.96 GHz.
-     - open: not built yet (``notch:spec:fc``)
+     - The sizer centres the block's fc at tt on 7.96 GHz within 0.2 % with Ct (``tests/window.test`` whole-wide, 7.9541 GHz). Open for the block (``notch:spec:fc``).
    * - DR10
      - CI did not close on 2 cores. The plan's table summed to 51 minutes, faults take about 20 minutes instead of 12 because four of five patches remake the layout, and the start-up bench adds 4 to 25 minutes.
      - high
@@ -81,7 +81,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - fc was read in the sub-band with the deepest point, so a split stopband passed. One case gave fc = 8.18 GHz and −21.8 dB while Sdd21 was −7.6 dB at 8.00 GHz.
      - high
      - fc is the geometric mean of the lowest and highest −10 dB crossings. The bench prints the number of −10 dB bands and the worst Sdd21 in the stopband, a project row requires one band, and a measurement test with two sub-bands must fail.
-     - open: not built yet (``notch:spec:one_band``, ``shrnotch:sizer``)
+     - The sizer reads fc as the ac bench does, from the outer −10 dB crossings, and counts the bands (``sizer/acfig.tcl``, ``tests/acfig.test``). Open for the block (``notch:spec:one_band``).
    * - DR14
      - With fc read at 10.5 GHz, 1.15·fc lies at 12.1 GHz, beyond the end of a 5 to 12 GHz sweep, so the bench extrapolated.
      - medium
@@ -91,7 +91,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - An honest design may miss two of the named faults. With Cp removed the two-tank notch can stay deep, and the per-part calibration trims doubled NMOS fingers partly away.
      - medium
      - None to the design. The sizer predicts both outcomes, the fault entries stay, and a miss is listed as pending with its figures.
-     - open: not built yet (``shrnotch:fault:cp_open``, ``shrnotch:fault:nmos_fingers_doubled``, ``shrnotch:fault:nmos_fingers_doubled_open``)
+     - The sizer predicts neither fault caught at tt and at the two crossings of least margin: with Cp open Sdd21 at fc stays at −16.3 dB or deeper, and with the NMOS fingers doubled every mode settles (``doc/sizer.md``, section Fault predictions). Open until the block runs them (``shrnotch:fault:cp_open``, ``shrnotch:fault:nmos_fingers_doubled``, ``shrnotch:fault:nmos_fingers_doubled_open``).
    * - DR16
      - Two kick transients per run and the added Monte Carlo rows do not fit CI. About 570 kick-length runs per landing come to about 14 million steps, which is about 2 hours on two cores at an estimated 1 ms per step on the extracted netlist.
      - high
@@ -106,7 +106,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - Calibration holds the residual conductance, not r. With a tt target of r = 0.62, r after calibration is 0.47 at bcs and 0.74 at wcs. Q0 falls by 1.22 from 27 to 125 °C, so at ss_wcs and 125 °C the depth is −14.7 dB and the locked s21_fc row fails.
      - high
      - The reference holds the residual conductance, so r rises by about 5 % when hot, and the target comes from the worst margin per crossing. s21_fc_mc_low runs at the crossing with the smallest depth margin, and kick_open and its Monte Carlo row at the crossing with the smallest open-port margin.
-     - open: not built yet (``notch:spec:s21_fc_mc_low``, ``notch:spec:kick_open``, ``notch:spec:kick_open_mc``)
+     - The sizer's window holds the depth bound at the lowest current and the upper bounds at the highest at every crossing, and names the crossings of least margin, ff_wcs at 125 °C and 1.08 V for depth and ss_wcs at −40 °C and 1.32 V for the open port (wide, ``make size``), which the Monte Carlo rows now include. Open for the block (``notch:spec:s21_fc_mc_low``, ``notch:spec:kick_open``, ``notch:spec:kick_open_mc``).
    * - DR19
      - Without a tail, a −15 dBm interferer at r = 0.75 puts 0.13 V on the NMOS gates and raises the pair's average current by about 2.2 times. At ss, 125 °C and 1.08 V the NMOS enters triode at the trough while the DC headroom row still reads 210 mV, and r of tank A rises by 12 to 30 %.
      - medium
@@ -186,7 +186,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The trim range carried no allowance for the model's error. If the part's Q0 is 10 % below the model's at r = 0.78, r becomes 0.802 after calibration, and the part needs 14 % more negative conductance than a range sized on the model.
      - medium
      - The trim range covers a Q0 10 % below and above the model's, and that allowance counts in the window's margin.
-     - open: not built yet (``shrnotch:sizer``). The model's Q is within −5.8 and +3.5 % of the measured octagon's at 8 GHz with the skin depth at 8 GHz (``doc/tank.md``).
+     - The sizer sizes the trim range for Q0 10 % below and above the model's at every corner (wide: codes 1.0 to 30.0, ``make size``). The window's margins are still for the model's Q0 alone, so the finding stays open (``shrnotch:sizer``). The model's Q is within −5.8 and +3.5 % of the measured octagon's at 8 GHz with the skin depth at 8 GHz (``doc/tank.md``).
    * - T1
      - A spiral resistance that follows ngspice's ``hertz`` makes ngspice solve the operating point again at every AC point. With the pair off the tank's nodes sit on leakage, each point found another operating point, and the −3 dB width read a Q0 of 26.7 where the spiral's is 9.8.
      - high
@@ -287,3 +287,18 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - medium
      - Not made yet. The kit's MOS subcircuits take ``mm_ok=0``, which turns their mismatch off, so the twins could carry it and read nominal devices at the cell's node voltages. The headroom of XMRF that pair_headroom_mc holds is VDD − BIAS less the twin's Vdsat, and almost all of its spread is BIAS (correlation −0.999 over 300 samples, ``doc/pair.md``), so that row is hardly touched. ``tests/merge.test`` reads the tail through a probe of its own for that reason.
      - open: ``shrnotch:review:m2``. Found by reading the decks that ``signoff sim`` writes. No test holds it yet.
+   * - W1
+     - The first settling check took Newton's steps along the real axis from each least of \|det(I + M·D)\|. Near the section's resonance with open ports, where a passive pole lies close to the zero, it reported a mode growing at 3.5e9 /s at r = 0.5 (ss_wcs, 125 °C) that a search in the complex plane did not find.
+     - high
+     - The check counts the zeros right of the line Re s = −ln 10 / 50 ns by the winding of the determinant along it, against the pair off, with the passive network solved on that line. A zero too close to the line to follow counts as crossed.
+     - Tests ``settle-just-inside``, ``settle-just-past`` and ``settle-far-past`` on two tanks whose decay is known in closed form.
+   * - W2
+     - The stopband absorption a rises with r up to the tanks' critical coupling to the line and falls above it, so a search that starts below the peak can keep a bit that it should drop. The narrow design peaks near r = 0.4 at tt, the wide one lower.
+     - medium
+     - The sizer calibrates on the falling part only and reports every code whose current lies off it. None does for either configuration.
+     - Test ``whole-wide`` holds every search of the wide design on the falling part, and ``whole-narrow`` checks the same but is a listed miss for W3. Both configurations report "codes off the falling a: none" (``make size`` and the narrow sizing, run here before commit).
+   * - W3
+     - The narrow design's window does not close. Its depth bound reaches 0.94 at ff_wcs and 125 °C against an open-port bound of 1.07 to 1.11, and after the drift, the trim step and the mismatch the least margin is −4.8 % at both ends.
+     - high
+     - None yet. The narrow configuration needs a deeper notch for its stopband, a higher Q0 or less drift, which is a change of its configuration or of the architecture. No bound is eased.
+     - Test ``whole-narrow``, a listed miss (``shrnotch:sizer``).

@@ -3,6 +3,7 @@
 # elements, each a list:
 #   R name a b ohms | C name a b farads | L name a b henries | K name L1 L2 k
 #   Y name a b {re im}     a fixed admittance in siemens, such as a tank's
+#   S name a b {c r}       a capacitance in series with a resistance, such as a MIM
 #   I name a b {re im}     a current source from a to b through the element
 # Node 0 is ground. Inductor currents are unknowns of their own (modified nodal
 # analysis), so that K lines couple them as ngspice does.
@@ -16,7 +17,7 @@ proc nodal::check {network} {
     set inductors {}
     foreach element $network {
         lassign $element kind name
-        if {$kind ni {R C L K Y I} || [llength $element] != 5} {
+        if {$kind ni {R C L K Y I S} || [llength $element] != 5} {
             error "nodal: unreadable element {$element}"
         }
         if {$name in $names} {
@@ -24,9 +25,12 @@ proc nodal::check {network} {
         }
         lappend names $name
         set value [lindex $element 4]
-        if {$kind in {Y I}} {
+        if {$kind in {Y I S}} {
             if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]] || ![string is double -strict [lindex $value 1]]} {
-                error "nodal: $name needs a complex value {re im}, not {$value}"
+                error "nodal: $name needs a pair of values, not {$value}"
+            }
+            if {$kind eq "S" && !([lindex $value 0] > 0 && [lindex $value 1] >= 0)} {
+                error "nodal: $name needs a capacitance above zero and a resistance not below, not {$value}"
             }
         } elseif {![string is double -strict $value] || !($value == $value)} {
             error "nodal: $name has the value $value, not a number"
@@ -54,7 +58,29 @@ proc nodal::check {network} {
 # elimination with partial pivoting. A singular matrix, such as one from a node
 # with no path to ground, is an error.
 proc nodal::linear {a b} {
-    set n [llength $b]
+    set x [linear_many $a [list $b]]
+    return [lindex $x 0]
+}
+
+# The same for several right-hand sides at once, each a vector of {re im}; one
+# elimination serves them all. Returns the solutions in the same order.
+proc nodal::linear_many {a columns} {
+    set n [llength $a]
+    set count [llength $columns]
+    foreach column $columns {
+        if {[llength $column] != $n} {
+            error "nodal: a right-hand side of [llength $column] entries for a matrix of $n"
+        }
+    }
+    # b as rows: row i holds entry i of every column
+    set b {}
+    for {set row 0} {$row < $n} {incr row} {
+        set entries {}
+        foreach column $columns {
+            lappend entries [lindex $column $row]
+        }
+        lappend b $entries
+    }
     for {set col 0} {$col < $n} {incr col} {
         set best $col
         set size -1.0
@@ -79,6 +105,8 @@ proc nodal::linear {a b} {
         }
         lassign [lindex $a $col $col] pr pi
         set p2 [expr {$pr*$pr + $pi*$pi}]
+        set pivotlist [lindex $a $col]
+        set pivotb [lindex $b $col]
         for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
             lassign [lindex $a $row $col] er ei
             if {$er == 0 && $ei == 0} continue
@@ -86,32 +114,42 @@ proc nodal::linear {a b} {
             set fr [expr {($er*$pr + $ei*$pi)/$p2}]
             set fi [expr {($ei*$pr - $er*$pi)/$p2}]
             set rowlist [lindex $a $row]
-            set pivotlist [lindex $a $col]
             for {set k $col} {$k < $n} {incr k} {
                 lassign [lindex $pivotlist $k] xr xi
+                if {$xr == 0 && $xi == 0} continue
                 lassign [lindex $rowlist $k] yr yi
                 lset rowlist $k [list [expr {$yr - ($fr*$xr - $fi*$xi)}] [expr {$yi - ($fr*$xi + $fi*$xr)}]]
             }
             lset a $row $rowlist
-            lassign [lindex $b $col] xr xi
-            lassign [lindex $b $row] yr yi
-            lset b $row [list [expr {$yr - ($fr*$xr - $fi*$xi)}] [expr {$yi - ($fr*$xi + $fi*$xr)}]]
+            set rowb [lindex $b $row]
+            for {set k 0} {$k < $count} {incr k} {
+                lassign [lindex $pivotb $k] xr xi
+                lassign [lindex $rowb $k] yr yi
+                lset rowb $k [list [expr {$yr - ($fr*$xr - $fi*$xi)}] [expr {$yi - ($fr*$xi + $fi*$xr)}]]
+            }
+            lset b $row $rowb
         }
     }
-    set x [lrepeat $n {0.0 0.0}]
-    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
-        lassign [lindex $b $row] sr si
-        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
-            lassign [lindex $a $row $k] ar ai
-            lassign [lindex $x $k] xr xi
-            set sr [expr {$sr - ($ar*$xr - $ai*$xi)}]
-            set si [expr {$si - ($ar*$xi + $ai*$xr)}]
+    set solutions {}
+    for {set c 0} {$c < $count} {incr c} {
+        set x [lrepeat $n {0.0 0.0}]
+        for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+            lassign [lindex $b $row $c] sr si
+            set rowlist [lindex $a $row]
+            for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+                lassign [lindex $rowlist $k] ar ai
+                if {$ar == 0 && $ai == 0} continue
+                lassign [lindex $x $k] xr xi
+                set sr [expr {$sr - ($ar*$xr - $ai*$xi)}]
+                set si [expr {$si - ($ar*$xi + $ai*$xr)}]
+            }
+            lassign [lindex $rowlist $row] pr pi
+            set p2 [expr {$pr*$pr + $pi*$pi}]
+            lset x $row [list [expr {($sr*$pr + $si*$pi)/$p2}] [expr {($si*$pr - $sr*$pi)/$p2}]]
         }
-        lassign [lindex $a $row $row] pr pi
-        set p2 [expr {$pr*$pr + $pi*$pi}]
-        lset x $row [list [expr {($sr*$pr + $si*$pi)/$p2}] [expr {($si*$pr - $sr*$pi)/$p2}]]
+        lappend solutions $x
     }
-    return $x
+    return $solutions
 }
 
 proc nodal::add {matrixName i j re im} {
@@ -120,11 +158,17 @@ proc nodal::add {matrixName i j re im} {
     lset m $i $j [list [expr {$r0 + $re}] [expr {$i0 + $im}]]
 }
 
-# Node voltages at frequency, as a dict node -> {re im}
-proc nodal::solve {network frequency} {
+# The modified nodal matrix of a network at frequency: a dict of matrix, rhs
+# (from its I elements) and index (node -> row)
+proc nodal::stamp {network frequency} {
     variable pi
+    return [stamp_s $network [list 0.0 [expr {2*$pi*$frequency}]]]
+}
+
+# The same at a complex frequency s {sigma omega}, for the network's modes
+proc nodal::stamp_s {network s} {
     check $network
-    set omega [expr {2*$pi*$frequency}]
+    lassign $s sigma omega
     set index [dict create]
     set inductors {}
     foreach element $network {
@@ -157,11 +201,20 @@ proc nodal::solve {network frequency} {
         set ia [expr {$a eq "0" ? -1 : [dict get $index $a]}]
         set ib [expr {$b eq "0" ? -1 : [dict get $index $b]}]
         switch -- $kind {
-            R - C - Y {
+            R - C - Y - S {
                 switch -- $kind {
                     R { set yr [expr {1.0/$v}]; set yi 0.0 }
-                    C { set yr 0.0; set yi [expr {$omega*$v}] }
+                    C { set yr [expr {$sigma*$v}]; set yi [expr {$omega*$v}] }
                     Y { lassign $v yr yi }
+                    S {
+                        lassign $v c r
+                        # sC/(1 + sCR)
+                        set dr [expr {1 + $sigma*$c*$r}]
+                        set di [expr {$omega*$c*$r}]
+                        set d2 [expr {$dr*$dr + $di*$di}]
+                        set yr [expr {$c*($sigma*$dr + $omega*$di)/$d2}]
+                        set yi [expr {$c*($omega*$dr - $sigma*$di)/$d2}]
+                    }
                 }
                 if {$ia >= 0} { add matrix $ia $ia $yr $yi }
                 if {$ib >= 0} { add matrix $ib $ib $yr $yi }
@@ -186,7 +239,7 @@ proc nodal::solve {network frequency} {
                 # current k flows from a to b through the inductor
                 if {$ia >= 0} { add matrix $ia $k 1.0 0.0; add matrix $k $ia 1.0 0.0 }
                 if {$ib >= 0} { add matrix $ib $k -1.0 0.0; add matrix $k $ib -1.0 0.0 }
-                add matrix $k $k 0.0 [expr {-$omega*$v}]
+                add matrix $k $k [expr {-$sigma*$v}] [expr {-$omega*$v}]
             }
         }
     }
@@ -196,9 +249,16 @@ proc nodal::solve {network frequency} {
         set m [expr {$k*sqrt([dict get $value $first]*[dict get $value $second])}]
         set i [dict get $position $first]
         set j [dict get $position $second]
-        add matrix $i $j 0.0 [expr {-$omega*$m}]
-        add matrix $j $i 0.0 [expr {-$omega*$m}]
+        add matrix $i $j [expr {-$sigma*$m}] [expr {-$omega*$m}]
+        add matrix $j $i [expr {-$sigma*$m}] [expr {-$omega*$m}]
     }
+    return [dict create matrix $matrix rhs $rhs index $index]
+}
+
+# Node voltages at frequency, as a dict node -> {re im}
+proc nodal::solve {network frequency} {
+    set stamped [stamp $network $frequency]
+    dict with stamped {}
     set x [linear $matrix $rhs]
     set voltages [dict create 0 {0.0 0.0}]
     dict for {node i} $index {

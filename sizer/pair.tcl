@@ -7,16 +7,31 @@ namespace eval pair {
     variable rb_width 0.5e-6
 }
 
+# The device corners of a process corner of the specification, NMOS first
+proc pair::corners {corner} {
+    set process [lindex [split $corner _] 0]
+    switch -- $process {
+        tt - ss - ff { return [list $process $process] }
+        sf { return {ss ff} }
+        fs { return {ff ss} }
+    }
+    error "pair: no process corner $corner"
+}
+
 # Devices at a pair current (A a side), whole devices of nmos and pmos fingers.
-# A current of 0 is the pair off, at the tables' lowest current.
-proc pair::state {nmos pmos current corner temp ck rb} {
-    set state [dict create nmos_fingers $nmos pmos_fingers $pmos current $current ck $ck rb $rb corner $corner temp $temp]
-    foreach type {nmos pmos} fingers [list $nmos $pmos] {
+# A current of 0 is the pair off, at the tables' lowest current. corner is a
+# process corner of the specification (tt, ss, ff, sf, fs, or one with its
+# passive corner, such as ss_wcs); mim and rhigh are the passive corners'
+# factors on Ck and Rb.
+proc pair::state {nmos pmos current corner temp ck rb {mim 1} {rhigh 1}} {
+    set state [dict create nmos_fingers $nmos pmos_fingers $pmos current $current ck $ck rb $rb corner $corner temp $temp \
+        mim $mim rhigh $rhigh]
+    foreach type {nmos pmos} fingers [list $nmos $pmos] device [corners $corner] {
         if {$current > 0} {
-            set point [devices::at $type $corner $temp [expr {double($current)/$fingers}]]
+            set point [devices::at $type $device $temp [expr {double($current)/$fingers}]]
         } else {
-            set lowest [lindex [dict get [devices::table $type $corner] [expr {double($temp)}] id] 0]
-            set point [devices::at $type $corner $temp $lowest]
+            set lowest [lindex [dict get [devices::table $type $device] [expr {double($temp)}] id] 0]
+            set point [devices::at $type $device $temp $lowest]
             dict set point gm 0
             dict set point gds 0
         }
@@ -33,12 +48,18 @@ proc pair::state {nmos pmos current corner temp ck rb} {
 # Node P at +1 and N at -1; the NMOS gates are solved through Ck, Rb and the gate's own capacitance.
 proc pair::y {state frequency} {
     variable pi
-    set s [complex 0 [expr {2*$pi*$frequency}]]
+    return [y_s $state [complex 0 [expr {2*$pi*$frequency}]]]
+}
+
+# The same at a complex frequency s, for the network's modes
+proc pair::y_s {state s} {
     set n [dict get $state nmos]
     set p [dict get $state pmos]
-    set ck [tank::mim [dict get $state ck] $frequency]
+    set c [expr {[dict get $state mim]*[kit::mim [dict get $state ck]]}]
+    set sc [* $s [complex $c 0]]
+    set ck [/ $sc [+ [complex 1 0] [* $sc [complex [dict get [kit::numbers] mim_series] 0]]]]
     variable rb_width
-    set rb [kit::rhigh $rb_width [dict get $state rb]]
+    set rb [expr {[dict get $state rhigh]*[kit::rhigh $rb_width [dict get $state rb]]}]
     set gate [+ [complex [expr {1/$rb}] 0] [* $s [complex [dict get $n cgg] 0]]]
     set gate_p [/ [- [* $s [complex [dict get $n cgd] 0]] $ck] [+ $ck $gate]]
     set gate_n [- [complex 0 0] $gate_p]
@@ -59,7 +80,7 @@ proc pair::capacitance {state frequency} {
 
 # Gate divider Ck over Ck + Cgg of the NMOS at the tank's frequency
 proc pair::divider {state frequency} {
-    set ck [kit::mim [dict get $state ck]]
+    set ck [expr {[dict get $state mim]*[kit::mim [dict get $state ck]]}]
     set cgg [dict get $state nmos cgg]
     return [expr {$ck/($ck + $cgg)}]
 }

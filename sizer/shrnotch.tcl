@@ -3,7 +3,7 @@ package require shrnotch
 package require cmdline
 
 proc usage {} {
-    return "usage: tclsh sizer/shrnotch.tcl size|trend CONFIG ?-out FOLDER?"
+    return "usage: tclsh sizer/shrnotch.tcl size|trend CONFIG ?-out FOLDER? ?-tank?"
 }
 
 proc um {x} {
@@ -47,6 +47,117 @@ proc show {result} {
     return [join $lines \n]
 }
 
+proc ff {x} {
+    return [format %.1f [expr {$x*1e15}]]
+}
+
+# The network, the window and the fault predictions of a tank-and-pair sizing
+proc whole {result} {
+    set config [dict get $result config]
+    set networks [network::choose $result $trim::reference $window::fc_target [dict get $config stopband_pct]]
+    set chosen [dict get $networks chosen]
+    set design [dict get $chosen design]
+    set window [trim::window $design]
+    set doubled $design
+    dict set doubled pair nmos [expr {2*[dict get $design pair nmos]}]
+    set open $design
+    dict set open cp 0
+    dict set open cp_sense open
+    dict set result network [dict create design $design chosen [dict remove $chosen design] \
+        candidates [lmap row [dict get $networks candidates] {dict remove $row design}]]
+    dict set result window $window
+    set crossings [list {tt 27 1.2}]
+    foreach name {depth_crossing open_crossing} {
+        lappend crossings [list {*}[dict values [dict filter [dict get $window $name] key corner temp vdd]]]
+    }
+    set crossings [lsort -unique $crossings]
+    dict set result faults [dict create cp_open [trim::predict $open $window $crossings] \
+        nmos_fingers_doubled [trim::predict $doubled $window $crossings]]
+    return $result
+}
+
+proc bound {value} {
+    lassign $value r current where
+    return [format "%s%.3f" [dict get {"" "" above ">" below "<"} $where] $r]
+}
+
+proc crossing {row} {
+    return [format "%s, %d C, %.2f V (r %.3f, code %d)" [dict get $row corner] [dict get $row temp] [dict get $row vdd] \
+        [dict get $row r] [dict get $row code]]
+}
+
+proc show_whole {result} {
+    set network [dict get $result network]
+    set design [dict get $network design]
+    set chosen [dict get $network chosen]
+    set window [dict get $result window]
+    set lines [list "" "network at tt, 27 C, r [format %.2f $trim::reference]" ""]
+    lappend lines [format "%-34s cap_cmim %s um square, %s fF" "Cc, at each tap line" [um [dict get $design cc]] [ff [kit::mim [dict get $design cc]]]]
+    lappend lines [format "%-34s %s, cap_cmim %s um square, %s fF" "Cp" [dict get $design cp_sense] [um [dict get $design cp]] \
+        [expr {[dict get $design cp] > 0 ? [ff [kit::mim [dict get $design cp]]] : 0}]]
+    lappend lines [format "%-34s 2 x cap_cmim %s um square, %s fF each" "Ct, re-centred" [um [dict get $design tank ct]] [ff [kit::mim [dict get $design tank ct]]]]
+    lassign [dict get $design section spiral] w s d turns lead
+    lappend lines [format "%-34s d %s um, %.3f nH, cap_cmim %s um square at each end" "section spirals" [um $d] \
+        [expr {[spiral::inductance $w $s $d $turns $lead]*1e9}] [um [dict get $design section cs]]]
+    lappend lines [format "%-34s %s" "coupling, k" [join [lmap {names k} [dict get $design k] {format "%s %+.4f" [join $names -] $k}] ", "]]
+    lappend lines [format "%-34s %.4f GHz, s21 %.1f dB, stopband %.2f %%, s21 %.2f and %.2f dB at 0.85 and 1.15 fc" "block" \
+        [expr {[dict get $chosen fc]/1e9}] [dict get $chosen s21_fc] [dict get $chosen stop10] [dict get $chosen s21_lo] [dict get $chosen s21_hi]]
+    lappend lines "" [format "%-10s %-8s %-10s %-10s %-10s %-10s %s" "Cp" "fF" "Cc (fF)" "Ct (fF)" "r low" "r high" "width"]
+    foreach row [dict get $network candidates] {
+        lappend lines [format "%-10s %-8s %-10s %-10s %-10.3f %-10.3f %.2f" [dict get $row sense] [ff [dict get $row cp]] \
+            [ff [dict get $row cc]] [ff [dict get $row ct]] [dict get $row lower] [dict get $row upper] [dict get $row width]]
+    }
+    set step [dict get $window step]
+    set n0 [dict get $window n0]
+    lappend lines "" "calibration and trim" ""
+    lappend lines [format "%-34s %.1f MHz at tt, 27 C, 1.2 V" "a_cal" [dict get $window a_cal]]
+    lappend lines [format "%-34s %.2f nA a step, offset n0 %.2f, %.2f to %.2f uA over codes 0 to 31" "reference trim" \
+        [expr {$step*1e9}] $n0 [expr {$step*$n0*1e6}] [expr {$step*($n0 + 31)*1e6}]]
+    lappend lines [format "%-34s %d %% rhigh, %d %% rppd, K %d, weak inversion (given, not chosen); g(-40) %.3f, g(125) %.3f" "reference" \
+        [expr {round($trim::share*100)}] [expr {round((1 - $trim::share)*100)}] $trim::k [trim::g -40] [trim::g 125]]
+    lappend lines [format "%-34s %.2f V" "VTN target" [dict get $result config vtn]]
+    set codes {}
+    dict for {corner by} [dict get $window references] {
+        lappend codes [format "%s %s" $corner [join [lmap {q ref} $by {format %.1f [expr {$ref/$step - $n0}]}] /]]
+    }
+    lappend lines [format "%-34s %s" "code needed, Q0 x1/x0.9/x1.1" [join $codes ", "]]
+    lappend lines "" "window after calibration, 63 crossings" ""
+    lappend lines [format "%-34s %+.1f %% at %s" "least depth margin" [expr {100*[dict get $window depth_margin]}] [crossing [dict get $window depth_crossing]]]
+    lappend lines [format "%-34s %+.1f %% at %s, %s bound" "least upper margin" [expr {100*[dict get $window upper_margin]}] \
+        [crossing [dict get $window upper_crossing]] [dict get $window upper_crossing upper_bound]]
+    lappend lines [format "%-34s %+.1f %% at %s" "least open-port margin" [expr {100*[dict get $window open_margin]}] [crossing [dict get $window open_crossing]]]
+    set least [expr {min([dict get $window depth_margin], [dict get $window upper_margin])}]
+    lappend lines [format "%-34s %s" "window" [expr {$least >= $trim::margin ? "closed with 3 % margin at both ends" : \
+        "NOT closed: the least margin is [format %.1f [expr {100*$least}]] %, below 3 %"}]]
+    lassign [dict get $window idd] idd corner temp vdd
+    lappend lines [format "%-34s %.3f mA at %s, %d C, %.2f V (two pair cells, no bias cell)" "worst supply current" $idd $corner $temp $vdd]
+    lappend lines [format "%-34s %.4f GHz, inside %.3f to %.3f GHz" "tt fc target" [expr {$window::fc_target/1e9}] \
+        [expr {[lindex $window::fc_window 0]/1e9}] [expr {[lindex $window::fc_window 1]/1e9}]]
+    set ok [lsort -unique [lmap row [dict get $window rows] {dict get $row cal_ok}]]
+    lappend lines [format "%-34s %s" "cal_ok over the corners" [join $ok /]]
+    set outside [dict get $window outside]
+    lappend lines [format "%-34s %s" "codes off the falling a" [expr {[dict size $outside] ? \
+        [join [lmap {corner codes} $outside {format "%s %s" $corner [join [lmap c $codes {join $c " "}] ", "]}] "; "] : "none"}]]
+    lappend lines "" [format "%-8s %5s   %-9s %-9s %-9s %-9s" "corner" "temp" "depth" "kick" "split" "open"]
+    dict for {corner temps} [dict get $window bounds] {
+        dict for {temp bounds} $temps {
+            lappend lines [format "%-8s %5d   %-9s %-9s %-9s %-9s" $corner $temp [bound [dict get $bounds depth]] \
+                [bound [dict get $bounds kick]] [bound [dict get $bounds split]] [bound [dict get $bounds open]]]
+        }
+    }
+    lappend lines "" "fault predictions after calibration, at tt and the two least-margin crossings" ""
+    lappend lines [format "%-22s %-8s %5s %5s %5s %7s %8s %9s %8s %8s %8s" "fault" "corner" "temp" "vdd" "code" "cal_ok" "r" "fc (GHz)" "s21 (dB)" "kick" "open"]
+    dict for {name rows} [dict get $result faults] {
+        foreach row $rows {
+            lappend lines [format "%-22s %-8s %5d %5.2f %5d %7d %8.3f %9.4f %8.1f %8s %8s" $name [dict get $row corner] \
+                [dict get $row temp] [dict get $row vdd] [dict get $row code] \
+                [dict get $row cal_ok] [dict get $row r] [expr {[dict get $row fc]/1e9}] [dict get $row s21_fc] \
+                [expr {[dict get $row kick] ? "settles" : "fails"}] [expr {[dict get $row open] ? "settles" : "fails"}]]
+        }
+    }
+    return [join $lines \n]
+}
+
 proc parameters {result command} {
     set spiral [dict get $result spiral]
     set tank [dict get $result tank]
@@ -63,7 +174,21 @@ proc parameters {result command} {
         [format ".param pair_current = %.6gu bias = %.4f vdd = %.3f vtn = %.3f tank_dc = %.4f" \
             [expr {[dict get $pair current]*1e6}] [dict get $pair bias] [dict get $config vdd] \
             [dict get $config vtn] [expr {[dict get $config vdd] - [dict get $pair vgs_p]}]] \
+        {*}[expr {[dict exists $result network] ? [network_parameters $result] : {}}] \
         ""] \n]
+}
+
+proc network_parameters {result} {
+    set design [dict get $result network design]
+    set window [dict get $result window]
+    lassign [dict get $design section spiral] w s d
+    return [list \
+        [format ".param cc_side = %.6gu cp_side = %.6gu cp_crossed = %d block_ct_side = %.6gu" \
+            [expr {[dict get $design cc]*1e6}] [expr {[dict get $design cp]*1e6}] \
+            [expr {[dict get $design cp_sense] eq "crossed"}] [expr {[dict get $design tank ct]*1e6}]] \
+        [format ".param section_d = %.6gu section_cs_side = %.6gu" [expr {$d*1e6}] [expr {[dict get $design section cs]*1e6}]] \
+        [format ".param a_cal = %.4f trim_step = %.6gn trim_n0 = %.4f" [dict get $window a_cal] \
+            [expr {[dict get $window step]*1e9}] [dict get $window n0]]]
 }
 
 proc write {path text} {
@@ -74,7 +199,7 @@ proc write {path text} {
 }
 
 proc main {argv} {
-    set options {{out.arg build/sizer "folder for the results"}}
+    set options {{out.arg build/sizer "folder for the results"} {tank "the tank and pair only, without the network and window"}}
     set usage [usage]
     if {[llength $argv] < 2} {
         error $usage
@@ -91,9 +216,15 @@ proc main {argv} {
     switch -- $action {
         size {
             set result [size::design $config]
+            if {!$option(tank)} {
+                set result [whole $result]
+            }
             set files [dict create $name.tcl "# Generated by sizer/shrnotch.tcl $command; do not edit.\n$result\n" \
                 $name.spice [parameters $result $command]]
             set text [show $result]
+            if {!$option(tank)} {
+                append text \n[show_whole $result]
+            }
         }
         trend {
             set base [size::design $config]

@@ -7,7 +7,7 @@ namespace eval tank {
 }
 
 # A tank is a dict: spiral {w s d turns lead}, ct (side of each MIM), wire (F across it),
-# temp and metal (typical, bcs or wcs).
+# temp and metal (typical, bcs or wcs), and optionally mim, the MIM corner's factor.
 proc tank::elements {tank} {
     variable sheets
     lassign [dict get $tank spiral] w s d turns lead
@@ -19,9 +19,11 @@ proc tank::series {a b} {
     return [/ [* $a $b] [+ $a $b]]
 }
 
-proc tank::mim {side frequency} {
+# One cap_cmim of side a at frequency, with its series resistance; scale is the
+# MIM corner's factor on area and edge capacitance (0.9 at bcs, 1.1 at wcs)
+proc tank::mim {side frequency {scale 1}} {
     variable pi
-    set c [kit::mim $side]
+    set c [expr {$scale*[kit::mim $side]}]
     set r [dict get [kit::numbers] mim_series]
     set omega [expr {2*$pi*$frequency}]
     return [/ [complex 0 [expr {$omega*$c}]] [complex 1 [expr {$omega*$c*$r}]]]
@@ -45,7 +47,8 @@ proc tank::y {tank pair frequency {elements ""}} {
     }
     set omega [expr {2*$pi*$frequency}]
     set y [spiral_y $elements $frequency]
-    set ct [mim [dict get $tank ct] $frequency]
+    set scale [expr {[dict exists $tank mim] ? [dict get $tank mim] : 1}]
+    set ct [mim [dict get $tank ct] $frequency $scale]
     set y [+ $y [+ $ct $ct]]
     set y [+ $y [complex 0 [expr {$omega*[dict get $tank wire]}]]]
     if {[dict size $pair]} {

@@ -10,10 +10,12 @@ proc sizer_result {folder name} {
     return [join [lrange $lines 1 end] \n]
 }
 
+# The proof compares the tank and pair, so the network and window are left out
 proc size {sizer config out {action size}} {
     global root
     file delete -force $out
-    exec tclsh [file join $sizer shrnotch.tcl] $action [file join $root configs $config.tcl] -out $out
+    exec tclsh [file join $sizer shrnotch.tcl] $action [file join $root configs $config.tcl] -out $out \
+        {*}[expr {$action eq "size" ? "-tank" : ""}]
 }
 
 proc failing {rows} {

@@ -153,7 +153,7 @@ test kit-nokit {the models of a kit not under PDK_ROOT are not found} -body {
 # Pair and tank admittances against hand values
 
 proc synthetic {gm_n gm_p} {
-    set state [dict create ck 2e-3 rb 1 corner tt temp 27 current 1e-4]
+    set state [dict create ck 2e-3 rb 1 corner tt temp 27 current 1e-4 mim 1 rhigh 1]
     dict set state nmos [dict create gm $gm_n gds 1e-4 cgg 0 cdd 0 cgd 0 cdg 0 vgs 0.5 gm_id 10]
     dict set state pmos [dict create gm $gm_p gds 2e-4 cgg 0 cdd 0 cgd 0 cdg 0 vgs 0.5 gm_id 10]
     return $state

@@ -6,7 +6,7 @@ shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the metho
 
 | Command | What it does |
 |---|---|
-| `make size` | the main job, sizing of the tank and pair of the wide configuration (`configs/wide.tcl`), printed and written to `build/sizer/` |
+| `make size` | the main job, sizing of the wide configuration (`configs/wide.tcl`) whole, the tank and pair, the network, the calibration and trim, the window over every crossing and the fault predictions, printed and written to `build/sizer/`, about 2 min 40 s |
 | `make check` | builds the layouts and each cell's extraction (merged, and one instance a finger for the tests), runs the spiral and guard-ring checks and the own tests (`tclsh tests/all.tcl`, which includes the sizer's proof against ngspice, and pytest) and runs `signoff run signoff/notch.toml` whole |
 
 `.ci/run` installs what the flow needs (`scripts/install.sh`), runs `make check` with an empty HOME and prints `signoff/pending`.
@@ -34,10 +34,11 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `cells/spiral_pair.spice`, `layout/spiral_pair.tcl`, `benches/spiral_pair_ac.sp` | two-spiral test cell and its bench, which prints the split of the two coupled resonances |
 | `benches/tank_ac.sp` | fc, unloaded and enhanced Q of the tank |
 | `benches/tank_kick.sp` | the kick of the tank alone, a stretch row, and the study of the kick's time step in `tests/kick_step.test`; the CI budget in `doc/ci_budget.md` |
-| `sizer/shrnotch.tcl`, `sizer/*.tcl` | the sizer, `package require shrnotch`, with `size` and `trend` for a configuration in `configs/`; tank and pair so far, the ac figures and absorption of a sampled response (`sizer/acfig.tcl`) and a nodal solver for Sdd21 and Sdd11 (`sizer/nodal.tcl`), see `doc/sizer.md` |
+| `sizer/shrnotch.tcl`, `sizer/*.tcl` | the sizer, `package require shrnotch`, with `size` and `trend` for a configuration in `configs/`: tank and pair, the ac figures and absorption (`sizer/acfig.tcl`), the nodal solver (`sizer/nodal.tcl`), the block's network (`sizer/block.tcl`, `sizer/network.tcl`), the window (`sizer/window.tcl`) and the calibration and trim (`sizer/trim.tcl`), see `doc/sizer.md` |
+| `sizer/drift.tcl`, `sizer/tables/drift.txt` | the pair's tail over its reference current from `pair_op` at every process, temperature and supply, committed with its generator |
 | `sizer/tables.tcl`, `sizer/tables/` | `make tables`, the device tables of the kit's low-voltage MOS that the sizer reads, committed with their generator |
-| `benches/proof/` | tank-level proof benches (fc, Q0, Qe, critical gm) that read the sizer's .param file, and `proof.tcl`, which compares them with the sizer |
-| bias, section, notch, the sizer's network and window, views | not built yet, each listed in `signoff/pending` |
+| `benches/proof/` | tank-level proof benches (fc, Q0, Qe, critical gm) that read the sizer's .param file, `proof.tcl`, which compares them with the sizer, and `block.tcl`, which writes the sizer's network with ideal elements for ngspice |
+| bias, section, notch, the spiral search, views | not built yet, each listed in `signoff/pending` |
 
 ## Layout of the repository
 

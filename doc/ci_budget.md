@@ -54,7 +54,7 @@ The whole block adds the rows of the specification on the notch cell. The counts
 
 | Kind of run | Rows and faults | Runs |
 |---|---|---|
-| kick, 57 ns | kick (63), kick_mc (9 points × 40 samples at tt), kick_open (14), kick_open_mc (2 × 40), faults nmos_fingers_doubled (63) and nmos_fingers_doubled_open (14) | 594 |
+| kick, 57 ns | kick (63), kick_mc (9 points × 40 samples at tt), kick_open (14), kick_open_mc (3 × 40), faults nmos_fingers_doubled (63) and nmos_fingers_doubled_open (14) | 634 |
 | ac with calibration | fc, s21_fc, s21_lo, s21_hi, one_band, cal_ok (63, shared), s21_fc_mc_low (2 × 40), fault cp_open (63) | 206 |
 | startup, 2 µs | settle_idd, settle_vcm, started (63, shared), fault startup_removed (63) | 126 |
 | op | idd, headroom (63, shared) | 63 |
@@ -65,11 +65,15 @@ None of the block's benches exists yet, so their times are estimates, not runs. 
 
 | | CPU (s) |
 |---|---|
-| 594 kick runs | 5900 |
+| 634 kick runs | 6300 |
 | 206 ac runs | 620 |
 | 126 startup runs | 320 |
 | 63 op runs, p1db and noise | 150 |
 | the cells as now | 270 |
-| sum | about 7300 |
+| sum | about 7700 |
 
-Besides the simulations, `.ci/run` spends about 15 s installing, a minute on layouts and extraction, and 3 to 4 minutes on the own tests, which run one after another. DRC and LVS of the block will add to that. On 8 cores that projects to about 7300 / 8 + 300 s, close to 20 minutes, inside the 60 minutes. On 2 cores it is about 7300 / 2 + 400 s, close to 68 minutes, over the 60. The runs that push it over are kick_mc's 360 samples, about 3600 s of CPU by themselves, half of the whole. Every one of them calibrates and runs 57 ns, as the Definitions require, so neither can be shortened. On 2 cores the block stays over 60 minutes unless the kick runs become cheaper. The block benches will hold no twin devices, which the pair's benches carry.
+Besides the simulations, `.ci/run` spends about 15 s installing, a minute on layouts and extraction, and 3 to 4 minutes on the own tests, which run one after another. DRC and LVS of the block will add to that. On 8 cores that projects to about 7700 / 8 + 300 s + the sizer's tests, close to 22 minutes, inside the 60 minutes. On 2 cores it is about 7700 / 2 + 400 s + the sizer's tests, close to 76 minutes, over the 60. The runs that push it over are kick_mc's 360 samples, about 3600 s of CPU by themselves, half of the whole. Every one of them calibrates and runs 57 ns, as the Definitions require, so neither can be shortened. On 2 cores the block stays over 60 minutes unless the kick runs become cheaper. The block benches will hold no twin devices, which the pair's benches carry.
+
+## The sizer
+
+`make size` sizes the wide design whole, with its network, window and fault predictions, in 2 min 40 s of wall time and 2 min 5 s of CPU on one core (`taskset`, run here before commit, with a second sizer run on another core). The architecture's section Sizer asks for at most 30 s on one core, so this is over by a factor of about five, and it stays listed under shrnotch:sizer. The three Cp candidates take about a fifth of it, the 21 bound searches and the nine passive solutions of the window about half, and the fault predictions the rest. `tests/window.test` sizes both configurations whole and compares their networks with ngspice, about 6 minutes on one core in its run here, and `tests/proof.test` now sizes only the tank and pair (`-tank`), which takes a few seconds a configuration. kick_open_mc now has a third corner, ss_wcs, the crossing of least open-port margin that the sizer names, which adds 40 kick runs to the projection above.
