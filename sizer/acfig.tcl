@@ -86,6 +86,26 @@ proc ac::absorption {frequencies s21 s11 lo hi} {
     return [expr {($sum - $line)/1e6}]
 }
 
+# The -10 dB crossings of a response in dB, interpolated, and the number of
+# bands below -10 dB that begin inside it
+proc ac::crossings {xs ys} {
+    set crossings {}
+    set bands 0
+    for {set i 1} {$i < [llength $ys]} {incr i} {
+        set y0 [lindex $ys [expr {$i - 1}]]
+        set y1 [lindex $ys $i]
+        if {($y0 >= -10) != ($y1 >= -10)} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set x1 [lindex $xs $i]
+            lappend crossings [expr {$x0 + (-10 - $y0)*($x1 - $x0)/($y1 - $y0)}]
+            if {$y1 < -10} {
+                incr bands
+            }
+        }
+    }
+    return [list $crossings $bands]
+}
+
 # Every ac figure of the Definitions that a response gives, as a dict; an error where
 # the Definitions say a bench fails or where the response cannot be read
 proc ac::figures {frequencies s21 s11} {
@@ -114,20 +134,7 @@ proc ac::figures {frequencies s21 s11} {
     if {[lindex $wy 0] < -10 || [lindex $wy end] < -10} {
         error "ac: a -10 dB band of |Sdd21| reaches the edge of the search window"
     }
-    set crossings {}
-    set bands 0
-    for {set i 1} {$i < [llength $wy]} {incr i} {
-        set y0 [lindex $wy [expr {$i - 1}]]
-        set y1 [lindex $wy $i]
-        if {($y0 >= -10) != ($y1 >= -10)} {
-            set x0 [lindex $wx [expr {$i - 1}]]
-            set x1 [lindex $wx $i]
-            lappend crossings [expr {$x0 + (-10 - $y0)*($x1 - $x0)/($y1 - $y0)}]
-            if {$y1 < -10} {
-                incr bands
-            }
-        }
-    }
+    lassign [crossings $wx $wy] crossings bands
     if {$bands > 0} {
         set lo [lindex $crossings 0]
         set hi [lindex $crossings end]

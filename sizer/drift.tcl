@@ -9,16 +9,12 @@ package require cmdline
 
 namespace eval drift {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable processes {tt ss ff sf fs}
     variable temperatures {-40 27 125}
     variable supplies {1.08 1.2 1.32}
     variable columns {itail_ua iref_ua gm_n_ms gm_p_ms idd_ma}
-    variable running 0
-    variable waiting {}
-    variable failure ""
-    variable results
-    array set results {}
 }
+
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 proc drift::fail {message} {
     puts stderr "drift: $message"
@@ -45,44 +41,6 @@ proc drift::deck {models process temp vdd} {
         {*}[lrange $body 1 end]] \n]
 }
 
-proc drift::start {run} {
-    variable running
-    variable results
-    set folder [lindex $run end]
-    set here [pwd]
-    cd $folder
-    set status [catch {open |[list ngspice -b deck.sp 2>@1] r} channel]
-    cd $here
-    if {$status} {
-        set results($run) [list 1 $channel]
-        finish $run
-        return
-    }
-    fconfigure $channel -blocking 0
-    set results($run) [list 0 ""]
-    incr running
-    fileevent $channel readable [list drift::collect $run $channel]
-}
-
-proc drift::collect {run channel} {
-    variable running
-    variable results
-    lassign $results($run) status output
-    append output [read $channel]
-    if {![eof $channel]} {
-        set results($run) [list $status $output]
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        set status 1
-        append output \n$message
-    }
-    set results($run) [list $status $output]
-    incr running -1
-    finish $run
-}
-
 proc drift::figures {output} {
     variable columns
     set row {}
@@ -95,44 +53,11 @@ proc drift::figures {output} {
     return $row
 }
 
-proc drift::finish {run} {
-    variable waiting
-    variable running
-    variable failure
-    variable results
-    lassign $run process temp vdd folder
-    lassign $results($run) status output
-    set log [open [file join $folder ngspice.log] w]
-    puts -nonewline $log $output
-    close $log
-    if {$failure eq ""} {
-        if {$status} {
-            set failure "ngspice failed at $process, $temp C, $vdd V in $folder"
-        } elseif {[catch {figures $output} row]} {
-            set failure "$process, $temp C, $vdd V in $folder: $row"
-        } else {
-            set results($run) $row
-        }
-    }
-    if {$failure eq "" && [llength $waiting]} {
-        set next [lindex $waiting 0]
-        set waiting [lrange $waiting 1 end]
-        start $next
-    } elseif {$running == 0} {
-        set ::drift::done 1
-    }
-}
-
 proc drift::main {arguments} {
     variable root
-    variable processes
     variable temperatures
     variable supplies
     variable columns
-    variable waiting
-    variable running
-    variable failure
-    variable results
     set options {
         {jobs.arg 2 "ngspice runs at a time"}
         {processes.arg "tt ss ff sf fs" "process corners of cornerMOSlv.lib"}
@@ -174,16 +99,18 @@ proc drift::main {arguments} {
             }
         }
     }
-    set jobs [dict get $settings jobs]
-    set waiting [lrange $runs $jobs end]
-    foreach run [lrange $runs 0 [expr {$jobs - 1}]] {
-        start $run
-    }
-    if {$running > 0} {
-        vwait ::drift::done
-    }
-    if {$failure ne ""} {
-        fail "$failure\nno table was written"
+    set results [runs::all [lmap run $runs {lindex $run end}] [dict get $settings jobs]]
+    set rows {}
+    foreach run $runs {
+        lassign $run process temp vdd folder
+        lassign [dict get $results $folder] status output
+        if {$status} {
+            fail "ngspice failed at $process, $temp C, $vdd V in $folder\nno table was written"
+        }
+        if {[catch {figures $output} row]} {
+            fail "$process, $temp C, $vdd V in $folder: $row\nno table was written"
+        }
+        lappend rows $row
     }
 
     set lines [list \
@@ -191,8 +118,8 @@ proc drift::main {arguments} {
         "# The reference is the bench's stand-in source, 40u/6*2.5^((T+40)/165) A. The tail current is read on its twin." \
         "# Corners mos_PROCESS of cornerMOSlv.lib with res_typ and cap_typ, simulated with $version." \
         "process temp vdd [join $columns]"]
-    foreach run $runs {
-        lappend lines [join [concat [lrange $run 0 2] [lmap value $results($run) {format %.6g $value}]]]
+    foreach run $runs row $rows {
+        lappend lines [join [concat [lrange $run 0 2] [lmap value $row {format %.6g $value}]]]
     }
     set out [dict get $settings out]
     set channel [open $out.new w]

@@ -11,12 +11,9 @@ namespace eval tables {
     variable step 0.01
     variable points 116
     variable columns {ids gm gds cgg cdd cgsol cgdol cjd cgd cdg}
-    variable running 0
-    variable waiting {}
-    variable failure ""
-    variable results
-    array set results {}
 }
+
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 proc tables::fail {message} {
     puts stderr "tables: $message"
@@ -131,76 +128,6 @@ proc tables::deck {models device corner temp} {
     return [join $lines \n]\n
 }
 
-proc tables::start {run} {
-    variable running
-    variable results
-    lassign $run device corner temp folder
-
-    # Start ngspice inside the run folder, because it reads .spiceinit from its working folder.
-    set here [pwd]
-    cd $folder
-    set status [catch {open |[list ngspice -b deck.sp 2>@1] r} channel]
-    cd $here
-    if {$status} {
-        set results($run) [list 1 $channel]
-        finish $run
-        return
-    }
-    fconfigure $channel -blocking 0
-    set results($run) [list 0 ""]
-    incr running
-    fileevent $channel readable [list tables::collect $run $channel]
-}
-
-proc tables::collect {run channel} {
-    variable running
-    variable results
-    lassign $results($run) status output
-    append output [read $channel]
-    if {![eof $channel]} {
-        set results($run) [list $status $output]
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    if {$status} {
-        append output \n$message
-    }
-    set results($run) [list $status $output]
-    incr running -1
-    finish $run
-}
-
-proc tables::finish {run} {
-    variable waiting
-    variable running
-    variable failure
-    variable results
-    lassign $run device corner temp folder
-    lassign $results($run) status output
-    set log [open [file join $folder ngspice.log] w]
-    puts -nonewline $log $output
-    close $log
-
-    if {$failure eq ""} {
-        if {$status} {
-            set failure "ngspice failed for $device $corner at $temp C in $folder:\n[string trim [string range $output end-1500 end]]"
-        } elseif {[catch {sweep $run} rows]} {
-            set failure "$device $corner at $temp C in $folder: $rows"
-        } else {
-            set results($run) $rows
-        }
-    }
-
-    if {$failure eq "" && [llength $waiting]} {
-        set next [lindex $waiting 0]
-        set waiting [lrange $waiting 1 end]
-        start $next
-    } elseif {$running == 0} {
-        set ::tables::done 1
-    }
-}
-
 proc tables::finite {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
 }
@@ -277,10 +204,7 @@ proc tables::header {device corner version} {
 proc tables::main {arguments} {
     variable devices
     variable temperatures
-    variable waiting
-    variable running
-    variable failure
-    variable results
+    array set results {}
 
     set settings [options $arguments]
     lassign [kit] ngspice version
@@ -302,18 +226,17 @@ proc tables::main {arguments} {
         }
     }
 
-    set jobs [dict get $settings jobs]
-    set waiting [lrange $runs $jobs end]
-    foreach run [lrange $runs 0 [expr {$jobs - 1}]] {
-        if {$failure eq ""} {
-            start $run
+    set outputs [runs::all [lmap run $runs {lindex $run end}] [dict get $settings jobs]]
+    foreach run $runs {
+        lassign $run device corner temp folder
+        lassign [dict get $outputs $folder] status output
+        if {$status} {
+            fail "ngspice failed for $device $corner at $temp C in $folder:\n[string trim [string range $output end-1500 end]]\nno table was written"
         }
-    }
-    if {$running > 0} {
-        vwait ::tables::done
-    }
-    if {$failure ne ""} {
-        fail "$failure\nno table was written"
+        if {[catch {sweep $run} rows]} {
+            fail "$device $corner at $temp C in $folder: $rows\nno table was written"
+        }
+        set results($run) $rows
     }
 
     set out [dict get $settings out]

@@ -214,20 +214,7 @@ proc window::depth {setup current} {
     set frequencies [points [expr {max(0.75*$centre, [dict get $setup from])}] [expr {min(1.25*$centre, $top)}]]
     lassign [respond $setup $current $frequencies] s21
     set db [lmap m $s21 {ac::db $m}]
-    set crossings {}
-    set bands 0
-    for {set i 1} {$i < [llength $db]} {incr i} {
-        set y0 [lindex $db [expr {$i - 1}]]
-        set y1 [lindex $db $i]
-        if {($y0 >= -10) != ($y1 >= -10)} {
-            set x0 [lindex $frequencies [expr {$i - 1}]]
-            set x1 [lindex $frequencies $i]
-            lappend crossings [expr {$x0 + (-10 - $y0)*($x1 - $x0)/($y1 - $y0)}]
-            if {$y1 < -10} {
-                incr bands
-            }
-        }
-    }
+    lassign [ac::crossings $frequencies $db] crossings bands
     if {$bands == 0} {
         set least [lsearch -exact $db [tcl::mathfunc::min {*}$db]]
         set fc [lindex $frequencies $least]

@@ -36,7 +36,7 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `benches/tank_kick.sp` | the kick of the tank alone, a stretch row, and the study of the kick's time step in `tests/kick_step.test`; the CI budget in `doc/ci_budget.md` |
 | `sizer/shrnotch.tcl`, `sizer/*.tcl` | the sizer, `package require shrnotch`, with `size` and `trend` for a configuration in `configs/`: tank and pair, the ac figures and absorption (`sizer/acfig.tcl`), the nodal solver (`sizer/nodal.tcl`), the block's network (`sizer/block.tcl`, `sizer/network.tcl`), the window (`sizer/window.tcl`) and the calibration and trim (`sizer/trim.tcl`), see `doc/sizer.md` |
 | `sizer/drift.tcl`, `sizer/tables/drift.txt` | the pair's tail over its reference current from `pair_op` at every process, temperature and supply, committed with its generator |
-| `sizer/tables.tcl`, `sizer/tables/` | `make tables`, the device tables of the kit's low-voltage MOS that the sizer reads, committed with their generator |
+| `sizer/tables.tcl`, `sizer/tables/`, `sizer/runs.tcl` | `make tables`, the device tables of the kit's low-voltage MOS that the sizer reads, committed with their generator, and the runner of ngspice decks that it shares with `sizer/drift.tcl` |
 | `benches/proof/` | tank-level proof benches (fc, Q0, Qe, critical gm) that read the sizer's .param file, `proof.tcl`, which compares them with the sizer, and `block.tcl`, which writes the sizer's network with ideal elements for ngspice |
 | bias, section, notch, the spiral search, views | not built yet, each listed in `signoff/pending` |
 
