@@ -209,6 +209,63 @@ test couplings-signs {neighbours wound alike (A and SP) couple negatively, a mir
     list [expr {$near < 0}] [expr {$mirrored > 0}] [expr {abs([dict get $k {A B}]) < 0.1*min(abs($near), abs($mirrored))}]
 } -result {1 1 1}
 
+# ---- the network ------------------------------------------------------------------
+
+proc wide_tank {} {
+    global root wide_tank
+    if {![info exists wide_tank]} {
+        set wide_tank [size::design [config::read [file join $root configs wide.tcl]]]
+    }
+    return $wide_tank
+}
+
+test respond-against-nodal {the passive solution with the rank-two update of two unequal pair admittances gives the Sdd21, Sdd11 and tank impedance of a direct nodal solution, at 7.9 GHz within 1e-9} -body {
+    set design [block::design [wide_tank] 170e-15 4e-15 crossed 64e-15]
+    set ya {-6.1e-4 3.9e-3}
+    set yb {-5.3e-4 4.4e-3}
+    lassign [block::respond [block::kernel $design tt 27 7.9e9 50.0] $ya $yb] out in tanks
+    set network [block::passive $design tt 27 0 50.0]
+    lappend network [list Y PA TA_P TA_N $ya] [list Y PB TB_P TB_N $yb]
+    set v [nodal::solve $network 7.9e9]
+    set direct_out [block::csub [dict get $v OUT_P] [dict get $v OUT_N]]
+    set direct_in [block::csub [block::csub [dict get $v IN_P] [dict get $v IN_N]] {1.0 0.0}]
+    set wrong {}
+    foreach name {out in} a [list $out $in] b [list $direct_out $direct_in] {
+        if {hypot([lindex $a 0] - [lindex $b 0], [lindex $a 1] - [lindex $b 1]) > 1e-9*hypot([lindex $b 0], [lindex $b 1])} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
+
+test respond-tank-impedance {a unit current into tank A of the same network gives the zaa of the update, within 1e-9} -body {
+    set design [block::design [wide_tank] 170e-15 4e-15 crossed 64e-15]
+    set ya {-6.1e-4 3.9e-3}
+    set yb {-5.3e-4 4.4e-3}
+    lassign [block::respond [block::kernel $design tt 27 7.9e9 50.0] $ya $yb] - - tanks
+    set network [lsearch -all -inline -not -index 0 [block::passive $design tt 27 0 50.0] I]
+    lappend network [list Y PA TA_P TA_N $ya] [list Y PB TB_P TB_N $yb] \
+        [list I IA TA_N TA_P {1.0 0.0}]
+    set v [nodal::solve $network 7.9e9]
+    set z [block::csub [dict get $v TA_P] [dict get $v TA_N]]
+    set zaa [lindex $tanks 0]
+    expr {hypot([lindex $z 0] - [lindex $zaa 0], [lindex $z 1] - [lindex $zaa 1]) <= 1e-9*hypot([lindex $z 0], [lindex $z 1])}
+} -result 1
+
+test network-unknown-sense-fails {a Cp that is neither straight, crossed nor open stops the network} -body {
+    set design [block::design [wide_tank] 170e-15 4e-15 crossed 64e-15]
+    dict set design cp_sense sideways
+    block::passive $design tt 27 0 50.0
+} -returnCodes error -match glob -result "*straight, crossed or open*"
+
+test network-unknown-corner-fails {a corner that the specification does not name stops the network} -body {
+    block::passive_corner nocorner
+} -returnCodes error -match glob -result "*no corner*"
+
+test network-ct-below-least-fails {an fc target that needs Ct under 50 fF stops the centring with the numbers} -body {
+    network::centre [wide_tank] 170e-15 4e-15 crossed 0.78 9.5e9
+} -returnCodes error -match glob -result "*below the least of 50*"
+
 # ---- the whole sizing, and the block network against ngspice -------------------
 
 proc whole {config} {
