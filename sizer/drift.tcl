@@ -72,29 +72,18 @@ proc drift::main {arguments} {
             dict set settings $key $default
         }
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
+    if {[catch {runs::kit} found]} {
+        fail $found
     }
-    set ngspice [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    if {![file isfile [file join $ngspice .spiceinit]] || [auto_execok ngspice] eq ""} {
-        fail "the ihp-sg13g2 kit's ngspice setup or ngspice itself is missing"
-    }
-    if {[catch {exec ngspice -v 2>@1} text] || ![regexp {ngspice-\S+} $text version]} {
-        fail "ngspice -v did not print a version"
-    }
+    lassign $found ngspice version
     set ::env(PDK) ihp-sg13g2
 
     set runs {}
     foreach process [dict get $settings processes] {
         foreach temp $temperatures {
             foreach vdd $supplies {
-                set folder [file join [file normalize [dict get $settings folder]] $process-$temp-$vdd]
-                file delete -force $folder
-                file mkdir $folder
-                file copy [file join $ngspice .spiceinit] [file join $folder .spiceinit]
-                set channel [open [file join $folder deck.sp] w]
-                puts -nonewline $channel [deck [file join $ngspice models] $process $temp $vdd]
-                close $channel
+                set folder [runs::folder [file join [file normalize [dict get $settings folder]] $process-$temp-$vdd] \
+                    $ngspice [deck [file join $ngspice models] $process $temp $vdd]]
                 lappend runs [list $process $temp $vdd $folder]
             }
         }

@@ -84,3 +84,32 @@ proc runs::finish {folder} {
         set ::runs::done 1
     }
 }
+
+# The kit's ngspice folder and the ngspice version; an error when either is missing
+proc runs::kit {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set ngspice [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    if {![file isfile [file join $ngspice models cornerMOSlv.lib]] || ![file isfile [file join $ngspice .spiceinit]]} {
+        error "the ihp-sg13g2 kit's ngspice models are not under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {[catch {exec ngspice -v 2>@1} text] || ![regexp {ngspice-\S+} $text version]} {
+        error "ngspice -v did not print a version: [string range $text 0 500]"
+    }
+    return [list $ngspice $version]
+}
+
+# A fresh run folder with the deck and the kit's .spiceinit
+proc runs::folder {folder ngspice deck} {
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $ngspice .spiceinit] [file join $folder .spiceinit]
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    return $folder
+}

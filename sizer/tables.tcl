@@ -65,20 +65,10 @@ proc tables::options {arguments} {
 }
 
 proc tables::kit {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
+    if {[catch {runs::kit} found]} {
+        fail $found
     }
-    set ngspice [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    if {![file isfile [file join $ngspice models cornerMOSlv.lib]] || ![file isfile [file join $ngspice .spiceinit]]} {
-        fail "the ihp-sg13g2 kit's ngspice models are not under PDK_ROOT ($::env(PDK_ROOT))"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on PATH"
-    }
-    if {[catch {exec ngspice -v 2>@1} text] || ![regexp {ngspice-\S+} $text version]} {
-        fail "ngspice -v did not print a version: [string range $text 0 500]"
-    }
-    return [list $ngspice $version]
+    return $found
 }
 
 proc tables::parameters {device} {
@@ -214,13 +204,8 @@ proc tables::main {arguments} {
     foreach device $devices {
         foreach corner [dict get $settings corners] {
             foreach temp $temperatures {
-                set folder [file join [file normalize [dict get $settings folder]] $device-$corner-$temp]
-                file delete -force $folder
-                file mkdir $folder
-                file copy [file join $ngspice .spiceinit] [file join $folder .spiceinit]
-                set channel [open [file join $folder deck.sp] w]
-                puts -nonewline $channel [deck [file join $ngspice models] $device $corner $temp]
-                close $channel
+                set folder [runs::folder [file join [file normalize [dict get $settings folder]] $device-$corner-$temp] \
+                    $ngspice [deck [file join $ngspice models] $device $corner $temp]]
                 lappend runs [list $device $corner $temp $folder]
             }
         }
