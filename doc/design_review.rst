@@ -186,7 +186,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The trim range carried no allowance for the model's error. If the part's Q0 is 10 % below the model's at r = 0.78, r becomes 0.802 after calibration, and the part needs 14 % more negative conductance than a range sized on the model.
      - medium
      - The trim range covers a Q0 10 % below and above the model's, and that allowance counts in the window's margin.
-     - The sizer sizes the trim range for Q0 10 % below and above the model's at every corner (wide: codes 1.0 to 30.0, ``make size``). The window's margins are still for the model's Q0 alone, so the finding stays open (``shrnotch:sizer``). The model's Q is within −5.8 and +3.5 % of the measured octagon's at 8 GHz with the skin depth at 8 GHz (``doc/tank.md``).
+     - The sizer sizes the trim range for Q0 10 % below and above the model's at every corner (wide: codes 1.0 to 30.0, ``make size``), and holds such parts to 3 % margin at the two crossings of least margin, where the wide design keeps at least +17.3 % (test ``whole-wide``). Every other crossing is counted for the model's Q0 alone, so the finding stays open (``shrnotch:sizer``). The model's Q is within −5.8 and +3.5 % of the measured octagon's at 8 GHz with the skin depth at 8 GHz (``doc/tank.md``).
    * - T1
      - A spiral resistance that follows ngspice's ``hertz`` makes ngspice solve the operating point again at every AC point. With the pair off the tank's nodes sit on leakage, each point found another operating point, and the −3 dB width read a Q0 of 26.7 where the spiral's is 9.8.
      - high

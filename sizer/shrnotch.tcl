@@ -133,6 +133,12 @@ proc show_whole {result} {
     lappend lines [format "%-34s %.3f mA at %s, %d C, %.2f V (two pair cells, no bias cell)" "worst supply current" $idd $corner $temp $vdd]
     lappend lines [format "%-34s %.4f GHz, inside %.3f to %.3f GHz" "tt fc target" [expr {$window::fc_target/1e9}] \
         [expr {[lindex $window::fc_window 0]/1e9}] [expr {[lindex $window::fc_window 1]/1e9}]]
+    foreach row [dict get $window qualities] {
+        lappend lines [format "%-34s depth %+.1f %%, upper %+.1f %% (%s), r %.3f to %.3f" \
+            [format "Q0 x%.1f at %s, %d C, %.2f V" [dict get $row q] [dict get $row corner] [dict get $row temp] [dict get $row vdd]] \
+            [expr {100*[dict get $row depth]}] [expr {100*[dict get $row upper]}] [dict get $row which] \
+            [dict get $row r_low] [dict get $row r_high]]
+    }
     set ok [lsort -unique [lmap row [dict get $window rows] {dict get $row cal_ok}]]
     lappend lines [format "%-34s %s" "cal_ok over the corners" [join $ok /]]
     set outside [dict get $window outside]

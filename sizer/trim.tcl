@@ -281,7 +281,29 @@ proc trim::window {design {a_cal ""}} {
     }
     set result [crossings $setups $curves $bounds $table $a_cal]
     dict set result bounds $bounds
+    dict set result qualities [qualities $setups $result $table]
     return $result
+}
+
+# Parts whose tanks have Q0 10 % off the model's, calibrated to the same a_cal,
+# at the two crossings of least margin, each against its own bounds
+proc trim::qualities {setups window table} {
+    variable qualities
+    variable sigma
+    set spread [expr {3*$sigma/sqrt(2)}]
+    set rows {}
+    foreach name {depth_crossing open_crossing} {
+        dict with window $name {}
+        set factor [expr {[mirror $table $corner $temp $vdd]*[g $temp]}]
+        foreach q $qualities {
+            set setup [window::quality [dict get $setups $corner $temp] $q]
+            set bound [window::bounds $setup]
+            set need [dict get $window references $corner $q]
+            lappend rows [dict merge [dict create corner $corner temp $temp vdd $vdd q $q] \
+                [margins $setup $bound $factor $need [dict get $window step] $spread]]
+        }
+    }
+    return $rows
 }
 
 # a_cal where the worst depth margin equals the worst upper margin, by
@@ -302,6 +324,25 @@ proc trim::balance {setups curves bounds table} {
         }
     }
     return [expr {0.5*($low + $high)}]
+}
+
+# r at the lowest and the highest current of a crossing and the margins to its
+# bounds. A part lands anywhere in one step below its own need, need being its
+# reference current at 27 C and 1.2 V, and factor takes it to the crossing.
+proc trim::margins {setup bound factor need step spread} {
+    set r_low [window::ratio $setup [expr {$factor*($need - $step)*(1 - $spread)}]]
+    set r_high [window::ratio $setup [expr {$factor*$need*(1 + $spread)}]]
+    set upper inf
+    set which ""
+    foreach name {kick split open} {
+        set value [expr {1 - $r_high/[lindex [dict get $bound $name] 0]}]
+        if {$value < $upper} {
+            set upper $value
+            set which $name
+        }
+    }
+    return [dict create r_low $r_low r_high $r_high depth [expr {$r_low/[lindex [dict get $bound depth] 0] - 1}] \
+        upper $upper which $which open [expr {1 - $r_high/[lindex [dict get $bound open] 0]}]]
 }
 
 # The r of every crossing after calibration to a_cal, and the margins
@@ -334,24 +375,10 @@ proc trim::crossings {setups curves bounds table a_cal} {
             set g [g $temp]
             foreach vdd $block::supplies {
                 set mirror [mirror $table $corner $temp $vdd]
-                # a part lands anywhere in one step below its own need
-                set need [dict get $references $corner 1.0]
-                set low [expr {$mirror*$g*($need - $step)*(1 - $spread)}]
-                set high [expr {$mirror*$g*$need*(1 + $spread)}]
+                set high [expr {$mirror*$g*[dict get $references $corner 1.0]*(1 + $spread)}]
                 set nominal [expr {$mirror*$g*$step*($code + $n0)}]
-                set r_low [window::ratio $setup $low]
-                set r_high [window::ratio $setup $high]
-                set depth [expr {$r_low/[lindex [dict get $bound depth] 0] - 1}]
-                set upper inf
-                set which ""
-                foreach name {kick split open} {
-                    set value [expr {1 - $r_high/[lindex [dict get $bound $name] 0]}]
-                    if {$value < $upper} {
-                        set upper $value
-                        set which $name
-                    }
-                }
-                set open [expr {1 - $r_high/[lindex [dict get $bound open] 0]}]
+                set found [margins $setup $bound [expr {$mirror*$g}] [dict get $references $corner 1.0] $step $spread]
+                dict with found {}
                 set idd [supply $table $corner $temp $vdd $high]
                 if {![info exists worst_idd] || $idd > [lindex $worst_idd 0]} {
                     set worst_idd [list $idd $corner $temp $vdd]

@@ -291,7 +291,7 @@ proc whole {config} {
 # drift, the trim step and the mismatch take, and the least margin is -4.8 %
 # (make size of configs/narrow.tcl here before commit). A listed miss.
 foreach {config share constraints} {wide 5 {} narrow 1.5 listedMiss} {
-    test whole-$config "the $config sizing closes its window with 3 % at both ends, cal_ok 1 at every corner, fc at tt within 0.2 % of 7.96 GHz, the stopband within 1 % of $share % and no code of a search off the falling a[expr {$config eq "narrow" ? "; a listed miss, the least margin is -4.8 %" : ""}]" -constraints $constraints -body {
+    test whole-$config "the $config sizing closes its window with 3 % at both ends, cal_ok 1 at every corner, fc at tt within 0.2 % of 7.96 GHz, the stopband within 1 % of $share %, no code of a search off the falling a, and 3 % at both ends for parts of Q0 10 % off at the two crossings of least margin[expr {$config eq "narrow" ? "; a listed miss, the least margin is -4.8 %" : ""}]" -constraints $constraints -body {
         set result [whole $config]
         set window [dict get $result window]
         set chosen [dict get $result network chosen]
@@ -299,8 +299,9 @@ foreach {config share constraints} {wide 5 {} narrow 1.5 listedMiss} {
         puts "$config: depth margin [format %.3f [dict get $window depth_margin]], upper margin [format %.3f [dict get $window upper_margin]], fc [format %.4f [expr {[dict get $chosen fc]/1e9}]] GHz, stopband [format %.2f [dict get $chosen stop10]] %"
         list [expr {[dict get $window depth_margin] >= 0.03}] [expr {[dict get $window upper_margin] >= 0.03}] $ok \
             [expr {abs([dict get $chosen fc]/7.96e9 - 1) <= 0.002}] [expr {abs([dict get $chosen stop10]/$share - 1) <= 0.01}] \
-            [dict get $window outside]
-    } -result {1 1 1 1 1 {}}
+            [dict get $window outside] \
+            [expr {min(1.0, {*}[lmap row [dict get $window qualities] {expr {min([dict get $row depth], [dict get $row upper])}}]) >= 0.03}]
+    } -result {1 1 1 1 1 {} 1}
 
     test proof-block-$config "the sizer's network of $config with an ideal pair at its tt current against ngspice with the same elements: fc within 1 %, s21 at fc within 1 dB, a within 3 %" -body {
         set result [whole $config]

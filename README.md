@@ -6,7 +6,7 @@ shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the metho
 
 | Command | What it does |
 |---|---|
-| `make size` | the main job, sizing of the wide configuration (`configs/wide.tcl`) whole, the tank and pair, the network, the calibration and trim, the window over every crossing and the fault predictions, printed and written to `build/sizer/`, about 2 min 40 s |
+| `make size` | the main job, sizing of the wide configuration (`configs/wide.tcl`) whole, the tank and pair, the network, the calibration and trim, the window over every crossing and the fault predictions, printed and written to `build/sizer/`, about 3 minutes |
 | `make check` | builds the layouts and each cell's extraction (merged, and one instance a finger for the tests), runs the spiral and guard-ring checks and the own tests (`tclsh tests/all.tcl`, which includes the sizer's proof against ngspice, and pytest) and runs `signoff run signoff/notch.toml` whole |
 
 `.ci/run` installs what the flow needs (`scripts/install.sh`), runs `make check` with an empty HOME and prints `signoff/pending`.

@@ -76,4 +76,4 @@ Besides the simulations, `.ci/run` spends about 15 s installing, a minute on lay
 
 ## The sizer
 
-`make size` sizes the wide design whole, with its network, window and fault predictions, in 2 min 40 s of wall time and 2 min 5 s of CPU on one core (`taskset`, run here before commit, with a second sizer run on another core). The architecture's section Sizer asks for at most 30 s on one core, so this is over by a factor of about five, and it stays listed under shrnotch:sizer. The three Cp candidates take about a fifth of it, the 21 bound searches and the nine passive solutions of the window about half, and the fault predictions the rest. `tests/window.test` sizes both configurations whole and compares their networks with ngspice, about 6 minutes on one core in its run here, and `tests/proof.test` now sizes only the tank and pair (`-tank`), which takes a few seconds a configuration. kick_open_mc now has a third corner, ss_wcs, the crossing of least open-port margin that the sizer names, which adds 40 kick runs to the projection above.
+`make size` sizes the wide design whole, with its network, window and fault predictions, in 2 min 47 s on one core (`taskset`, run here before commit, with other work on the other cores). The architecture's section Sizer asks for at most 30 s on one core, so this is over by a factor of about five, and it stays listed under shrnotch:sizer. The three Cp candidates take about a fifth of it, the 25 bound searches and the nine passive solutions of the window about half, and the fault predictions the rest. `tests/window.test` sizes both configurations whole and compares their networks with ngspice, about 6 minutes on one core in its run here, and `tests/proof.test` now sizes only the tank and pair (`-tank`), which takes a few seconds a configuration. kick_open_mc now has a third corner, ss_wcs, the crossing of least open-port margin that the sizer names, which adds 40 kick runs to the projection above.

@@ -122,7 +122,9 @@ At 27 °C and 1.2 V the sizer samples a against the current at each corner and k
 
 At each of the 63 crossings the current is the code's, times g(T) and the tail's drift there. A part may land up to one step below its own need, and mismatch moves the tail by 3σ/√2, σ being 2.28 % of the tail (2.67 µA over 200 samples at tt, `doc/merge.md`). The 1/√2 holds the difference between the two pairs, since the calibration trims what they share. The r of the lowest current is held against the depth bound and that of the highest against the others, each with 3 % margin, as r/r_depth − 1 and 1 − r/r_upper. The supply current is that of two pair cells, from `pair_op`'s supply over its tail, without the bias cell.
 
-What the window leaves out is stated in `signoff/pending` under shrnotch:sizer. Parts with Q0 10 % off are counted in the trim range but not in the margins. The stand-in law has no supply term, and the real reference's supply drift is not modelled. The mismatch of the pair's own gm and capacitance is not counted, only that of the tail current.
+Parts whose Q0 is 10 % below or above the model's (review DR30) get an extra conductance across each tank, their own calibration to the same a_cal and their own bounds, at the two crossings of least margin. For wide their least margin is +17.3 %, at depth with Q0 10 % low at ff_wcs, 125 °C and 1.08 V.
+
+What the window leaves out is stated in `signoff/pending` under shrnotch:sizer. Parts with Q0 10 % off are counted only at those two crossings. The stand-in law has no supply term, and the real reference's supply drift is not modelled. The mismatch of the pair's own gm and capacitance is not counted, only that of the tail current.
 
 ## Wide and narrow
 
@@ -163,4 +165,4 @@ Opening Cp keeps the notch deeper than −15 dB at these crossings, so cp_open i
 
 ## Runs
 
-The tank tables above come from `tests/proof.test` in the `.ci/run` on a clean clone of commit 3564ccb, which prints every comparison, both planted bugs and the trend, and from `make size` and `make trend` on that commit. The ratio of 68 to 103 fF in the section on sizing was worked out with `pair::capacitance` on the wide pair, with and without its gate-drain terms. The network, window and fault tables come from `make size` and `tclsh sizer/shrnotch.tcl size configs/narrow.tcl` on the tree of the commit that adds them, run here before commit, and `tests/window.test` prints the same figures in `.ci/run`. `make size` took 2 min 40 s there on one core.
+The tank tables above come from `tests/proof.test` in the `.ci/run` on a clean clone of commit 3564ccb, which prints every comparison, both planted bugs and the trend, and from `make size` and `make trend` on that commit. The ratio of 68 to 103 fF in the section on sizing was worked out with `pair::capacitance` on the wide pair, with and without its gate-drain terms. The network, window and fault tables come from `make size` and `tclsh sizer/shrnotch.tcl size configs/narrow.tcl` on the tree of the commit that adds them, run here before commit, and `tests/window.test` prints the same figures in `.ci/run`. `make size` took 2 min 47 s there on one core.
