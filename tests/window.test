@@ -300,7 +300,7 @@ foreach {config share constraints} {wide 5 {} narrow 1.5 listedMiss} {
         list [expr {[dict get $window depth_margin] >= 0.03}] [expr {[dict get $window upper_margin] >= 0.03}] $ok \
             [expr {abs([dict get $chosen fc]/7.96e9 - 1) <= 0.002}] [expr {abs([dict get $chosen stop10]/$share - 1) <= 0.01}] \
             [dict get $window outside] \
-            [expr {min(1.0, {*}[lmap row [dict get $window qualities] {expr {min([dict get $row depth], [dict get $row upper])}}]) >= 0.03}]
+            [expr {[tcl::mathfunc::min {*}[lmap row [dict get $window qualities] {expr {min([dict get $row depth], [dict get $row upper])}}]] >= 0.03}]
     } -result {1 1 1 1 1 {} 1}
 
     test proof-block-$config "the sizer's network of $config with an ideal pair at its tt current against ngspice with the same elements: fc within 1 %, s21 at fc within 1 dB, a within 3 %" -body {
