@@ -6,13 +6,18 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 # spiral geometry, read from the tank schematic
 spiral = $(shell sed -n 's/.*inductor2.* $(1)=\([0-9.]*\)u\{0,1\}.*/\1/p' cells/tank.spice)
 
-.PHONY: size trend tables netlists layout pex fingers views test check-spiral check-rings signoff check datasheet crossings plots
+.PHONY: size notch-k trend tables netlists layout pex fingers views test check-spiral check-rings signoff check datasheet crossings plots
 
 netlists views datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
 
 size:
 	tclsh sizer/shrnotch.tcl size configs/wide.tcl
+
+# cells/notch.k is committed; this remakes it from the sizer's wide output.
+notch-k: size
+	tclsh sizer/kfile.tcl build/sizer/wide.tcl >build/sizer/notch.k
+	mv build/sizer/notch.k cells/notch.k
 
 trend:
 	tclsh sizer/shrnotch.tcl trend configs/wide.tcl

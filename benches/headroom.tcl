@@ -1,11 +1,30 @@
 # Smallest headroom of the pair, from the per-device figures that pair_op.sp prints.
+# A block bench prints one set for each pair cell under a prefix, head_a_mp1_mv and so
+# on, and names its prefixes as the arguments.
 
 namespace eval headroom {
     variable devices {mp1 mp2 mn1 mn2 mt mrn mrt mrr mrf}
 }
 
-proc headroom::smallest {text} {
+proc headroom::names {prefixes} {
     variable devices
+    if {[llength $prefixes] == 0} {
+        return $devices
+    }
+    set names {}
+    foreach prefix $prefixes {
+        if {![regexp {^[a-z]\w*$} $prefix]} {
+            error "bad device prefix: $prefix"
+        }
+        foreach device $devices {
+            lappend names ${prefix}_$device
+        }
+    }
+    return $names
+}
+
+proc headroom::smallest {text {prefixes {}}} {
+    set devices [names $prefixes]
     set found [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -44,8 +63,7 @@ proc headroom::smallest {text} {
     return [list [dict get $found $least] $least]
 }
 
-proc headroom::main {} {
-    variable devices
+proc headroom::main {prefixes} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         puts stderr "headroom: SIGNOFF_DIR is not set"
         exit 1
@@ -57,15 +75,15 @@ proc headroom::main {} {
     }
     set text [read $channel]
     close $channel
-    if {[catch {smallest $text} result]} {
+    if {[catch {smallest $text $prefixes} result]} {
         puts stderr "headroom: $result"
         exit 1
     }
     lassign $result value device
     puts "head_min_mv = [format %.6g $value]"
-    puts "head_min_device = [expr {[lsearch $devices $device] + 1}]"
+    puts "head_min_device = [expr {[lsearch [names $prefixes] $device] + 1}]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    headroom::main
+    headroom::main $argv
 }

@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, and W1 to W3 while building the sizer's network and window.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, and N1 while building the notch schematic. DR31 to DR34 are the findings of *Review of revision 3.2*.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -21,7 +21,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - With tank B coupled to the line only through Cp, the one-port has a pole between its two zeros, so the stopband splits. At Cc' = 0.13 pF and Cp' = 0.01 pF the dips at 7.79 and 8.05 GHz leave a peak of −9.7 dB between them at r = 0.65.
      - high
      - Both tanks shunt the line, each through its own Cc, at two taps separated by a 90° section, with Cp between the tanks. The lumped check gave a 6.0 % stopband and −26 dB at r = 0.65.
-     - The sizer's network of the wide design has one −10 dB band at every corner and temperature up to r = 1.5, its split bound (``make size``, ``tests/window.test`` whole-wide). Open for the block itself (``notch:spec:one_band``).
+     - The sizer's network of the wide design has one −10 dB band at every corner and temperature up to r = 1.5, its split bound (``make size``, ``tests/window.test`` whole-wide). The block's schematic has one −10 dB band at every corner and `at` point (row one_band on the schematic, ``doc/notch.md``). Open for the layout (``notch:spec:one_band``).
    * - DR2
      - Tank B with A's Ct and no Cc resonates near 10.5 GHz, where its loss is only 0.66 to 0.76 of the loss at 8 GHz. At r = 0.81 its net conductance is −0.08 mS, so it oscillates and Sdd21 reaches +6.4 dB at 10.54 GHz.
      - high
@@ -31,7 +31,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - An open-loop constant-gm bias cannot hold r. The resistor corner alone spreads r by 1.48 and the top metal adds 1.23 and 0.86, against a window of about 1.41. Set at the window top for ff_bcs, ss_wcs falls to r = 0.637, below the depth bound.
      - high
      - A 5-bit reference-current trim is set once per part at 27 °C and 1.2 V. Since revision 3 it is calibrated on the stopband absorption measured at IN and OUT (R1). The constant-gm reference then only has to hold temperature and supply.
-     - The sizer calibrates every corner to a_cal with the 5-step search and sizes the trim so that every corner lands on codes 1 to 30 (``make size``, tests ``search-*`` and ``range-ends``). Open until the bias cell and the benches exist (``shrnotch:cell:bias``, ``notch:spec:cal_ok``).
+     - The sizer calibrates every corner to a_cal with the 5-step search and sizes the trim so that every corner lands on codes 1 to 30 (``make size``, tests ``search-*`` and ``range-ends``). The ac bench calibrates the block's schematic at every corner and `at` point with cal_ok 1, codes 1 to 19 (``doc/notch.md``). Open until the bias cell and the layout exist (``shrnotch:cell:bias``, ``notch:spec:cal_ok``).
    * - DR4
      - The spiral model used only the typical metal sheet. Low metal takes r to 0.996 with an envelope of 0.69 at 50 ns, and high metal gives an enhanced Q of 28 where depth fails, yet no run covered either.
      - high
@@ -187,6 +187,26 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - medium
      - The trim range covers a Q0 10 % below and above the model's, and that allowance counts in the window's margin.
      - The sizer sizes the trim range for Q0 10 % below and above the model's at every corner (wide: codes 1.0 to 30.0, ``make size``), and holds such parts to 3 % margin at the two crossings of least margin, where the wide design keeps at least +17.3 % (test ``whole-wide``). Every other crossing is counted for the model's Q0 alone, so the finding stays open (``shrnotch:sizer``). The model's Q is within −5.8 and +3.5 % of the measured octagon's at 8 GHz with the skin depth at 8 GHz (``doc/tank.md``).
+   * - DR31
+     - Each step of the trim search brings back the run's own temperature, supply and ports, because ``reset`` reads the deck again, so at 125 °C, 1.08 V or 10 kohm only the first sweep would calibrate at 27 °C, 1.2 V and 50 ohm.
+     - high
+     - The supply and the port resistance are parameters beside the code. After every reset ``benches/calibrate.ctl`` sets 1.2 V and 50 ohm with ``alterparam`` and issues ``option temp=27`` again, each sweep prints the point it ran at, and the run quits when it does not come back to its own point.
+     - Test ``calibration-reissues-the-point``: a run at 125 °C, 1.08 V and 10 kohm ports reads 27 °C, 1.2 V and 50 ohm in all six sweeps and 125 °C, 1.08 V and 10 kohm after them. The planted copy ``tests/faults/calibration_reissue_removed.patch`` fails it, at 10 kohm and at 50 ohm (tests ``calibration-planted-no-reissue`` and ``calibration-planted-no-reissue-ports-terminated``).
+   * - DR32
+     - A spiral search that runs the whole window for every candidate cannot fit CI.
+     - high
+     - ``make search`` outside CI with a committed ranking, ``make size`` re-checks the chosen spiral and two runners-up, and the window takes a few dozen points a crossing.
+     - Not built yet (sizer part 3, ``shrnotch:sizer``). ``make size`` takes 2 min 47 s on one core against 30 s.
+   * - DR33
+     - A stand-in reference on the temperature law of gm gives the tails about 25 % too little current hot, and s21_fc fails at ss_wcs and 125 °C on a correct design.
+     - high
+     - The stand-in follows the reference current's law, T/R(T) of a weak-inversion beta multiplier with 70 % rhigh, normalised at 27 °C (``benches/standin.inc``, ``trim::g``).
+     - Test ``standin-law-against-a-beta-multiplier``: a transistor-level beta multiplier with K = 8 and that mix (``benches/proof/beta_multiplier.sp``) follows the law within −0.44 % at −40 °C and +0.22 % at 125 °C, inside 3 %. Test ``standin-equals-the-sizer`` holds the stand-in's law, step and offset to the sizer's. The comparison with the bias cell's own law follows with that cell (``shrnotch:cell:bias``).
+   * - DR34
+     - The spiral search would rank geometries that the model's calibration does not cover.
+     - medium
+     - The search keeps to two turns and inner diameters of 80 to 250 µm, and prints other turn counts as outside the calibration.
+     - Not built yet (sizer part 3, ``shrnotch:sizer``). The spiral is given by the configuration, at two turns.
    * - T1
      - A spiral resistance that follows ngspice's ``hertz`` makes ngspice solve the operating point again at every AC point. With the pair off the tank's nodes sit on leakage, each point found another operating point, and the −3 dB width read a Q0 of 26.7 where the spiral's is 9.8.
      - high
@@ -302,3 +322,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - high
      - None yet. The narrow configuration needs a deeper notch for its stopband, a higher Q0 or less drift, which is a change of its configuration or of the architecture. No bound is eased.
      - Test ``whole-narrow``, a listed miss (``shrnotch:sizer``).
+   * - N1
+     - On the block op bench the headroom row misses at the hot fast corners: 7.7 mV on the replica's tail copy XMRT and 29.6 mV on the tail XMT at ff_bcs, 125 °C and 1.08 V, and under 50 mV at ff_wcs and fs at 125 °C too. The calibration sets code 1 at ff_bcs, a reference of 5.25 µA at 125 °C against the 16.7 µA of pair_op's stand-in, and the replica puts VTN at the tail copy's Vgs, which at that current lies barely above the tail's Vdsat.
+     - high
+     - None yet. VTN needs a fixed step above the tail copy's Vgs, for instance the replica's diode at a higher current density than the pair. The pair cell's bias devices are hand-drawn, so the fix goes through the sizer and the pair cell with its layout. No limit is eased.
+     - Row headroom on the schematic (``signoff sim signoff/notch.toml op --schematic``, ``doc/notch.md``), missed and listed as ``notch:spec:headroom/schematic`` and ``shrnotch:review:n1``.

@@ -23,14 +23,25 @@ proc full {args} {
     return $values
 }
 
-proc run_main {folder} {
+proc block {args} {
+    set values {}
+    foreach name [headroom::names {a b}] {
+        dict set values $name 300.0
+    }
+    foreach {name value} $args {
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc run_main {folder args} {
     global root
     set saved [array get ::env SIGNOFF_DIR]
     unset -nocomplain ::env(SIGNOFF_DIR)
     if {$folder ne ""} {
         set ::env(SIGNOFF_DIR) $folder
     }
-    set status [catch {exec tclsh [file join $root benches headroom.tcl] 2>@1} output]
+    set status [catch {exec tclsh [file join $root benches headroom.tcl] {*}$args 2>@1} output]
     unset -nocomplain ::env(SIGNOFF_DIR)
     array set ::env $saved
     return [list $status $output]
@@ -115,5 +126,49 @@ test main-without-folder {no SIGNOFF_DIR fails} -body {
     lassign [run_main ""] status output
     list $status [string match "*SIGNOFF_DIR*" $output]
 } -result {1 1}
+
+test block-least-in-b {two pair cells, the least in the second} {
+    headroom::smallest [log [block a_mt 60.0 b_mrf 49.9]] {a b}
+} {49.9 b_mrf}
+
+test block-least-in-a {two pair cells, the least in the first} {
+    headroom::smallest [log [block a_mt 49.9 b_mrf 60.0]] {a b}
+} {49.9 a_mt}
+
+test block-same-device {the same device in both cells, the later least} {
+    headroom::smallest [log [block a_mn1 50.5 b_mn1 50.4]] {a b}
+} {50.4 b_mn1}
+
+test block-same-device-other-order {the same device in both cells, the earlier least} {
+    headroom::smallest [log [block a_mn1 50.4 b_mn1 50.5]] {a b}
+} {50.4 a_mn1}
+
+test block-missing-cell {a block log without the second cell fails} -body {
+    set values [block]
+    foreach device $headroom::devices {
+        dict unset values b_$device
+    }
+    list [catch {headroom::smallest [log $values] {a b}} message] $message
+} -match glob -result {1 {no headroom for b_mp1*}}
+
+test block-unprefixed {an unprefixed line in a block log fails} -body {
+    list [catch {headroom::smallest "[log [block]]head_mt_mv = 10.0\n" {a b}} message] $message
+} -match glob -result {1 {unknown device*}}
+
+test block-bad-prefix {a prefix that cannot name a device fails} -body {
+    list [catch {headroom::smallest [log [block]] {a B-}} message] $message
+} -match glob -result {1 {bad device prefix*}}
+
+test main-block {the post-script takes the prefixes as arguments} -setup {
+    set folder [makeDirectory main-block]
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel [log [block b_mrn 120.0]]
+    close $channel
+} -body {
+    lassign [run_main $folder a b] status output
+    list $status [regexp -line {^head_min_mv = 120$} $output] [regexp -line {^head_min_device = 15$} $output]
+} -cleanup {
+    removeDirectory main-block
+} -result {0 1 1}
 
 cleanupTests

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 lappend auto_path [file join $root sizer]
 package require shrnotch
 source [file join $root benches proof block.tcl]
+source [file join $root tests sizing.tcl]
 
 set runs [file join $root build tests window]
 set pi [expr {acos(-1)}]
@@ -267,24 +268,6 @@ test network-ct-below-least-fails {an fc target that needs Ct under 50 fF stops 
 } -returnCodes error -match glob -result "*below the least of 50*"
 
 # ---- the whole sizing, and the block network against ngspice -------------------
-
-proc whole {config} {
-    global root runs
-    set out [file join $runs $config]
-    if {![file exists [file join $out $config.tcl]]} {
-        file delete -force $out
-        set status [catch {exec tclsh [file join $root sizer shrnotch.tcl] size [file join $root configs $config.tcl] -out $out 2>@1} output]
-        file mkdir $out
-        set channel [open [file join $out report.txt] w]
-        puts $channel $output
-        close $channel
-        if {$status} {
-            error "the sizer stopped for $config: [lindex [split $output \n] end]"
-        }
-    }
-    set lines [split [read_file [file join $out $config.tcl]] \n]
-    return [join [lrange $lines 1 end] \n]
-}
 
 # The narrow window does not close: its depth bound at ss_wcs and 125 C (0.936)
 # and its open-port bound at ss_wcs and -40 C (1.098) leave less room than the

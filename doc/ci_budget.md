@@ -61,18 +61,20 @@ The whole block adds the rows of the specification on the notch cell. The counts
 | p1db, noise | stretch rows | 7 each |
 | the cells' rows and faults as now | | about 270 s of CPU |
 
-None of the block's benches exists yet, so their times are estimates, not runs. A block kick holds two tanks, the section and the bias, so it is taken as 2.4 times the tank's kick, 8.5 s at 4 ps. The calibration before it, six AC sweeps of about 300 points, is taken at 1.5 s from tank_ac's two sweeps of 1001 and 2001 points in about 0.6 s. So a kick run is about 10 s, an ac run with calibration about 3 s, a startup run about 2.5 s (pair_settle's 1 s for one pair, times 2.5) and an op run 0.6 s.
+The ac and op benches of the block now exist on the schematic. Each deck, built as `tests/notch.test` builds it (`block_deck` in `tests/spice.tcl`) at tt, 27 °C and 1.2 V, was run twice in ngspice alone under `taskset` on one core here before commit, with other work on the other cores. The ac run took 6.8 and 5.7 s and the op run 4.4 and 5.5 s. The calibration's six sweeps of 1001 points are about 4.5 s of each, 0.75 s a sweep, which is three times the 1.5 s that the estimate below took for the calibration. The whole `signoff sim signoff/notch.toml ac --schematic` (63 runs and 80 mismatch samples) took 129 s of wall time on 6 cores and the op bench (63 runs) 54 s.
+
+The kick, startup and stretch benches do not exist yet, so their times are still estimates. A block kick holds two tanks, the section and the bias, so it is taken as 2.4 times the tank's kick, 8.5 s at 4 ps, and with the measured calibration before it a kick run is about 13 s. A startup run is taken at 2.5 s (pair_settle's 1 s for one pair, times 2.5) and 4.5 s of calibration.
 
 | | CPU (s) |
 |---|---|
-| 634 kick runs | 6300 |
-| 206 ac runs | 620 |
-| 126 startup runs | 320 |
-| 63 op runs, p1db and noise | 150 |
+| 634 kick runs | 8200 |
+| 206 ac runs, measured | 1200 |
+| 126 startup runs | 880 |
+| 63 op runs, measured, p1db and noise | 400 |
 | the cells as now | 270 |
-| sum | about 7700 |
+| sum | about 11000 |
 
-Besides the simulations, `.ci/run` spends about 15 s installing, a minute on layouts and extraction, and 3 to 4 minutes on the own tests, which run one after another. DRC and LVS of the block will add to that. On 8 cores that projects to about 7700 / 8 + 300 s + the sizer's tests, close to 22 minutes, inside the 60 minutes. On 2 cores it is about 7700 / 2 + 400 s + the sizer's tests, close to 76 minutes, over the 60. The runs that push it over are kick_mc's 360 samples, about 3600 s of CPU by themselves, half of the whole. Every one of them calibrates and runs 57 ns, as the Definitions require, so neither can be shortened. On 2 cores the block stays over 60 minutes unless the kick runs become cheaper. The block benches will hold no twin devices, which the pair's benches carry.
+Besides the simulations, `.ci/run` spends about 15 s installing, a minute on layouts and extraction, and 3 to 4 minutes on the own tests, which run one after another. DRC and LVS of the block will add to that. On 8 cores that projects to about 11000 / 8 + 300 s + the sizer's tests, close to 34 minutes, inside the 60 minutes. On 2 cores it is about 11000 / 2 + 400 s + the sizer's tests, close to 105 minutes, over the 60. The runs that push it over are kick_mc's 360 samples, about 4700 s of CPU by themselves, and the calibration, six sweeps in each of about 1000 block runs, is 4500 s of the rest. Every run calibrates and the kicks run 57 ns, as the Definitions require, so neither can be dropped. The calibration's sweeps could be shorter: the architecture plans about 300 points a sweep, and the benches use 1001 because the sizer's absorption is computed on that grid. A shorter calibration sweep has to be held to the sizer's a and code first, and is left to the notch schematic's part 2 with the rest of the budget. The block benches hold no twin devices except the op bench, which needs them for the headroom.
 
 ## The sizer
 
