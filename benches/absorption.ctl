@@ -1,8 +1,13 @@
 * absorption.ctl: the stopband absorption a from abs_lo to abs_hi, in MHz
 * Sdd11 is 2 (v(in_p) - v(in_n)) - 1. The ends are interpolated as sizer/acfig.tcl does.
+let abs_n = 0
+let abs_n = length(frequency)
+if abs_n lt 3
+  echo "error: no AC sweep in the current plot"
+  quit 1
+end
 let abs_f = real(frequency)
 let abs_p = 1 - mag(2*(v(out_p) - v(out_n)))^2 - mag(2*(v(in_p) - v(in_n)) - 1)^2
-let abs_n = length(abs_f)
 if abs_f[0] gt abs_lo or abs_f[abs_n - 1] lt abs_hi or abs_lo ge abs_hi
   echo "error: the absorption's span is not inside the sweep"
   quit 1

@@ -1,9 +1,15 @@
 * band.ctl: the -10 dB band of |Sdd21| between 5 and 11.5 GHz
 * Sdd21 is 2 (v(out_p) - v(out_n)) with the balanced source of 1 V in all. Values between
 * samples are interpolated linearly in dB, as sizer/acfig.tcl does.
+* ngspice goes on after an error, so a plot without frequency leaves band_n at 0
+let band_n = 0
+let band_n = length(frequency)
+if band_n lt 3
+  echo "error: no AC sweep in the current plot"
+  quit 1
+end
 let band_f = real(frequency)
 let band_db = db(2*(v(out_p) - v(out_n)))
-let band_n = length(band_f)
 let band_low = 5e9
 let band_high = 11.5e9
 if band_f[0] gt band_low or band_f[band_n - 1] lt band_high

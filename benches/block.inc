@@ -1,6 +1,7 @@
 * block.inc: what every block bench shares around XDUT, the trim's stand-in reference,
 * the spirals' coupling, the ports and the probes that the calibration reads
-.param supply = {vdd} rport = 50 code = 16
+* The deck sets .param ports, its own port resistance, before it includes this file.
+.param supply = {vdd} rport = {ports} code = 16
 .include standin.inc
 .include ../cells/notch.k
 

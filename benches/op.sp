@@ -2,6 +2,7 @@ notch op: calibration on the absorption, then the operating point at the run's o
 * Each pair cell has bench twins of its devices, held at the cell's node voltages by E
 * sources, because the extracted device names are not the schematic's (as pair_op.sp).
 
+.param ports = 50
 .include $ROOT/benches/block.inc
 XDUT IN_P IN_N OUT_P OUT_N IREF_A IREF_B VDD 0 notch
 
