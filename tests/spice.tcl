@@ -22,19 +22,22 @@ proc bench_deck {bench process temp vdd {netlist ""}} {
     if {$netlist eq ""} {
         set netlist [file join $root cells pair.spice]
     }
-    set models [file join [kit] models]
     set body [read_file [file join $root benches $bench.sp]]
     set title [lindex [split $body \n] 0]
     set rest [join [lrange [split $body \n] 1 end] \n]
-    return [join [list $title \
-        ".lib $models/cornerMOSlv.lib mos_$process" \
+    return [join [list $title {*}[point_lines $process $temp $vdd] ".include $netlist" $rest] \n]
+}
+
+# The kit's corner at typical passives, the temperature, the supply and the spiral model
+proc point_lines {process temp vdd} {
+    global root
+    set models [file join [kit] models]
+    return [list ".lib $models/cornerMOSlv.lib mos_$process" \
         ".lib $models/cornerRES.lib res_typ" \
         ".lib $models/cornerCAP.lib cap_typ" \
         ".temp $temp" \
         ".param vdd=$vdd" \
-        ".include [file join $root models inductor2.spice]" \
-        ".include $netlist" \
-        $rest] \n]
+        ".include [file join $root models inductor2.spice]"]
 }
 
 proc run_deck {folder deck} {
@@ -78,7 +81,6 @@ proc block_deck {bench process temp vdd {project ""} {first {}}} {
     if {$project eq ""} {
         set project $root
     }
-    set models [file join [kit] models]
     set lines [split [read_file [file join $project benches $bench.sp]] \n]
     set rest {}
     foreach line [lrange $lines 1 end] {
@@ -87,13 +89,7 @@ proc block_deck {bench process temp vdd {project ""} {first {}}} {
             lappend rest {*}$first
         }
     }
-    return [join [list [lindex $lines 0] \
-        ".lib $models/cornerMOSlv.lib mos_$process" \
-        ".lib $models/cornerRES.lib res_typ" \
-        ".lib $models/cornerCAP.lib cap_typ" \
-        ".temp $temp" \
-        ".param vdd=$vdd" \
-        ".include [file join $root models inductor2.spice]" \
+    return [join [list [lindex $lines 0] {*}[point_lines $process $temp $vdd] \
         ".include [file join $project cells pair.spice]" \
         ".include [file join $project cells notch.spice]" \
         {*}$rest] \n]
