@@ -43,6 +43,13 @@ repeat 6
   if $cal_sweep = 1
 .include band.ctl
     set cal_fc = "$&band_fc"
+    * the later sweeps cover 0.85 to 1.15 fc only, on the first sweep's grid
+    let cal_v = 4e9 + 10e6*floor((0.85*$cal_fc - 4e9)/10e6)
+    set sweep_from = "$&cal_v"
+    let cal_v = 4e9 + 10e6*ceil((1.15*$cal_fc - 4e9)/10e6)
+    set sweep_to = "$&cal_v"
+    let cal_v = (cal_v - $sweep_from)/10e6 + 1
+    set sweep_points = "$&cal_v"
   end
   let abs_lo = 0.85*$cal_fc
   let abs_hi = 1.15*$cal_fc
@@ -64,6 +71,7 @@ repeat 6
   let cal_v = $cal_sweep + 1
   set cal_sweep = "$&cal_v"
 end
+unset sweep_points
 set cal_ok = 1
 if $cal_code = 31 and $cal_a_top gt $cal_target
   set cal_ok = 0

@@ -9,21 +9,20 @@ meas ac fig_s21_lo find band_db at=$&fig_lo
 meas ac fig_s21_hi find band_db at=$&fig_hi
 meas ac fig_s11_fc find fig_s11 at=$&fig_fc
 * worst |Sdd11| over 0.7 to 0.85 fc and 1.15 to 1.3 fc, the interpolated ends counted
-let fig_pass = -1e9
-let fig_k = 0
 let fig_ends = vector(4)
 let fig_ends[0] = 0.7*band_fc
 let fig_ends[1] = 0.85*band_fc
 let fig_ends[2] = 1.15*band_fc
 let fig_ends[3] = 1.3*band_fc
-while fig_k lt band_n
-  let fig_x = band_f[fig_k]
-  if (fig_x gt fig_ends[0] and fig_x lt fig_ends[1]) or (fig_x gt fig_ends[2] and fig_x lt fig_ends[3])
-    if fig_s11[fig_k] gt fig_pass
-      let fig_pass = fig_s11[fig_k]
-    end
-  end
-  let fig_k = fig_k + 1
+let fig_at = fig_ends[0]
+let fig_to = fig_ends[1]
+meas ac fig_pass_lo max fig_s11 from=$&fig_at to=$&fig_to
+let fig_at = fig_ends[2]
+let fig_to = fig_ends[3]
+meas ac fig_pass_hi max fig_s11 from=$&fig_at to=$&fig_to
+let fig_pass = fig_pass_lo
+if fig_pass_hi gt fig_pass
+  let fig_pass = fig_pass_hi
 end
 let fig_k = 0
 while fig_k lt 4

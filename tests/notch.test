@@ -389,6 +389,73 @@ test bench-figures-against-acfig {the ac bench's own figures equal sizer/acfig.t
     list $wrong [dict get $bench bands10] [dict get $tcl bands10]
 } -result {{} 1 1}
 
+# The ac figures of a passive case with two notches, from figures.ctl and from
+# sizer/acfig.tcl on the same exported sweep; an error where either fails
+proc shunts {name args} {
+    global root runs
+    set values [dict merge {f1 7.9g r1 10 f2 8.1g r2 10} $args]
+    set text [string map [list {$ROOT} $root ".param f1 = 7.9g r1 = 10 f2 = 8.1g r2 = 10" \
+        ".param f1 = [dict get $values f1] r1 = [dict get $values r1] f2 = [dict get $values f2] r2 = [dict get $values r2]"] \
+        [read_file [file join $root tests cases band_shunts.sp]]]
+    set folder [file join $runs shunts $name]
+    set bench [figures [run_deck $folder $text]]
+    lassign [exported $folder] frequencies s21 s11
+    return [list $bench [ac::figures $frequencies $s21 $s11]]
+}
+
+proc exported {folder} {
+    set frequencies {}
+    set s21 {}
+    set s11 {}
+    foreach row [lrange [split [string trim [read_file [file join $folder sweep.txt]]] \n] 1 end] {
+        lassign [regexp -all -inline {\S+} $row] f m21 m11
+        lappend frequencies $f
+        lappend s21 $m21
+        lappend s11 $m11
+    }
+    return [list $frequencies $s21 $s11]
+}
+
+# Figures on which the bench and acfig.tcl differ by more than 0.01 % or 0.01 dB
+proc disagreements {bench tcl} {
+    set wrong {}
+    foreach name {fc_ghz stop10_pct a_mhz} {
+        if {abs([dict get $bench $name] - [dict get $tcl $name]) > 1e-4*abs([dict get $tcl $name]) + 1e-9} {
+            lappend wrong "$name [dict get $bench $name]/[dict get $tcl $name]"
+        }
+    }
+    foreach name {s21_fc_db s21_lo_db s21_hi_db s11_pass_db s11_stop_db worst_stop_db bands10} {
+        if {abs([dict get $bench $name] - [dict get $tcl $name]) > 0.01} {
+            lappend wrong "$name [dict get $bench $name]/[dict get $tcl $name]"
+        }
+    }
+    return $wrong
+}
+
+test band-two-bands {two notches far apart give two bands, in the bench as in acfig.tcl} -body {
+    lassign [shunts two f1 6.5g f2 10g] bench tcl
+    list [dict get $bench bands10] [disagreements $bench $tcl]
+} -result {2 {}}
+
+test band-unequal-dips {two close notches of unequal depth, in both orders, read as acfig.tcl reads them} -body {
+    lassign [shunts deep-low r1 2 r2 15] bench1 tcl1
+    lassign [shunts deep-high r1 15 r2 2] bench2 tcl2
+    list [dict get $bench1 bands10] [disagreements $bench1 $tcl1] [dict get $bench2 bands10] [disagreements $bench2 $tcl2]
+} -result {1 {} 1 {}}
+
+test band-no-band {a shallow notch gives no band, fc at its minimum, as in acfig.tcl} -body {
+    lassign [shunts shallow f1 8g r1 200 f2 8g r2 200] bench tcl
+    list [dict get $bench bands10] [disagreements $bench $tcl]
+} -result {0 {}}
+
+test band-minimum-at-the-edge {a notch below the search window puts the minimum at its edge and fails} -body {
+    shunts edge f1 4.3g r1 200 f2 4.3g r2 200
+} -returnCodes error -match glob -result {*minimum of |Sdd21| lies at the edge*}
+
+test band-outside-the-sweep {a notch at 11 GHz puts 1.3 fc outside the sweep and fails} -body {
+    shunts high f1 11g f2 11.05g
+} -returnCodes error -match glob -result {*1.3 fc lies outside the sweep*}
+
 # The sizer's calibration and figures of the wide design at tt, 27 C and 1.2 V with
 # no wiring capacitance, since the schematic has none
 proc sizer_tt {} {
