@@ -93,4 +93,45 @@ test kick-step-of-the-bench {at tt the ratio at 2 ps lies in 0.05 to 0.5, and th
     list [expr {$reference >= 0.05 && $reference <= 0.5}] [longest_agreeing $ratios 0.02] [bench_step]
 } -result {1 4p 4p}
 
+# ---- the same on the block ------------------------------------------------------
+
+# The step of a block bench's transient
+proc block_step {bench} {
+    global root
+    set text [read_file [file join $root benches $bench.sp]]
+    if {![regexp -line {^tran (\S+) 57n 0 (\S+)$} $text -> first step] || $first ne $step} {
+        error "benches/$bench.sp has no line tran STEP 57n 0 STEP"
+    }
+    return $step
+}
+
+# kick_open on the notch schematic at tt with the code held, not calibrated, so that
+# the envelope decays slowly enough to be measured
+proc block_kick_run {code step} {
+    global root runs
+    set own [block_step kick_open]
+    set deck [string map [list ".include $root/benches/calibrate.ctl" "alterparam code = $code\nreset" \
+        "tran $own 57n 0 $own" "tran $step 57n 0 $step"] [block_deck kick_open tt 27 1.2]]
+    set found [figures [run_deck [file join $runs block $code-$step] $deck]]
+    if {![dict exists $found env_ratio]} {
+        error "the block's kick at code $code and $step printed no env_ratio"
+    }
+    return [dict get $found env_ratio]
+}
+
+test kick-step-of-the-block {on the block's kick_open at tt with the code held at 30 and at 30.6, ratios of about 0.05 and 0.12 on either side of the rows' limit, the kick benches' step is the longest candidate within 2 % of 2 ps at both} -body {
+    set picks {}
+    set references {}
+    foreach code {30 30.6} {
+        set ratios {}
+        foreach step {2p 4p 5p} {
+            dict set ratios $step [block_kick_run $code $step]
+        }
+        puts "kick_open of the block at tt, code $code: [join [lmap {step ratio} $ratios {format "%s %.5g" $step $ratio}] {, }]"
+        lappend references [expr {[dict get $ratios 2p] >= 0.03 && [dict get $ratios 2p] <= 0.3}]
+        lappend picks [picoseconds [longest_agreeing $ratios 0.02]]
+    }
+    list {*}$references [tcl::mathfunc::min {*}$picks]p [block_step kick] [block_step kick_open]
+} -result {1 1 4p 4p 4p}
+
 cleanupTests
