@@ -38,10 +38,10 @@
 * Skin depth is taken at fskin in every analysis, since a resistance that follows hertz makes
 * ngspice solve the operating point again at every AC point.
 .param tc1 = 3.7m tc2 = 3.8m
-.func sheet(base, slope) {base*(1 + slope*(temper - 27))}
-.func depth(base, slope, thick) {sqrt(sheet(base, slope)*thick/(pi*fskin*mu0))}
+.func sheet(base, slope, t) {base*(1 + slope*(t - 27))}
+.func depth(base, slope, thick, t) {sqrt(sheet(base, slope, t)*thick/(pi*fskin*mu0))}
 .func faces(x) {x*(sinh(2*x) + sin(2*x))/(cosh(2*x) - cos(2*x))}
-.func skin(base, slope, thick, length) {sheet(base, slope)*length/w*faces(thick/(2*depth(base, slope, thick)))}
+.func skin(base, slope, thick, length, t) {sheet(base, slope, t)*length/w*faces(thick/(2*depth(base, slope, thick, t)))}
 .func crowd(base) {crowding*(w/average)**2/(1 + (corner*base/(fskin*mu0*w))**2)}
 
 * Oxide and turn-to-turn capacitance of a strip over silicon (Sakurai and Tamaru).
@@ -57,9 +57,20 @@
 .param csub = {esi*area/2/hsub}
 .param rsub = {rhosub*hsub/(area/2)}
 
+.func series(t) {skin(rsh_tm2, tc2, 3u, top2, t)*(1 + crowd(sheet(rsh_tm2, tc2, t))) + skin(rsh_tm1, tc1, 2u, top1, t)
++ + 2*nr_r*rtv2/vias*(1 + tc2*(t - 27))}
+
+* R1 takes the series loss at -40, 27 and 125 C exactly through tc1 and tc2 and stays a
+* plain resistor, because a resistance written with temper becomes a B source, which
+* .noise leaves noiseless.
+.param rnom = {series(27)}
+.param hot = {series(125)/rnom - 1}
+.param cold = {series(-40)/rnom - 1}
+.param rquad = {(hot/98 + cold/67)/165}
+.param rlin = {hot/98 - 98*rquad}
+
 L1 p 1 {lsheet + lpair}
-R1 1 m r = {skin(rsh_tm2, tc2, 3u, top2)*(1 + crowd(sheet(rsh_tm2, tc2))) + skin(rsh_tm1, tc1, 2u, top1)
-+ + 2*nr_r*rtv2/vias*(1 + tc2*(temper - 27))}
+R1 1 m {rnom} tc1 = {rlin} tc2 = {rquad}
 CS p m {cs}
 COXP p 2 {cox/2}
 CSUBP 2 sub {csub}

@@ -131,8 +131,8 @@ test inductor2-kit-numbers {temperature coefficients, TopVia2, thicknesses, the 
         [close_to [dict get $constants tc1] [expr {[specification TC1RSTM1]*1e-6}] 1e-9] \
         [close_to [dict get $constants tc2] [expr {[specification TC1RSTM2]*1e-6}] 1e-9] \
         [expr {[specification RTV2] == 1.1 && [string match "*: 1.1 - (0.011 - rsh_tm2)*150*" $model]}] \
-        [expr {[specification TTM1] == 2000 && [string match "*skin(rsh_tm1, tc1, 2u, top1)*" $model]}] \
-        [expr {[specification TTM2] == 3000 && [string match "*skin(rsh_tm2, tc2, 3u, top2)*" $model]}] \
+        [expr {[specification TTM1] == 2000 && [string match "*skin(rsh_tm1, tc1, 2u, top1, t)*" $model]}] \
+        [expr {[specification TTM2] == 3000 && [string match "*skin(rsh_tm2, tc2, 3u, top2, t)*" $model]}] \
         [expr {[specification TILTM2] == 2800 && [string match "*eox/2.8u*" $model]}] \
         [close_to [dict get $constants rhosub] [expr {[specification RSBLK]/100.0}] 1e-9] \
         [expr {[specification RSTM1] == 18 && [specification RSTM2] == 11 && [string match "*rsh_tm1 = 0.018 rsh_tm2 = 0.011*" $model]}]

@@ -499,4 +499,19 @@ test standin-law-against-a-beta-multiplier {the reference current of a transisto
         [expr {abs([dict get $found share] - $trim::share) <= 0.01}] [expr {$trim::k == 8}]
 } -result {1 1 1 1}
 
+test block-twins-have-the-cell-sizes {every device of both pair cells has a twin of its size in benches/twins.inc} -body {
+    set cell [devices [file join $root cells pair.spice]]
+    set bench [devices [file join $root benches twins.inc]]
+    set wrong {}
+    foreach side {a b} {
+        foreach {twin original} {p1 xmp1 p2 xmp2 n1 xmn1 n2 xmn2 t xmt rn xmrn rt xmrt rr xmrr rf xmrf} {
+            set name x$side$twin
+            if {![dict exists $bench $name] || [dict get $bench $name] ne [dict get $cell $original]} {
+                lappend wrong $name
+            }
+        }
+    }
+    list [dict size $bench] $wrong
+} -result {18 {}}
+
 cleanupTests
