@@ -12,8 +12,14 @@ if env_t[env_n - 1] lt 56n
   echo "error: the transient ends before the envelope window does"
   quit 1
 end
-let env_da = abs(v(xdut.ta_p) - v(xdut.ta_n))
-let env_db = abs(v(xdut.tb_p) - v(xdut.tb_n))
+* Mismatch leaves a static difference between a tank's nodes, which is not ringing, so
+* the difference before the kick is taken off first.
+let env_va = v(xdut.ta_p) - v(xdut.ta_n)
+let env_vb = v(xdut.tb_p) - v(xdut.tb_n)
+meas tran env_rest_a avg env_va from=0 to=1n
+meas tran env_rest_b avg env_vb from=0 to=1n
+let env_da = abs(env_va - env_rest_a)
+let env_db = abs(env_vb - env_rest_b)
 meas tran env_peak_a max env_da from=1n to=51n
 meas tran env_late_a max env_da from=51n to=56n
 meas tran env_peak_b max env_db from=1n to=51n

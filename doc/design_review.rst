@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, and N1 to N3 while building the notch schematic. DR31 to DR34 are the findings of *Review of revision 3.2*.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, and N1 to N3 while building the notch schematic (N3 from the first CI run with the kick benches). DR31 to DR34 are the findings of *Review of revision 3.2*.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -332,3 +332,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - medium
      - R1 is a plain resistor at its 27 °C value with tc1 and tc2 fitted through the values at −40, 27 and 125 °C, so it is exact at the three temperatures that the rows use (about 1e-5 off at 85 °C). Its impedance at 7 and 8 GHz equals the former model's to 1e-11 at all three.
      - Test ``nf-passive-block-is-its-gain-loss`` (noise figure within 0.05 dB of 1/GA at 7 and 9.4 GHz; 1.010 against 1.010 dB and 10.53 against 10.54 dB); ``tests/inductor2.test`` holds the model against the sizer's spiral as before.
+   * - N3
+     - The kick's envelope was the magnitude of each tank's differential voltage, so a static difference between the tank's nodes read as ringing that never decays. In the Monte Carlo runs of kick_mc in CI run ciE (commit 5c0c9c9), every sample read 2e-4 to 0.044 against about 1e-8 for the nominal runs. The worst, sample 9 at tt, 125 °C and 1.32 V, had 22 µV of static difference on tank B under a peak of 0.48 mV. A larger offset at another crossing would have failed the row with a tank that settles.
+     - medium
+     - ``benches/envelope.ctl`` takes off the mean difference over the nanosecond before the kick. The same sample then reads 7.0e-8, as the nominal runs do.
+     - Test ``envelope-static-offset`` (a static offset of a tenth of the peak, which read 0.13 in place of 0.03 before the fix); the rows kick_mc and kick_open_mc in the CI run after the fix.

@@ -10,11 +10,11 @@ set runs [file join $root build tests kick]
 # decay time and two modes; returns the dict of the ratios it prints
 proc ring {name args} {
     global root runs
-    set values [dict merge {tau_a 20n f1_a 8g f2_a 8g tau_b 20n f1_b 8g f2_b 8g stop 57n} $args]
+    set values [dict merge {tau_a 20n f1_a 8g f2_a 8g tau_b 20n f1_b 8g f2_b 8g offset_a 0 offset_b 0 stop 57n} $args]
     set text [read_file [file join $root tests cases envelope_ring.sp]]
     set map [list {$ROOT} $root "tran 4p 57n 0 4p" "tran 4p [dict get $values stop] 0 4p"]
-    foreach key {tau_a f1_a f2_a tau_b f1_b f2_b} {
-        lappend map "$key = [dict get {tau_a 20n f1_a 8g f2_a 8g tau_b 20n f1_b 8g f2_b 8g} $key]" "$key = [dict get $values $key]"
+    foreach key {tau_a f1_a f2_a tau_b f1_b f2_b offset_a offset_b} {
+        lappend map "$key = [dict get {tau_a 20n f1_a 8g f2_a 8g tau_b 20n f1_b 8g f2_b 8g offset_a 0 offset_b 0} $key]" "$key = [dict get $values $key]"
     }
     set found [figures [run_deck [file join $runs $name] [string map $map $text]]]
     return [list [dict get $found env_ratio_a] [dict get $found env_ratio_b] [dict get $found env_ratio]]
@@ -66,5 +66,13 @@ test envelope-short-run {a transient that ends at 54 ns, before the window does,
 test envelope-no-ringing {a tank that does not ring fails} -body {
     ring silent tau_b 1f
 } -returnCodes error -match glob -result {*did not ring*}
+
+# A static difference of a tenth of the peak between tank B's nodes, as mismatch
+# gives, must not read as ringing that has not decayed
+test envelope-static-offset {a tank with a static offset of 0.1 mV under 1 mV of ringing reads its decay of 0.03 within 0.3 %} -body {
+    set tau [tau_for 0.03]
+    lassign [ring offset tau_a $tau tau_b $tau offset_b 0.1m] a b worst
+    list [near $a 0.03 0.003] [near $b 0.03 0.003]
+} -result {1 1}
 
 cleanupTests
