@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, and N1 to N3 while building the notch schematic (N3 from the first CI run with the kick benches). DR31 to DR34 are the findings of *Review of revision 3.2*.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, and N1 to N4 while building the notch schematic (N3 from the first CI run with the kick benches). DR31 to DR34 are the findings of *Review of revision 3.2*.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -26,7 +26,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - Tank B with A's Ct and no Cc resonates near 10.5 GHz, where its loss is only 0.66 to 0.76 of the loss at 8 GHz. At r = 0.81 its net conductance is −0.08 mS, so it oscillates and Sdd21 reaches +6.4 dB at 10.54 GHz.
      - high
      - The two-tap topology loads both tanks alike. The sizer bounds r by the tank loss at every frequency where a resonance can form.
-     - The sizer counts every mode of the block between 4 and 14 GHz, terminated and with open ports, from the winding of det(I + M·D) along the decay line (``doc/sizer.md``, tests ``settle-just-inside`` and ``settle-just-past``). Open for the block (``notch:spec:kick``).
+     - The sizer counts every mode of the block between 4 and 14 GHz, terminated and with open ports, from the winding of det(I + M·D) along the decay line (``doc/sizer.md``, tests ``settle-just-inside`` and ``settle-just-past``). On the block's schematic every kick ratio lies at the solver's floor, at most 7.99e-8, and kick_open at most 7.84e-8 (``signoff sim signoff/notch.toml kick kick_open --schematic``, ``doc/notch.md``). Open for the layout (``notch:spec:kick``).
    * - DR3
      - An open-loop constant-gm bias cannot hold r. The resistor corner alone spreads r by 1.48 and the top metal adds 1.23 and 0.86, against a window of about 1.41. Set at the window top for ff_bcs, ss_wcs falls to r = 0.637, below the depth bound.
      - high
@@ -41,12 +41,12 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - With the ports open, tank A resonates near 10 to 11 GHz, where its loss is 0.71 to 0.79 of that at fc. At r = 0.7 its net conductance there is −0.10 mS and it oscillates. The next release drives the notch from an LNA output.
      - high
      - The window carries an open-port bound. A project row runs the kick with 10 kohm on every port terminal at the high-r crossings.
-     - The sizer's open-port bound of the wide design is 1.18 to 1.24 and sets the top of its window at every corner (``make size``). Open for the block (``notch:spec:kick_open``).
+     - The sizer's open-port bound of the wide design is 1.18 to 1.24 and sets the top of its window at every corner (``make size``). kick_open on the block's schematic is at most 7.84e-8 at its 14 points, and with the code held rather than calibrated it reaches 0.1 at tt near code 30.5, about 1.95 times the calibrated reference current (``doc/notch.md``). Open for the layout (``notch:spec:kick_open``).
    * - DR6
      - The kick Monte Carlo ran only at tt, although r is highest at ss_bcs and ff_bcs at −40 °C. With a σ of 2 to 3 % in r, the worst of 40 samples there sits near r = 0.99 with an envelope of 0.43. The depth floor had the same gap.
      - medium
      - Project rows with 40 mismatch samples at the worst crossings. After DR16 and DR18 these are the open-port kick at the smallest open-port margin and the depth at the smallest depth margin.
-     - open: not built yet (``notch:spec:kick_open_mc``, ``notch:spec:s21_fc_mc_low``)
+     - Both rows are met on the schematic: kick_open_mc at most 5.59e-8 at ss_wcs, ss_bcs and ff_bcs, and s21_fc_mc_low at worst −19.36 dB (``doc/notch.md``). Open for the layout (``notch:spec:kick_open_mc``, ``notch:spec:s21_fc_mc_low``).
    * - DR7
      - The constant-gm reference raises the current when hot, so at 125 °C Vdsat reaches 0.27 to 0.34 V. The stack Vsg(p) + Vds(n) + Vds(tail) then needs 1.22 to 1.36 V from a 1.08 V supply.
      - high
@@ -66,7 +66,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - CI did not close on 2 cores. The plan's table summed to 51 minutes, faults take about 20 minutes instead of 12 because four of five patches remake the layout, and the start-up bench adds 4 to 25 minutes.
      - high
      - One kick run is measured first and the budget is built from it. The layout is built per cell, the start-up bench runs on the bias cell alone outside CI, and a 5 ps kick step is used only after it agrees with 2 ps.
-     - The CI time stated in each issue's closing note. ``doc/ci_budget.md`` holds the measured time of one run of each bench on the merged netlists and projects the block at about 20 minutes on 8 cores and about 68 on 2, so on 2 cores it is still open (``shrnotch:budget:two_cores``). The kick step is 4 ps, the longest that agrees with 2 ps within 2 % on the tank (``tests/kick_step.test``); 5 ps is 2.5 % off. The strong-tone bench's step was chosen the same way, 5 ps against 2 ps within 2 % of the released swing (``doc/pair_tone.md``).
+     - The CI time stated in each issue's closing note. ``doc/ci_budget.md`` holds the measured time of one run of each bench, the block's included, and projects the whole block at about 35 minutes on 8 cores and about 75 on 2, so on 2 cores it is still open (``shrnotch:budget:two_cores``). The kick step is 4 ps, the longest that agrees with 2 ps within 2 % on the tank (``tests/kick_step.test``); 5 ps is 2.5 % off. The strong-tone bench's step was chosen the same way, 5 ps against 2 ps within 2 % of the released swing (``doc/pair_tone.md``).
    * - DR11
      - The PCell's d is the inner diameter, but the plan sized in outer diameter. Passing 160 µm as d draws 188 µm outside and 1.57 nH instead of 1.24 nH, which puts fc at 7.13 GHz while LVS and every bench still agree. The PCell's lEstim is a fixed 33.3 pH.
      - medium
@@ -91,12 +91,12 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - An honest design may miss two of the named faults. With Cp removed the two-tank notch can stay deep, and the per-part calibration trims doubled NMOS fingers partly away.
      - medium
      - None to the design. The sizer predicts both outcomes, the fault entries stay, and a miss is listed as pending with its figures.
-     - The sizer predicts neither fault caught at tt and at the two crossings of least margin: with Cp open Sdd21 at fc stays at −16.3 dB or deeper, and with the NMOS fingers doubled every mode settles (``doc/sizer.md``, section Fault predictions). Open until the block runs them (``shrnotch:fault:cp_open``, ``shrnotch:fault:nmos_fingers_doubled``, ``shrnotch:fault:nmos_fingers_doubled_open``).
+     - The sizer predicts neither fault caught at tt and at the two crossings of least margin: with Cp open Sdd21 at fc stays at −16.3 dB or deeper, and with the NMOS fingers doubled every mode settles (``doc/sizer.md``, section Fault predictions). The faults run in CI on the schematic and none is caught, as predicted: under nmos_fingers_doubled kick is at most 4.10e-8 and kick_open 7.58e-8, and under cp_open s21_fc is at worst −17.52 dB (``doc/notch.md``, section Faults). Listed as ``notch:faults:cp_open``, ``notch:faults:nmos_fingers_doubled`` and ``notch:faults:nmos_fingers_doubled_open``; the layout half follows the notch layout.
    * - DR16
      - Two kick transients per run and the added Monte Carlo rows do not fit CI. About 570 kick-length runs per landing come to about 14 million steps, which is about 2 hours on two cores at an estimated 1 ms per step on the extracted netlist.
      - high
      - kick and kick_open are separate benches, the hot-and-cold kick Monte Carlo row is dropped, and ``make pex`` merges parallel fingers. The budget keeps runs, steps and measured time per step, planned at 45 minutes.
-     - ``make pex`` merges the fingers of every cell and the pair has its own extraction (``doc/merge.md``, ``tests/merge.test``): the tank's kick at 4 ps takes 4.7 s instead of 41 s, pair_tone 6.8 s instead of 88 s. ``doc/ci_budget.md`` counts 594 kick runs for the block and projects about 20 minutes on 8 cores and about 68 on 2; open on 2 cores (``shrnotch:budget:two_cores``).
+     - ``make pex`` merges the fingers of every cell and the pair has its own extraction (``doc/merge.md``, ``tests/merge.test``): the tank's kick at 4 ps takes 4.7 s instead of 41 s, pair_tone 6.8 s instead of 88 s. The block's kick benches exist: one kick on the schematic takes 5.6 s and kick_open 4.3 s, and the 557 kick runs of ``signoff run`` are about 2950 s of CPU. ``doc/ci_budget.md`` projects the whole block with its layout and bias cell at about 35 minutes on 8 cores and about 75 on 2; open on 2 cores (``shrnotch:budget:two_cores``).
    * - DR17
      - The terminated ring-down has two modes (τ of 0.39 and 0.53 ns at r = 0.62) and depends only weakly on r. Depth and the open-port bound hold at every corner only for τcal between 0.61 and 0.77 ns, and matching the wrong mode lands r at 0.91 or 0.37.
      - high
@@ -111,17 +111,17 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - Without a tail, a −15 dBm interferer at r = 0.75 puts 0.13 V on the NMOS gates and raises the pair's average current by about 2.2 times. At ss, 125 °C and 1.08 V the NMOS enters triode at the trough while the DC headroom row still reads 210 mV, and r of tank A rises by 12 to 30 %.
      - medium
      - Revision 3 holds the pair's average current with the NMOS tail (R3). The p1db bench prints the large-signal headroom and the common-mode shift at −15 dBm.
-     - The strong-tone bench prints the rise of the supply current and the shift of the tank common mode under a held tone of 0.13 V per node at every corner (``doc/pair_tone.md``). The p1db figures are open: not built yet (``shrnotch:bench:p1db``).
+     - The strong-tone bench prints the rise of the supply current and the shift of the tank common mode under a held tone of 0.13 V per node at every corner (``doc/pair_tone.md``). The p1db bench prints them at −15 dBm: the large-signal headroom is −12.3 to 136.8 mV and the common-mode shift 21 to 67 mV over the corners, and P1dB misses its stretch row (review N4, ``shrnotch:stretch:p1db``).
    * - DR20
      - The bench interpolated the decay rate between two codes and rounded, which lands up to 2 codes high (+3 to +8 % in r) toward the open-port bound. A code outside 0 to 31 was undefined.
      - medium
      - The bench runs the part's own 5-step successive approximation and prints the code and cal_ok, and a project row holds cal_ok at 1. The trim range is sized from the conductance that the calibration needs.
-     - open: not built yet (``notch:spec:cal_ok``, ``notch:spec:cal_ok_kick``)
+     - cal_ok and cal_ok_kick hold at every corner and point on the schematic, codes 1 to 19 (``doc/notch.md``). Open for the layout and the bias cell (``notch:spec:cal_ok``, ``notch:spec:cal_ok_kick``).
    * - R1
      - The trim is set from the ring-down of v(TA_P) − v(TA_N), but the tank nets are not pins and there is no on-chip detector, so a packaged part with an unknown QTRIM code cannot be calibrated. Read at OUT, the direct path and the other mode weights change the fitted τ, and without the trim r spreads by 1.6 to 2.3 against a window of 1.4 to 1.8.
      - high
      - Revision 3 calibrates the trim on the stopband absorption a, one minus the squared magnitudes of Sdd11 and Sdd21, integrated over 0.85 to 1.15·fc with the straight baseline through its end values removed, from one AC sweep at IN and OUT per bit. Every block bench runs the part's 5-step search to a_cal, which comes from the sizer and a transistor-level search on the extracted tt netlist.
-     - open: not built yet (``shrnotch:review:r1``, ``notch:spec:cal_ok``, ``notch:spec:cal_ok_kick``)
+     - Every block bench calibrates with ``benches/calibrate.ctl``, and cal_ok and cal_ok_kick hold at every corner and point on the schematic (``doc/notch.md``). Open until the bias cell drives the code and a_cal comes from the extracted netlist (``shrnotch:review:r1``).
    * - R2
      - The crossed Cp of about 2 fF against about 0.27 pF of tank capacitance couples the tanks by at most 0.7 %. Two 160 µm spirals 50 µm apart already couple magnetically by about 1 %, with a sign fixed by the mirrored layout that may oppose Cp, and the section spirals couple into the tanks too. Neither the sizer nor the extracted netlist contains this coupling.
      - high
@@ -141,7 +141,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - A tail over the PMOS pair leaves no common-mode reference at 1.08 V. At ss, 125 °C and 0.15 mA per side Vsg(p) is 0.478 V and the NMOS Vdsat 0.202 V, so the NMOS trough needs a common mode of at least 0.396 V while the tail's 50 mV headroom allows at most 0.323 V.
      - high
      - The tail sits under the NMOS pair, whose gates are AC-coupled, and a replica stack holds its drain a little above its Vdsat. The DC headroom of every device is the binding bound, and the trough of a strong tone is printed by the p1db bench.
-     - Row pair_headroom on the extracted pair at every corner and point, met at 60 mV or more, with the NMOS pair at 115 mV or more and the tail at 69 mV or more (``signoff run`` on the pair with the replica at four times IREF, run before its commit; the same figures on commit 5a3f38d). Under mismatch see M1. The p1db figures are open: not built yet (``shrnotch:bench:p1db``).
+     - Row pair_headroom on the extracted pair at every corner and point, met at 60 mV or more, with the NMOS pair at 115 mV or more and the tail at 69 mV or more (``signoff run`` on the pair with the replica at four times IREF, run before its commit; the same figures on commit 5a3f38d). Under mismatch see M1. The p1db bench prints them at −15 dBm: the large-signal headroom is −12.3 to 136.8 mV and the common-mode shift 21 to 67 mV over the corners, and P1dB misses its stretch row (review N4, ``shrnotch:stretch:p1db``).
    * - DR22
      - signoff refuses L and K elements in a project's own extracted netlist, and the draft put lead inductors and K lines there, so no row could have been simulated.
      - high
@@ -337,3 +337,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - medium
      - ``benches/envelope.ctl`` takes off the mean difference over the nanosecond before the kick. The same sample then reads 7.0e-8, as the nominal runs do.
      - Test ``envelope-static-offset`` (a static offset of a tenth of the peak, which read 0.13 in place of 0.03 before the fix); the rows kick_mc and kick_open_mc in the CI run after the fix.
+   * - N4
+     - The stretch row p1db misses at every corner on the schematic, −17.6 to −25.6 dBm against −15 dBm. A tone at fc is rectified by the pairs and lifts each tank's common mode, by 45 mV at tt and −15 dBm, and the pair's capacitance moves with it. The null at fc is deep and narrow, about 0.5 dB a MHz at tt, so a shift of a few MHz raises |Sdd21| by 1 dB. At −15 dBm the large-signal headroom falls to −12.3 mV at ff_wcs, where the NMOS pair leaves saturation at the trough.
+     - low (stretch row)
+     - None yet. A common-mode hold on the tanks, or a shallower, wider null, would trade against the binding rows, so it waits for the sizer to count the common-mode shift. No limit is eased.
+     - Stretch row p1db (``signoff sim signoff/notch.toml noise p1db --schematic``, ``doc/notch.md``), listed as ``shrnotch:stretch:p1db``.

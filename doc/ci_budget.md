@@ -28,53 +28,64 @@ Each figure is the wall time of one `signoff sim signoff/notch.toml BENCH --corn
 
 The times in this table are of ngspice alone, with other work on the machine. A probe at 1 ps gave 0.15177, 0.24 % under 2 ps. Of the architecture's candidates 5 and 10 ps, neither agrees with 2 ps within 2 %. 4 ps does, and the test holds the bench at 4 ps as the longest step that agrees. The block's kick benches will take 4 ps unless their own check against 2 ps says otherwise. The ratio at 4 ps grows by 1.3 % over 2 ps, so the error is towards a slower decay, on the safe side for the kick rows' upper limits.
 
+## The block's benches
+
+Each figure is the wall time of one `signoff sim signoff/notch.toml BENCH --schematic --corner tt --at temp=27 --at vdd=1.2 --samples 0 -j 1` command under `taskset` on one core, eight such commands at once, each on a core of its own, run here on 2026-12-25 on the tree of commit bcac6c0. Each bench ran twice, and the table gives the second, since the first also paid for signoff's first netlist of the project, about 3 s. The faulted runs are the same commands on copies with the patch applied.
+
+| Bench | Wall time (s) |
+|---|---|
+| ac, calibration and 1001 points | 1.5 |
+| op, calibration and the operating point | 1.8 |
+| kick, calibration and 57 ns at 4 ps | 5.6 |
+| kick_open, the same at 10 kohm ports | 4.3 |
+| noise, calibration, sweep and two noise points | 1.4 |
+| p1db, calibration, sweep and 11 tones of 32 ns at 4 ps | 44.8 |
+| kick under nmos_fingers_doubled | 4.7 |
+| ac under cp_open | 1.5 |
+
+The calibration's six sweeps are now a small share of every run. The first sweep has 1001 points from 4 to 14 GHz, and the other five take 0.85 to 1.15 fc of the same 10 MHz grid, about 250 points each, which gave the same codes and ac figures to six digits as full sweeps in the comparison run before commit bacfd5b. A kick is mostly its transient, about 14000 steps of 4 ps.
+
 ## Runs of `signoff run` now
 
-| Bench | Rows | Runs |
-|---|---|---|
-| pair_op | pair_headroom (7 corners × 9 points), pair_gm_id (the same runs at 125 °C), pair_headroom_mc (2 corners × 2 points × 40 samples) | 63 + 160 |
-| pair_settle | pair_settle_ramp, pair_settle_step | 63 |
-| pair_tone | pair_release | 7 |
-| tank_ac | four stretch rows | 7 |
-| tank_kick | a stretch row | 7 |
-| spiral_pair_ac | spiral_pair_split and its stretch row | 7 |
-| faults | tail_bypass (pair_release, 7 latched runs), tank_short (LVS), spacing_cut (DRC), ring_deleted (`make check-rings`) | 7 and three checks |
+| Bench | Rows | Runs | CPU (s) |
+|---|---|---|---|
+| kick | kick, cal_ok_kick (63, shared), kick_mc (9 points × 40 samples at tt) | 423 | 2370 |
+| kick_open | kick_open (7 corners × 2 points), kick_open_mc (3 corners × 40) | 134 | 580 |
+| ac | fc, s21_fc, s21_lo, s21_hi, one_band, cal_ok (63, shared), s21_fc_mc_low (2 × 40), the stretch rows (7) | 150 | 225 |
+| op | idd, headroom (63, shared) | 63 | 115 |
+| p1db, noise | stretch rows, 7 each | 14 | 325 |
+| the cells' rows | pair_op, pair_settle, pair_tone, tank_ac, tank_kick, spiral_pair_ac, section_ac | about 560 | about 280 |
+| faults | nmos_fingers_doubled (63 kicks), nmos_fingers_doubled_open (14), cp_open (63 ac), and the four of the cells | 140 and the cells' | 600 |
 
-From the times above that is about 70 s of CPU for pair_op, 60 s for pair_settle, 40 s for pair_tone, 25 s for the kick, 60 s for the latched fault runs and a few seconds for the rest, about 270 s in all. The sign-off run of this change on 6 cores (here, before commit) took 37 s for the spec stage and 55 s for the faults. Before the merge, the CI run of commit 31ed20a took 215 s and 388 s for the same stages on 8 cores.
+The spec stage is about 3900 s of CPU. signoff runs each fault on one core of its own, so the faults stage lasts as long as its longest fault, nmos_fingers_doubled, 63 kicks one after another, about 300 s.
 
-| CI run | 8 cores | 2 cores |
-|---|---|---|
-| commit 17e5d1d, fingers not merged, three cells | 677 s | 1731 s |
-| commit 31ed20a, as above with the ring check and two more faults | 790 s | 1620 s |
-| commit b64b30a, fingers merged, the kick bench and the merge and step tests | 362 s (spec stage 40 s, faults 51 s) | run on the next commit, which changed only this note |
+| CI run | Tree | 8 cores | 2 cores |
+|---|---|---|---|
+| ciB, ciC | commit f628431, the cells and the sizer | 623 s | 729 s |
+| ciE | commit 5c0c9c9, the block's ac, op, kick and kick_open benches and its three faults | 1667 s (spec stage 714 s, faults 373 s) | not run |
+
+Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. Before signoff starts, `.ci/run` spends about 9 minutes installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes.
 
 ## Projection for the block
 
-The whole block adds the rows of the specification on the notch cell. The counts follow the rows and faults as they stand in `signoff/notch.limits.toml` and `signoff/notch.toml`. A Monte Carlo row without corners runs at the typical corner.
+What the block still adds is the startup bench, 126 runs of settle_idd, settle_vcm and started and 63 of the fault startup_removed, taken at 7 s a run, about 1300 s of CPU; the block's DRC, LVS and extraction; and the extracted netlist in place of the schematic. The tank's kick ran 4.7 s merged and 41 s by finger, so the block's extraction must be merged too, and its kick is taken at 1.5 times the schematic's.
 
-| Kind of run | Rows and faults | Runs |
+| | CPU now (s) | CPU with the layout and the bias cell (s) |
 |---|---|---|
-| kick, 57 ns | kick (63), kick_mc (9 points × 40 samples at tt), kick_open (14), kick_open_mc (3 × 40), faults nmos_fingers_doubled (63) and nmos_fingers_doubled_open (14) | 634 |
-| ac with calibration | fc, s21_fc, s21_lo, s21_hi, one_band, cal_ok (63, shared), s21_fc_mc_low (2 × 40), fault cp_open (63) | 206 |
-| startup, 2 µs | settle_idd, settle_vcm, started (63, shared), fault startup_removed (63) | 126 |
-| op | idd, headroom (63, shared) | 63 |
-| p1db, noise | stretch rows | 7 each |
-| the cells' rows and faults as now | | about 270 s of CPU |
+| kick and kick_open, 557 runs | 2950 | 4400 |
+| ac and op, 213 runs | 340 | 500 |
+| p1db and noise | 325 | 490 |
+| startup and startup_removed | | 1300 |
+| the cells' rows | 280 | 280 |
+| sum of the spec stage | about 3900 | about 7000 |
 
-The ac and op benches of the block now exist on the schematic. Each deck, built as `tests/notch.test` builds it (`block_deck` in `tests/spice.tcl`) at tt, 27 °C and 1.2 V, was run twice in ngspice alone under `taskset` on one core here before commit, with other work on the other cores. The ac run took 6.8 and 5.7 s and the op run 4.4 and 5.5 s. The calibration's six sweeps of 1001 points are about 4.5 s of each, 0.75 s a sweep, which is three times the 1.5 s that the estimate below took for the calibration. The whole `signoff sim signoff/notch.toml ac --schematic` (63 runs and 80 mismatch samples) took 129 s of wall time on 6 cores and the op bench (63 runs) 54 s.
+On 8 cores that projects to 9 minutes before signoff, about 7000 / 8 s of spec stage, the faults stage of about 450 s on the extracted netlist and a few minutes of layout checks, about 35 minutes in all, inside the 60. On 2 cores it is 9 minutes before signoff, about 7000 / 2 s of spec stage and the faults, about 75 minutes, over the 60 (`shrnotch:budget:two_cores`). Every row, every sample and the 50 ns window are kept in these figures. The options that keep them all, with their measured cost:
 
-The kick, startup and stretch benches do not exist yet, so their times are still estimates. A block kick holds two tanks, the section and the bias, so it is taken as 2.4 times the tank's kick, 8.5 s at 4 ps, and with the measured calibration before it a kick run is about 13 s. A startup run is taken at 2.5 s (pair_settle's 1 s for one pair, times 2.5) and 4.5 s of calibration.
-
-| | CPU (s) |
-|---|---|
-| 634 kick runs | 8200 |
-| 206 ac runs, measured | 1200 |
-| 126 startup runs | 880 |
-| 63 op runs, measured, p1db and noise | 400 |
-| the cells as now | 270 |
-| sum | about 11000 |
-
-Besides the simulations, `.ci/run` spends about 15 s installing, a minute on layouts and extraction, and 3 to 4 minutes on the own tests, which run one after another. DRC and LVS of the block will add to that. On 8 cores that projects to about 11000 / 8 + 300 s + the sizer's tests, close to 34 minutes, inside the 60 minutes. On 2 cores it is about 11000 / 2 + 400 s + the sizer's tests, close to 105 minutes, over the 60. The runs that push it over are kick_mc's 360 samples, about 4700 s of CPU by themselves, and the calibration, six sweeps in each of about 1000 block runs, is 4500 s of the rest. Every run calibrates and the kicks run 57 ns, as the Definitions require, so neither can be dropped. The calibration's sweeps could be shorter: the architecture plans about 300 points a sweep, and the benches use 1001 because the sizer's absorption is computed on that grid. A shorter calibration sweep has to be held to the sizer's a and code first, and is left to the notch schematic's part 2 with the rest of the budget. The block benches hold no twin devices except the op bench, which needs them for the headroom.
+| Option | Saving on 2 cores | Cost |
+|---|---|---|
+| Merge the block's extracted fingers, as for the pair and the tank | the factor 1.5 above is an estimate; by finger the tank's kick was 8.7 times slower | none in figures; the merge is checked against fingers for the pair and the tank (`doc/merge.md`) |
+| End the kick at 56 ns, where the window ends, in place of 57 ns | 1.8 % of every kick, about 40 s | none; the Definitions set 57 ns, so this needs the architecture |
+| A faster own-test stage: run the sizer's whole sizings of `tests/window.test` once and share them | about 4 minutes | none; the tests keep their cases |
 
 ## The sizer
 

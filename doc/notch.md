@@ -1,6 +1,6 @@
 # Notch block
 
-The notch is a differential bandstop at about 8 GHz. Two Q-enhanced tanks shunt the through path, each through its own Cc, at two taps that a lumped 90° section separates, and a crossed Cp couples the tanks (architecture, section Block). This note covers the schematic with its stand-in reference, the ac and op benches with their calibration, and the figures measured on the schematic at every corner. The layout and the bias cell come later, so every figure here is a schematic figure on the stand-in reference.
+The notch is a differential bandstop at about 8 GHz. Two Q-enhanced tanks shunt the through path, each through its own Cc, at two taps that a lumped 90° section separates, and a crossed Cp couples the tanks (architecture, section Block). This note covers the schematic with its stand-in reference, the block's benches with their calibration, the planted faults, and the figures measured on the schematic at every corner. The layout and the bias cell come later, so every figure here is a schematic figure on the stand-in reference.
 
 ## Circuit
 
@@ -39,9 +39,13 @@ ngspice goes on after an error in a control block and exits with status 0. A swe
 | Bench | What it does | Figures |
 |---|---|---|
 | `benches/ac.sp` | calibration, then 1001 points from 4 to 14 GHz at the run's point | every ac figure of the Definitions, code, cal_ok and a at the code |
-| `benches/op.sp` | calibration, then the operating point | idd_ma, and the headroom of the nine devices of each pair cell through bench twins, the least picked by `benches/headroom.tcl a b` |
+| `benches/op.sp` | calibration, then the operating point | idd_ma, and the headroom of the nine devices of each pair cell through bench twins (`benches/twins.inc`), the least picked by `benches/headroom.tcl a b` |
+| `benches/kick.sp` | calibration, then a 1 ps, 1 mA differential current pulse into the input at 1 ns and 57 ns of transient at a 4 ps step | env_ratio of each tank and of the worse, code, cal_ok |
+| `benches/kick_open.sp` | the same with 10 kohm on every port terminal | the same |
+| `benches/noise.sp` | calibration, the sweep for fc, then `.noise` at 0.85 and 1.15 fc | nf_db, the worse of the two |
+| `benches/p1db.sp` | calibration, the sweep for fc, then a tone at fc from −40 dBm in 2.5 dB steps | p1db_dbm, and at −15 dBm head_large_mv and vcm_shift_mv |
 
-Both include `benches/block.inc`, which holds the stand-in, the K file, the ports and the probes that the calibration reads. The ac bench's figures equal those of `sizer/acfig.tcl` on its own exported sweep to within 0.01 % and 0.01 dB (test `bench-figures-against-acfig`).
+Every block bench includes `benches/block.inc`, which holds the stand-in, the K file, the ports and the probes that the calibration reads. The ac bench's figures equal those of `sizer/acfig.tcl` on its own exported sweep to within 0.01 % and 0.01 dB (test `bench-figures-against-acfig`).
 
 ## Figures on the schematic
 
@@ -69,6 +73,70 @@ The least supply current over all 63 points is 0.075 mA at ss_bcs, −40 °C and
 
 s11_pass is a stretch row. A shunt notch reflects in its stopband, and at 0.7 and 1.3 fc the tanks still load the line enough to leave |Sdd11| near −6 dB.
 
+## The kick
+
+The kick rows come from `signoff sim signoff/notch.toml kick kick_open --schematic`, run here on 2026-12-25 on the tree of commit bcac6c0, which takes the static difference between a tank's nodes off the envelope (review N3). kick and cal_ok_kick ran at 7 corners and 9 points, kick_open at 7 corners and 2 points, kick_mc at tt with 40 samples at each of the 9 points, and kick_open_mc at ss_wcs, ss_bcs and ff_bcs with 40 samples at −40 °C and 1.32 V.
+
+| Row | Limit | Worst figure | Crossing | Range |
+|---|---|---|---|---|
+| kick | at most 0.1 | 7.99e-8 | ff_wcs, 125 °C, 1.32 V | 3.85e-8 to 7.99e-8 |
+| kick_mc | at most 0.1, 40 samples | 1.78e-7 | tt, 27 °C, 1.32 V, sample 29 | 5.68e-8 to 1.78e-7 |
+| cal_ok_kick | exactly 1 | 1 everywhere | | |
+| kick_open | at most 0.1 | 7.84e-8 | ff_wcs, 125 °C, 1.32 V | 2.30e-8 to 7.84e-8 |
+| kick_open_mc | at most 0.1, 40 samples | 5.59e-8 | ss_wcs, −40 °C, 1.32 V, sample 22 | 2.25e-8 to 5.59e-8 |
+
+Every ratio lies near 1e-7 or under it. After calibration each tank's loaded decay time is a few nanoseconds, so 50 ns after the kick the ringing has fallen below what the solver resolves, and these figures are the solver's floor rather than a decay. A ratio of 0.1 needs a decay time of 21.7 ns. With the code held rather than calibrated, kick_open at tt reads 0.053 at code 30 and 0.117 at code 30.6 (test `kick-step-of-the-block`), against the calibrated code of 9. The open port therefore holds until the reference current is about 1.95 times its calibrated value, (30.5 + 13.6)/(9 + 13.6). The sizer states its open-port margin in r, not in current, so the two are not compared here.
+
+The time step was checked on the block as on the tank. At 4 ps the block's kick_open agrees with 2 ps within 2 % at both held codes, and 5 ps does not at 0.053, so both kick benches run at 4 ps (`tests/kick_step.test`).
+
+The first CI run with these benches (ciE, commit 5c0c9c9) read kick_mc at up to 0.044. The envelope then took the magnitude of each tank's differential voltage, and mismatch leaves a static difference of tens of µV between the nodes, which read as ringing that never decays. `benches/envelope.ctl` now takes off the mean difference over the nanosecond before the kick, and the worst sample of that run reads 7.0e-8 (review N3).
+
+## Review draw of 300 samples
+
+Outside CI, `signoff sim signoff/notch.toml kick --schematic --corner ff_wcs --at temp=125 --at vdd=1.32 --samples 300`, and the same for kick_open, ran here on 2026-12-25 on the tree of commit bcac6c0. ff_wcs at 125 °C and 1.32 V is the crossing with the highest nominal ratio of both rows. Each sample was calibrated as a part would be.
+
+| Bench | Samples | Least ratio | Highest ratio | Samples past 0.1 |
+|---|---|---|---|---|
+| kick | 300 | 7.71e-8 | 2.04e-6, sample 173, code 20 | none |
+| kick_open | 300 | 6.62e-8 | 1.68e-6, sample 173 | none |
+
+The calibration set codes 17 to 21 over the kick's samples, against 19 for the nominal part. The smallest margin is a factor of about 5e4 under the limit.
+
+## Noise and P1dB
+
+These figures come from `signoff sim signoff/notch.toml noise p1db --schematic`, run here on 2026-12-25 on the tree of commit 269d218, one run at each corner at 27 °C and 1.2 V.
+
+| Corner | Code | NF at 0.85 fc (dB) | NF at 1.15 fc (dB) | P1dB (dBm) | Headroom at −15 dBm (mV) | Common-mode shift at −15 dBm (mV) | \|Sdd21\| at fc from the tone and from ac (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 9 | 1.62 | 2.35 | −25.0 | 102.4 | 44.6 | −29.49, −29.54 |
+| ss_wcs | 19 | 2.60 | 3.60 | −17.9 | 109.4 | 23.6 | −19.93, −19.93 |
+| ff_bcs | 1 | 1.06 | 1.58 | −17.6 | 46.5 | 62.9 | −28.18, −28.18 |
+| ss_bcs | 1 | 1.06 | 1.59 | −21.6 | 68.3 | 67.3 | −28.72, −28.75 |
+| ff_wcs | 19 | 2.60 | 3.61 | −19.3 | −12.3 | 21.5 | −21.29, −21.29 |
+| sf | 9 | 1.62 | 2.34 | −25.1 | 65.9 | 43.7 | −29.51, −29.66 |
+| fs | 8 | 1.62 | 2.34 | −25.6 | 136.8 | 45.3 | −29.39, −29.50 |
+
+The noise figure, at most 3.61 dB, meets the stretch row's 8 dB. It is the noise of the whole network over that of the source's two resistors, with the output terminations taken out of the total. On the notch without its pairs it equals 1/GA within 0.01 dB at 7 and 9.4 GHz (test `nf-passive-block-is-its-gain-loss`). That test found the spiral model's series loss noiseless, since ngspice had made a resistance written with `temper` into a B source; the model now holds it in a plain resistor (review N2), and the figure at tt rose from 1.10 to 2.35 dB with it.
+
+P1dB misses the stretch row's −15 dBm at every corner. The pairs rectify the tone and lift each tank's common mode, by 45 mV at tt and −15 dBm, and the pair's capacitance moves with it. The null at fc is deep and narrow, about 0.5 dB a MHz at tt, so a shift of a few MHz raises |Sdd21| by 1 dB. At −15 dBm the NMOS pair leaves saturation at the trough at ff_wcs, where the large-signal headroom is −12.3 mV (review N4).
+
+The tone runs at a fixed step of 4 ps. The trapezoidal rule answers a tone at f as the circuit does at tan(πfh)/(πh), 29 MHz higher at 8.2 GHz, and at 4 ps without correction the tone read −49.3 dB at tt against the ac sweep's −29.5 dB. The bench therefore runs the tone at atan(π·fc·h)/(πh). The tone's small-signal |Sdd21| then lies within 0.16 dB of the ac sweep's at every corner, and within 0.05 dB at tt (test `p1db-small-signal-against-ac`). A probe at a 1 ps step without the correction read −30.06 dB at tt, still 0.5 dB off. The settled output is checked over whole periods of two windows, 24 to 28 ns and 28 to 32 ns, which must agree within 0.05 dB.
+
+## Faults
+
+The two circuit faults are patches of the schematic, each applied by signoff to a copy of the project (`tests/faults/`). nmos_fingers_doubled gives both NMOS of each pair 48 fingers of 1.2 µm in place of 24, and cp_open deletes both MIMs of Cp. Each is a `[[fault]]` in `signoff/notch.toml`: nmos_fingers_doubled must fail kick, nmos_fingers_doubled_open the same patch on kick_open, and cp_open s21_fc. None is caught on the schematic, as the sizer predicted (`doc/sizer.md`), and each stays listed in `signoff/pending` with both sets of figures. The design is not changed to catch them. The layout half of each follows the notch layout.
+
+| Fault | Crossing | Sizer: code, fc (GHz), s21_fc (dB) | Schematic: code, fc (GHz), s21_fc (dB) | Honest schematic |
+|---|---|---|---|---|
+| nmos_fingers_doubled | tt, 27 °C, 1.2 V | 15, 7.680, −26.0 | 12, 7.904, −29.24 | 9, 8.200, −29.54 |
+| nmos_fingers_doubled | ff_wcs, 125 °C, 1.08 V | 28, 7.404, −16.1 | 23, 7.612, −17.89 | 19, 7.884, −19.93 |
+| nmos_fingers_doubled | ss_wcs, −40 °C, 1.32 V | 27, 7.447, −29.6 | 23, 7.651, −30.18 | 19, 7.927, −28.84 |
+| cp_open | tt, 27 °C, 1.2 V | 12, 7.983, −22.6 | 8, 8.231, −23.58 | 9, 8.200, −29.54 |
+| cp_open | ff_wcs, 125 °C, 1.08 V | 23, 7.687, −16.3 | 18, 7.915, −17.52 | 19, 7.884, −19.93 |
+| cp_open | ss_wcs, −40 °C, 1.32 V | 22, 7.733, −23.8 | 18, 7.957, −24.83 | 19, 7.927, −28.84 |
+
+The schematic's figures at these crossings come from `signoff sim signoff/notch.toml ac --schematic` on patched copies, run here on 2026-12-25. The sizer counts 18.5 fF of wiring on each tank, so its fc lies about 3 % under the schematic's and its codes three to five steps higher. The rows that the faults must fail give, over all their points: kick under nmos_fingers_doubled at most 4.10e-8 (ff_wcs, 125 °C, 1.32 V), kick_open under the same patch at most 7.58e-8, and s21_fc under cp_open at worst −17.52 dB (ff_wcs, 125 °C, 1.08 V), with fc up to 8.586 GHz. The sizer put r after calibration at 0.69 to 0.82 at its three crossings, with every mode settling. In CI the faults stage ran 63 kicks, 14 open-port kicks and 63 ac runs on the patched copies, each fault on one core, in 373 s (run ciE).
+
 ## Calibrated codes
 
 The schematic's codes lie about three steps under the sizer's, since the sizer counts the wiring capacitance and the schematic has none. With the wiring set to zero the sizer gives code 10 at tt against the bench's 9 (test `sizer-against-the-block`).
@@ -89,4 +157,4 @@ ff_bcs and ss_bcs end at code 1 on the schematic, one step from the bottom of th
 
 At tt, 27 °C and 1.2 V, with the wiring set to zero as on the schematic, the sizer's network and its calibration give fc 8.175 GHz, s21 at fc −29.63 dB, a 481.3 MHz and code 10. The ac bench on the transistor-level schematic gives 8.200 GHz, −29.54 dB, 475.8 MHz and code 9. That is 0.3 % in fc, 0.1 dB in depth, 1.2 % in a and one step in code, inside the 1 %, 3 dB, 5 % and 2 steps of the test `sizer-against-the-block` (run here before commit).
 
-The sizer names ff_wcs at 125 °C and 1.08 V as the crossing of least depth margin. On the schematic it is the crossing of least depth, −19.93 dB, with ss_wcs at the same point 0.01 dB behind. Under mismatch the least sample lies at ss_wcs, −19.36 dB against −19.55 dB at ff_wcs, so the rows of part 2 should keep both corners in s21_fc_mc_low. The open-port margin cannot be measured until kick_open exists, so kick_open_mc keeps ss_wcs at −40 °C and 1.32 V, the sizer's crossing, beside ss_bcs and ff_bcs.
+The sizer names ff_wcs at 125 °C and 1.08 V as the crossing of least depth margin. On the schematic it is the crossing of least depth, −19.93 dB, with ss_wcs at the same point 0.01 dB behind. Under mismatch the least sample lies at ss_wcs, −19.36 dB against −19.55 dB at ff_wcs, so the rows of part 2 should keep both corners in s21_fc_mc_low. On the schematic every kick_open ratio sits at the solver's floor, highest at ff_wcs, 125 °C and 1.32 V (7.84e-8) and 5.59e-8 at the sizer's crossing, ss_wcs, −40 °C and 1.32 V. Figures at the floor do not rank the crossings, so kick_open_mc keeps the sizer's crossing beside ss_bcs and ff_bcs, and the review draw of 300 samples ran at the highest nominal figure of each kick row (see below).
