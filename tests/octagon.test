@@ -146,7 +146,7 @@ test octagon-sheet-range {a dies' sheet just inside the kit's range of both top 
 } -result {1 1 0 0}
 
 test octagon-model-copy-r-doubled-fails {a model copy with R1 doubled fails on the dies' sheet, which the DC match would otherwise halve} -body {
-    set copy [model_copy r2 {R1 1 m r = \{([^\}]*)\}} {R1 1 m r = {2*(\1)}}]
+    set copy [model_copy r2 {R1 1 m \{([^\}]*)\}} {R1 1 m {2*(\1)}}]
     set results [octagon::compare $copy [file join $runs r2] $octagon::dies]
     puts [octagon::report $results]
     list [format %.3f [dict get $results sheet]] [llength [octagon::failing $results]]
@@ -171,14 +171,14 @@ test octagon-model-copy-l-1009-passes {a model copy with L1 scaled by 1.009 pass
 } -result {}
 
 test octagon-model-copy-q-11-fails {a model copy with R1 divided by 1.11 at 8 GHz, Q about 11 % high, fails} -body {
-    set copy [model_copy q11 {R1 1 m r = \{([^\}]*)\}} {R1 1 m r = {(\1)/(fskin > 1g ? 1.11 : 1)}}]
+    set copy [model_copy q11 {R1 1 m \{([^\}]*)\}} {R1 1 m {(\1)/(fskin > 1g ? 1.11 : 1)}}]
     set results [octagon::compare $copy [file join $runs q11] $octagon::dies]
     puts [octagon::report $results]
     expr {[llength [octagon::failing $results]] > 0}
 } -result 1
 
 test octagon-model-copy-q-9-passes {a model copy with R1 divided by 1.09 at 8 GHz, Q about 9 % high, passes against both dies; a listed miss, since the model's own Q is up to 3.5 % high, at 9.2 GHz against die x5y8} -constraints listedMiss -body {
-    set copy [model_copy q9 {R1 1 m r = \{([^\}]*)\}} {R1 1 m r = {(\1)/(fskin > 1g ? 1.09 : 1)}}]
+    set copy [model_copy q9 {R1 1 m \{([^\}]*)\}} {R1 1 m {(\1)/(fskin > 1g ? 1.09 : 1)}}]
     set results [octagon::compare $copy [file join $runs q9] $octagon::dies]
     puts [octagon::report $results]
     octagon::failing $results
