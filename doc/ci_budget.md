@@ -57,35 +57,38 @@ The calibration's six sweeps are now a small share of every run. The first sweep
 | the cells' rows | pair_op, pair_settle, pair_tone, tank_ac, tank_kick, spiral_pair_ac, section_ac | about 560 | about 280 |
 | faults | nmos_fingers_doubled (63 kicks), nmos_fingers_doubled_open (14), cp_open (63 ac), and the four of the cells | 140 and the cells' | 600 |
 
-The spec stage is about 3900 s of CPU. signoff runs each fault on one core of its own, so the faults stage lasts as long as its longest fault, nmos_fingers_doubled, 63 kicks one after another, about 300 s.
+The spec stage is about 3900 s of CPU. signoff runs each fault on one core of its own, so the faults stage lasts as long as its longest fault, nmos_fingers_doubled, 63 kicks one after another, 199 s in run ciG.
 
 | CI run | Tree | 8 cores | 2 cores |
 |---|---|---|---|
 | ciB, ciC | commit f628431, the cells and the sizer | 623 s | 729 s |
 | ciE | commit 5c0c9c9, the block's ac, op, kick and kick_open benches and its three faults | 1667 s (spec stage 714 s, faults 373 s) | not run |
+| ciG | commit 419ed59, as ciE with the noise and p1db benches and the envelope of review N3 | 1204 s (spec stage 422 s, faults 199 s) | run on the next commit, which changed only the documents; its time is in the closing note of issue 27 |
 
-Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. Before signoff starts, `.ci/run` spends about 9 minutes installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes.
+Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage, and ciG had the machine to itself. Before signoff starts, `.ci/run` spends about 9 minutes installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes.
 
 ## Projection for the block
 
-What the block still adds is the startup bench, 126 runs of settle_idd, settle_vcm and started and 63 of the fault startup_removed, taken at 7 s a run, about 1300 s of CPU; the block's DRC, LVS and extraction; and the extracted netlist in place of the schematic. The tank's kick ran 4.7 s merged and 41 s by finger, so the block's extraction must be merged too, and its kick is taken at 1.5 times the schematic's.
+The block still adds the startup bench, its DRC, LVS and extraction, and the extracted netlist in place of the schematic. The startup bench runs 63 times for settle_idd, settle_vcm and started, which share the runs, and 63 times more under the fault startup_removed, taken at 7 s a run. The tank's kick ran 4.7 s merged and 41 s by finger, so the block's extraction must be merged too, and its runs are taken at 1.5 times the schematic's.
 
 | | CPU now (s) | CPU with the layout and the bias cell (s) |
 |---|---|---|
 | kick and kick_open, 557 runs | 2950 | 4400 |
 | ac and op, 213 runs | 340 | 500 |
 | p1db and noise | 325 | 490 |
-| startup and startup_removed | | 1300 |
+| startup, 63 runs | | 440 |
 | the cells' rows | 280 | 280 |
-| sum of the spec stage | about 3900 | about 7000 |
+| sum of the spec stage | about 3900 | about 6100 |
 
-On 8 cores that projects to 9 minutes before signoff, about 7000 / 8 s of spec stage, the faults stage of about 450 s on the extracted netlist and a few minutes of layout checks, about 35 minutes in all, inside the 60. On 2 cores it is 9 minutes before signoff, about 7000 / 2 s of spec stage and the faults, about 75 minutes, over the 60 (`shrnotch:budget:two_cores`). Every row, every sample and the 50 ns window are kept in these figures. The options that keep them all, with their measured cost:
+Run ciG's spec stage took 422 s on 8 cores, at most 3400 s of CPU, less than the 3900 s that the single runs above add up to, since each single command also pays for signoff's own set-up. The projection gives a range between the two. The faults stage then lasts about 320 s, the longer of nmos_fingers_doubled on the extracted netlist (1.5 times ciG's 199 s) and startup_removed, each on one core. On 8 cores that projects to about 9 minutes before signoff, 11 to 13 minutes of spec stage, the faults and a few minutes of layout checks, about 30 minutes in all, inside the 60. On 2 cores the spec stage alone is 44 to 51 minutes, and the whole run 62 to 69 minutes, over the 60 (`shrnotch:budget:two_cores`). These figures keep every row, every sample and the 50 ns window. The options that keep them all:
 
-| Option | Saving on 2 cores | Cost |
+| Option | Saving on 2 cores | How the saving was found |
 |---|---|---|
-| Merge the block's extracted fingers, as for the pair and the tank | the factor 1.5 above is an estimate; by finger the tank's kick was 8.7 times slower | none in figures; the merge is checked against fingers for the pair and the tank (`doc/merge.md`) |
-| End the kick at 56 ns, where the window ends, in place of 57 ns | 1.8 % of every kick, about 40 s | none; the Definitions set 57 ns, so this needs the architecture |
-| A faster own-test stage: run the sizer's whole sizings of `tests/window.test` once and share them | about 4 minutes | none; the tests keep their cases |
+| Merge the block's extracted fingers, as for the pair and the tank | taken into the projection; without it the kicks would cost several times more | the tank's kick, 41 s by finger against 4.7 s merged (run before commit b64b30a) |
+| Bring `make size` to the architecture's 30 s on one core (issue 28) | about 5 minutes | the own tests size the wide and the narrow configuration whole once each, one after another, and the wide one took 2 min 47 s on one core (section The sizer below) |
+| End the kick at 56 ns, where the window ends, in place of 57 ns | about 1.8 % of every kick, under a minute | the share of the transient, not a run; the Definitions give 57 ns, so it needs the architecture |
+
+None of them brings the 2-core run under 60 minutes by itself, so the row stays open until the block's own extraction is measured.
 
 ## The sizer
 

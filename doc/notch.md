@@ -116,7 +116,7 @@ These figures come from `signoff sim signoff/notch.toml noise p1db --schematic`,
 | sf | 9 | 1.62 | 2.34 | −25.1 | 65.9 | 43.7 | −29.51, −29.66 |
 | fs | 8 | 1.62 | 2.34 | −25.6 | 136.8 | 45.3 | −29.39, −29.50 |
 
-The noise figure, at most 3.61 dB, meets the stretch row's 8 dB. It is the noise of the whole network over that of the source's two resistors, with the output terminations taken out of the total. On the notch without its pairs it equals 1/GA within 0.01 dB at 7 and 9.4 GHz (test `nf-passive-block-is-its-gain-loss`). That test found the spiral model's series loss noiseless, since ngspice had made a resistance written with `temper` into a B source; the model now holds it in a plain resistor (review N2), and the figure at tt rose from 1.10 to 2.35 dB with it.
+The noise figure, at most 3.61 dB, meets the stretch row's 8 dB. It is the noise of the whole network over that of the source's two resistors, with the output terminations taken out of the total. On the notch without its pairs it equals 1/GA within 0.01 dB at 7 and 9.4 GHz (test `nf-passive-block-is-its-gain-loss`). That test found the spiral model's series loss noiseless, since ngspice had made a resistance written with `temper` into a B source. The model now holds it in a plain resistor (review N2), and the figure at tt rose from 1.10 to 2.35 dB with it.
 
 P1dB misses the stretch row's −15 dBm at every corner. The pairs rectify the tone and lift each tank's common mode, by 45 mV at tt and −15 dBm, and the pair's capacitance moves with it. The null at fc is deep and narrow, about 0.5 dB a MHz at tt, so a shift of a few MHz raises |Sdd21| by 1 dB. At −15 dBm the NMOS pair leaves saturation at the trough at ff_wcs, where the large-signal headroom is −12.3 mV (review N4).
 
