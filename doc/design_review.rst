@@ -66,7 +66,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - CI did not close on 2 cores. The plan's table summed to 51 minutes, faults take about 20 minutes instead of 12 because four of five patches remake the layout, and the start-up bench adds 4 to 25 minutes.
      - high
      - One kick run is measured first and the budget is built from it. The layout is built per cell, the start-up bench runs on the bias cell alone outside CI, and a 5 ps kick step is used only after it agrees with 2 ps.
-     - The CI time stated in each issue's closing note. ``doc/ci_budget.md`` holds the measured time of one run of each bench, the block's included, and projects the whole block at about 30 minutes on 8 cores and 62 to 69 on 2, so on 2 cores it is still open (``shrnotch:budget:two_cores``). The kick step is 4 ps, the longest that agrees with 2 ps within 2 % on the tank (``tests/kick_step.test``); 5 ps is 2.5 % off. The strong-tone bench's step was chosen the same way, 5 ps against 2 ps within 2 % of the released swing (``doc/pair_tone.md``).
+     - The CI time stated in each issue's closing note. ``doc/ci_budget.md`` holds the measured time of one run of each bench, the block's included, and the CI runs with the block's benches on the schematic took 1204 s on 8 cores and 1920 s on 2 (ciG and ciH). It projects the whole block with its layout and bias cell at about 28 minutes on 8 cores and 46 on 2, to be measured again on the block's extraction. The kick step is 4 ps, the longest that agrees with 2 ps within 2 % on the tank (``tests/kick_step.test``); 5 ps is 2.5 % off. The strong-tone bench's step was chosen the same way, 5 ps against 2 ps within 2 % of the released swing (``doc/pair_tone.md``).
    * - DR11
      - The PCell's d is the inner diameter, but the plan sized in outer diameter. Passing 160 µm as d draws 188 µm outside and 1.57 nH instead of 1.24 nH, which puts fc at 7.13 GHz while LVS and every bench still agree. The PCell's lEstim is a fixed 33.3 pH.
      - medium
@@ -96,7 +96,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - Two kick transients per run and the added Monte Carlo rows do not fit CI. About 570 kick-length runs per landing come to about 14 million steps, which is about 2 hours on two cores at an estimated 1 ms per step on the extracted netlist.
      - high
      - kick and kick_open are separate benches, the hot-and-cold kick Monte Carlo row is dropped, and ``make pex`` merges parallel fingers. The budget keeps runs, steps and measured time per step, planned at 45 minutes.
-     - ``make pex`` merges the fingers of every cell and the pair has its own extraction (``doc/merge.md``, ``tests/merge.test``): the tank's kick at 4 ps takes 4.7 s instead of 41 s, pair_tone 6.8 s instead of 88 s. The block's kick benches exist: one kick on the schematic takes 5.6 s and kick_open 4.3 s, and the 557 kick runs of ``signoff run`` are about 2950 s of CPU. ``doc/ci_budget.md`` projects the whole block with its layout and bias cell at about 30 minutes on 8 cores and 62 to 69 on 2; open on 2 cores (``shrnotch:budget:two_cores``).
+     - ``make pex`` merges the fingers of every cell and the pair has its own extraction (``doc/merge.md``, ``tests/merge.test``): the tank's kick at 4 ps takes 4.7 s instead of 41 s, pair_tone 6.8 s instead of 88 s. The block's kick benches exist, with 557 kick runs in ``signoff run``, and CI took 1204 s on 8 cores and 1920 s on 2 (runs ciG and ciH, ``doc/ci_budget.md``). The whole block with its layout and bias cell is projected at about 46 minutes on 2 cores, with the extracted netlist's speed the least certain figure, to be measured again on the block's extraction.
    * - DR17
      - The terminated ring-down has two modes (τ of 0.39 and 0.53 ns at r = 0.62) and depends only weakly on r. Depth and the open-port bound hold at every corner only for τcal between 0.61 and 0.77 ns, and matching the wrong mode lands r at 0.91 or 0.37.
      - high
@@ -333,12 +333,12 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - R1 is a plain resistor at its 27 °C value with tc1 and tc2 fitted through the values at −40, 27 and 125 °C, so it is exact at the three temperatures that the rows use (about 1e-5 off at 85 °C). Its impedance at 7 and 8 GHz equals the former model's to 1e-11 at all three.
      - Test ``nf-passive-block-is-its-gain-loss`` (noise figure within 0.05 dB of 1/GA at 7 and 9.4 GHz; 1.010 against 1.010 dB and 10.53 against 10.54 dB); ``tests/inductor2.test`` holds the model against the sizer's spiral as before.
    * - N3
-     - The kick's envelope was the magnitude of each tank's differential voltage, so a static difference between the tank's nodes read as ringing that never decays. In the Monte Carlo runs of kick_mc in CI run ciE (commit 5c0c9c9), every sample read 2e-4 to 0.044 against about 1e-8 for the nominal runs. The worst, sample 9 at tt, 125 °C and 1.32 V, had 22 µV of static difference on tank B under a peak of 0.48 mV. A larger offset at another crossing would have failed the row with a tank that settles.
+     - The kick's envelope was the magnitude of each tank's differential voltage, so a static difference between the tank's nodes read as ringing that never decays. In the Monte Carlo runs of kick_mc in CI run ciE (commit 5c0c9c9), every sample read 3.8e-4 to 0.044 against 3.8e-8 to 8.0e-8 for the nominal runs, and those of kick_open_mc 1.4e-4 to 0.016. The worst, sample 9 at tt, 125 °C and 1.32 V, had 22 µV of static difference on tank B under a peak of 0.48 mV. A larger offset at another crossing would have failed the row with a tank that settles.
      - medium
      - ``benches/envelope.ctl`` takes off the mean difference over the nanosecond before the kick. The same sample then reads 7.0e-8, as the nominal runs do.
      - Test ``envelope-static-offset`` (a static offset of a tenth of the peak, which read 0.13 in place of 0.03 before the fix); the rows kick_mc and kick_open_mc in the CI run after the fix.
    * - N4
-     - The stretch row p1db misses at every corner on the schematic, −17.6 to −25.6 dBm against −15 dBm. A tone at fc is rectified by the pairs and lifts each tank's common mode, by 45 mV at tt and −15 dBm, and the pair's capacitance moves with it. The null at fc is deep and narrow, about 0.5 dB a MHz at tt, so a shift of a few MHz raises |Sdd21| by 1 dB. At −15 dBm the large-signal headroom falls to −12.3 mV at ff_wcs, where the NMOS pair leaves saturation at the trough.
+     - The stretch row p1db misses at every corner on the schematic, −17.6 to −25.6 dBm against −15 dBm. A tone at fc is rectified by the pairs and lifts each tank's common mode, by 45 mV at tt and −15 dBm, which moves their operating point. The null at fc is deep and narrow, about 0.5 dB a MHz at tt, so a shift of the tanks' frequency by 2 MHz raises |Sdd21| by 1 dB. No run has yet separated the common-mode shift from the pairs' other large-signal effects. At −15 dBm the large-signal headroom falls to −12.3 mV at ff_wcs, 125 °C and 1.32 V, where the PMOS pair of tank A leaves saturation at the crest of the swing. The NMOS pair keeps 514 mV there.
      - low (stretch row)
      - None yet. A common-mode hold on the tanks, or a shallower, wider null, would trade against the binding rows, so it waits for the sizer to count the common-mode shift. No limit is eased.
      - Stretch row p1db (``signoff sim signoff/notch.toml noise p1db --schematic``, ``doc/notch.md``), listed as ``shrnotch:stretch:p1db``.

@@ -57,38 +57,34 @@ The calibration's six sweeps are now a small share of every run. The first sweep
 | the cells' rows | pair_op, pair_settle, pair_tone, tank_ac, tank_kick, spiral_pair_ac, section_ac | about 560 | about 280 |
 | faults | nmos_fingers_doubled (63 kicks), nmos_fingers_doubled_open (14), cp_open (63 ac), and the four of the cells | 140 and the cells' | 600 |
 
-The spec stage is about 3900 s of CPU. signoff runs each fault on one core of its own, so the faults stage lasts as long as its longest fault, nmos_fingers_doubled, 63 kicks one after another, 199 s in run ciG.
+The single runs add up to about 3900 s of CPU for the spec stage, but each single command also pays about 2 s for signoff's own set-up, which a whole run pays once. The 2-core run ciH measures the stage at 1162 s, about 2300 s of CPU. signoff runs each fault on one core of its own, so the faults stage lasts as long as its longest fault, nmos_fingers_doubled, 63 kicks one after another.
 
 | CI run | Tree | 8 cores | 2 cores |
 |---|---|---|---|
 | ciB, ciC | commit f628431, the cells and the sizer | 623 s | 729 s |
 | ciE | commit 5c0c9c9, the block's ac, op, kick and kick_open benches and its three faults | 1667 s (spec stage 714 s, faults 373 s) | not run |
-| ciG | commit 419ed59, as ciE with the noise and p1db benches and the envelope of review N3 | 1204 s (spec stage 422 s, faults 199 s) | run on the next commit, which changed only the documents; its time is in the closing note of issue 27 |
+| ciG, ciH | commits 419ed59 and e4330de, as ciE with the noise and p1db benches and the envelope of review N3; e4330de changed only the documents | 1204 s (spec stage 422 s, faults 199 s) | 1920 s (spec stage 1162 s, faults 234 s) |
 
-Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage, and ciG had the machine to itself. Before signoff starts, `.ci/run` spends about 9 minutes installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes.
+Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. ciG and ciH had the machine to themselves, ciH under `taskset -c 0,1`. Before signoff starts, `.ci/run` spends about 9 minutes on 8 cores and 8 minutes on 2 installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes. The spec stage scales by only 2.75 from 2 to 8 cores, since its last runs leave cores idle.
 
 ## Projection for the block
 
-The block still adds the startup bench, its DRC, LVS and extraction, and the extracted netlist in place of the schematic. The startup bench runs 63 times for settle_idd, settle_vcm and started, which share the runs, and 63 times more under the fault startup_removed, taken at 7 s a run. The tank's kick ran 4.7 s merged and 41 s by finger, so the block's extraction must be merged too, and its runs are taken at 1.5 times the schematic's.
+The block still adds the startup bench, its DRC, LVS and extraction, and the extracted netlist in place of the schematic. The startup bench runs 63 times for settle_idd, settle_vcm and started, which share the runs, and 63 times more under the fault startup_removed, taken at 5 s a run without signoff's set-up. The tank's kick ran 4.7 s merged and 41 s by finger, so the block's extraction must be merged too, and its runs are taken at 1.5 times the schematic's.
 
 | | CPU now (s) | CPU with the layout and the bias cell (s) |
 |---|---|---|
-| kick and kick_open, 557 runs | 2950 | 4400 |
-| ac and op, 213 runs | 340 | 500 |
-| p1db and noise | 325 | 490 |
-| startup, 63 runs | | 440 |
-| the cells' rows | 280 | 280 |
-| sum of the spec stage | about 3900 | about 6100 |
+| the block's benches, as measured by ciH less the cells | about 2000 | about 3000 |
+| startup, 63 runs | | 320 |
+| the cells' rows | about 280 | about 280 |
+| sum of the spec stage | about 2300 | about 3600 |
 
-Run ciG's spec stage took 422 s on 8 cores, at most 3400 s of CPU, less than the 3900 s that the single runs above add up to, since each single command also pays for signoff's own set-up. The projection gives a range between the two. The faults stage then lasts about 320 s, the longer of nmos_fingers_doubled on the extracted netlist (1.5 times ciG's 199 s) and startup_removed, each on one core. On 8 cores that projects to about 9 minutes before signoff, 11 to 13 minutes of spec stage, the faults and a few minutes of layout checks, about 30 minutes in all, inside the 60. On 2 cores the spec stage alone is 44 to 51 minutes, and the whole run 62 to 69 minutes, over the 60 (`shrnotch:budget:two_cores`). These figures keep every row, every sample and the 50 ns window. The options that keep them all:
+The faults stage then lasts about 320 s, the longer of nmos_fingers_doubled on the extracted netlist (1.5 times ciG's 199 s) and startup_removed. On 2 cores that projects to 8 minutes before signoff, about 30 minutes of spec stage, 5 minutes of faults and a few minutes of the block's layout checks, about 46 minutes in all, inside the 60. On 8 cores it is about 28 minutes. These figures keep every row, every sample and the 50 ns window. The factor 1.5 for the extracted netlist is the least certain figure in them, and the budget is to be measured again on the block's own extraction. Should the 2-core run pass 60 minutes then, these options keep every row, sample and the 50 ns:
 
 | Option | Saving on 2 cores | How the saving was found |
 |---|---|---|
 | Merge the block's extracted fingers, as for the pair and the tank | taken into the projection; without it the kicks would cost several times more | the tank's kick, 41 s by finger against 4.7 s merged (run before commit b64b30a) |
 | Bring `make size` to the architecture's 30 s on one core (issue 28) | about 5 minutes | the own tests size the wide and the narrow configuration whole once each, one after another, and the wide one took 2 min 47 s on one core (section The sizer below) |
 | End the kick at 56 ns, where the window ends, in place of 57 ns | about 1.8 % of every kick, under a minute | the share of the transient, not a run; the Definitions give 57 ns, so it needs the architecture |
-
-None of them brings the 2-core run under 60 minutes by itself, so the row stays open until the block's own extraction is measured.
 
 ## The sizer
 

@@ -85,7 +85,7 @@ The kick rows come from `signoff sim signoff/notch.toml kick kick_open --schemat
 | kick_open | at most 0.1 | 7.84e-8 | ff_wcs, 125 °C, 1.32 V | 2.30e-8 to 7.84e-8 |
 | kick_open_mc | at most 0.1, 40 samples | 5.59e-8 | ss_wcs, −40 °C, 1.32 V, sample 22 | 2.25e-8 to 5.59e-8 |
 
-Every ratio lies near 1e-7 or under it. After calibration each tank's loaded decay time is a few nanoseconds, so 50 ns after the kick the ringing has fallen below what the solver resolves, and these figures are the solver's floor rather than a decay. A ratio of 0.1 needs a decay time of 21.7 ns. With the code held rather than calibrated, kick_open at tt reads 0.053 at code 30 and 0.117 at code 30.6 (test `kick-step-of-the-block`), against the calibrated code of 9. The open port therefore holds until the reference current is about 1.95 times its calibrated value, (30.5 + 13.6)/(9 + 13.6). The sizer states its open-port margin in r, not in current, so the two are not compared here.
+Every ratio lies near 1e-7 or under it. A ratio of 1e-7 after 50 ns is 16 decay times, so each tank's loaded decay time after calibration is about 3 ns, and a ratio of 0.1 would need 21.7 ns. 50 ns after the kick of 1 mV the ringing is about 1e-10 V, far under ngspice's default absolute voltage tolerance of 1 µV, so these figures show that the ringing has died out but do not measure its rate closely. In the review draw below they do not follow the code either. Their geometric mean is about 1e-7 at every code from 17 to 21. With the code held rather than calibrated, kick_open at tt reads 0.053 at code 30 and 0.117 at code 30.6 (test `kick-step-of-the-block`), against the calibrated code of 9. The open port therefore holds until the reference current is about 1.95 times its calibrated value, (30.5 + 13.6)/(9 + 13.6). The sizer states its open-port margin in r, not in current, so the two are not compared here.
 
 The time step was checked on the block as on the tank. At 4 ps the block's kick_open agrees with 2 ps within 2 % at both held codes, and 5 ps does not at 0.053, so both kick benches run at 4 ps (`tests/kick_step.test`).
 
@@ -104,21 +104,21 @@ The calibration set codes 17 to 21 over the kick's samples, against 19 for the n
 
 ## Noise and P1dB
 
-These figures come from `signoff sim signoff/notch.toml noise p1db --schematic`, run here on 2026-12-25 on the tree of commit 269d218, one run at each corner at 27 °C and 1.2 V.
+These figures come from `signoff sim signoff/notch.toml noise p1db --schematic`, run here on 2026-12-25 on the tree of commit 269d218. The rows have no `at` points, so each corner ran once at its own temperature and supply, as the table gives them.
 
 | Corner | Code | NF at 0.85 fc (dB) | NF at 1.15 fc (dB) | P1dB (dBm) | Headroom at −15 dBm (mV) | Common-mode shift at −15 dBm (mV) | \|Sdd21\| at fc from the tone and from ac (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 9 | 1.62 | 2.35 | −25.0 | 102.4 | 44.6 | −29.49, −29.54 |
-| ss_wcs | 19 | 2.60 | 3.60 | −17.9 | 109.4 | 23.6 | −19.93, −19.93 |
-| ff_bcs | 1 | 1.06 | 1.58 | −17.6 | 46.5 | 62.9 | −28.18, −28.18 |
-| ss_bcs | 1 | 1.06 | 1.59 | −21.6 | 68.3 | 67.3 | −28.72, −28.75 |
-| ff_wcs | 19 | 2.60 | 3.61 | −19.3 | −12.3 | 21.5 | −21.29, −21.29 |
-| sf | 9 | 1.62 | 2.34 | −25.1 | 65.9 | 43.7 | −29.51, −29.66 |
-| fs | 8 | 1.62 | 2.34 | −25.6 | 136.8 | 45.3 | −29.39, −29.50 |
+| tt, 27 °C, 1.2 V | 9 | 1.62 | 2.35 | −25.0 | 102.4 | 44.6 | −29.49, −29.54 |
+| ss_wcs, 125 °C, 1.08 V | 19 | 2.60 | 3.60 | −17.9 | 109.4 | 23.6 | −19.93, −19.93 |
+| ff_bcs, −40 °C, 1.32 V | 1 | 1.06 | 1.58 | −17.6 | 46.5 | 62.9 | −28.18, −28.18 |
+| ss_bcs, −40 °C, 1.08 V | 1 | 1.06 | 1.59 | −21.6 | 68.3 | 67.3 | −28.72, −28.75 |
+| ff_wcs, 125 °C, 1.32 V | 19 | 2.60 | 3.61 | −19.3 | −12.3 | 21.5 | −21.29, −21.29 |
+| sf, 27 °C, 1.2 V | 9 | 1.62 | 2.34 | −25.1 | 65.9 | 43.7 | −29.51, −29.66 |
+| fs, 27 °C, 1.2 V | 8 | 1.62 | 2.34 | −25.6 | 136.8 | 45.3 | −29.39, −29.50 |
 
 The noise figure, at most 3.61 dB, meets the stretch row's 8 dB. It is the noise of the whole network over that of the source's two resistors, with the output terminations taken out of the total. On the notch without its pairs it equals 1/GA within 0.01 dB at 7 and 9.4 GHz (test `nf-passive-block-is-its-gain-loss`). That test found the spiral model's series loss noiseless, since ngspice had made a resistance written with `temper` into a B source. The model now holds it in a plain resistor (review N2), and the figure at tt rose from 1.10 to 2.35 dB with it.
 
-P1dB misses the stretch row's −15 dBm at every corner. The pairs rectify the tone and lift each tank's common mode, by 45 mV at tt and −15 dBm, and the pair's capacitance moves with it. The null at fc is deep and narrow, about 0.5 dB a MHz at tt, so a shift of a few MHz raises |Sdd21| by 1 dB. At −15 dBm the NMOS pair leaves saturation at the trough at ff_wcs, where the large-signal headroom is −12.3 mV (review N4).
+P1dB misses the stretch row's −15 dBm at every corner. The pairs rectify the tone and lift each tank's common mode, by 45 mV at tt and −15 dBm, which moves their operating point. The null at fc is deep and narrow, about 0.5 dB a MHz at tt (from the step runs below), so a shift of the tanks' frequency by 2 MHz is enough to raise |Sdd21| by 1 dB. No run has yet separated the common-mode shift from the pairs' other large-signal effects. At −15 dBm the PMOS pair of tank A leaves saturation at the crest of the swing at ff_wcs, where the large-signal headroom is −12.3 mV, while the NMOS pair keeps 514 mV and the tail 88 mV (review N4). The architecture expected the NMOS pair's trough to bind first.
 
 The tone runs at a fixed step of 4 ps. The trapezoidal rule answers a tone at f as the circuit does at tan(πfh)/(πh), 29 MHz higher at 8.2 GHz, and at 4 ps without correction the tone read −49.3 dB at tt against the ac sweep's −29.5 dB. The bench therefore runs the tone at atan(π·fc·h)/(πh). The tone's small-signal |Sdd21| then lies within 0.16 dB of the ac sweep's at every corner, and within 0.05 dB at tt (test `p1db-small-signal-against-ac`). A probe at a 1 ps step without the correction read −30.06 dB at tt, still 0.5 dB off. The settled output is checked over whole periods of two windows, 24 to 28 ns and 28 to 32 ns, which must agree within 0.05 dB.
 
@@ -135,7 +135,7 @@ The two circuit faults are patches of the schematic, each applied by signoff to 
 | cp_open | ff_wcs, 125 °C, 1.08 V | 23, 7.687, −16.3 | 18, 7.915, −17.52 | 19, 7.884, −19.93 |
 | cp_open | ss_wcs, −40 °C, 1.32 V | 22, 7.733, −23.8 | 18, 7.957, −24.83 | 19, 7.927, −28.84 |
 
-The schematic's figures at these crossings come from `signoff sim signoff/notch.toml ac --schematic` on patched copies, run here on 2026-12-25. The sizer counts 18.5 fF of wiring on each tank, so its fc lies about 3 % under the schematic's and its codes three to five steps higher. The rows that the faults must fail give, over all their points: kick under nmos_fingers_doubled at most 4.10e-8 (ff_wcs, 125 °C, 1.32 V), kick_open under the same patch at most 7.58e-8, and s21_fc under cp_open at worst −17.52 dB (ff_wcs, 125 °C, 1.08 V), with fc up to 8.586 GHz. The sizer put r after calibration at 0.69 to 0.82 at its three crossings, with every mode settling. In CI the faults stage ran 63 kicks, 14 open-port kicks and 63 ac runs on the patched copies, each fault on one core, in 373 s (run ciE).
+The schematic's figures at these crossings come from `signoff sim signoff/notch.toml ac --schematic` on patched copies, run here on 2026-12-25. The sizer counts 18.5 fF of wiring on each tank, so its fc lies about 3 % under the schematic's and its codes three to five steps higher. The rows that the faults must fail give, over all their points: kick under nmos_fingers_doubled at most 4.10e-8 (ff_wcs, 125 °C, 1.32 V), kick_open under the same patch at most 7.58e-8, and s21_fc under cp_open at worst −17.52 dB (ff_wcs, 125 °C, 1.08 V), with fc up to 8.586 GHz. The sizer put r after calibration at 0.69 to 0.82 at its three crossings, with every mode settling. In CI the faults stage ran 63 kicks, 14 open-port kicks and 63 ac runs on the patched copies, each fault on one core, in 199 s (run ciG).
 
 ## Calibrated codes
 
@@ -157,4 +157,4 @@ ff_bcs and ss_bcs end at code 1 on the schematic, one step from the bottom of th
 
 At tt, 27 °C and 1.2 V, with the wiring set to zero as on the schematic, the sizer's network and its calibration give fc 8.175 GHz, s21 at fc −29.63 dB, a 481.3 MHz and code 10. The ac bench on the transistor-level schematic gives 8.200 GHz, −29.54 dB, 475.8 MHz and code 9. That is 0.3 % in fc, 0.1 dB in depth, 1.2 % in a and one step in code, inside the 1 %, 3 dB, 5 % and 2 steps of the test `sizer-against-the-block` (run here before commit).
 
-The sizer names ff_wcs at 125 °C and 1.08 V as the crossing of least depth margin. On the schematic it is the crossing of least depth, −19.93 dB, with ss_wcs at the same point 0.01 dB behind. Under mismatch the least sample lies at ss_wcs, −19.36 dB against −19.55 dB at ff_wcs, so the rows of part 2 should keep both corners in s21_fc_mc_low. On the schematic every kick_open ratio sits at the solver's floor, highest at ff_wcs, 125 °C and 1.32 V (7.84e-8) and 5.59e-8 at the sizer's crossing, ss_wcs, −40 °C and 1.32 V. Figures at the floor do not rank the crossings, so kick_open_mc keeps the sizer's crossing beside ss_bcs and ff_bcs, and the review draw of 300 samples ran at the highest nominal figure of each kick row (see below).
+The sizer names ff_wcs at 125 °C and 1.08 V as the crossing of least depth margin. On the schematic it is the crossing of least depth, −19.93 dB, with ss_wcs at the same point 0.01 dB behind. Under mismatch the least sample lies at ss_wcs, −19.36 dB against −19.55 dB at ff_wcs, so the rows of part 2 should keep both corners in s21_fc_mc_low. On the schematic every kick_open ratio lies under 1e-7, highest at ff_wcs, 125 °C and 1.32 V (7.84e-8) and 5.59e-8 at the sizer's crossing, ss_wcs, −40 °C and 1.32 V. Ringing this far under the solver's voltage tolerance does not rank the crossings closely, so kick_open_mc keeps the sizer's crossing beside ss_bcs and ff_bcs, and the review draw of 300 samples ran at the highest nominal figure of each kick row (see below).
