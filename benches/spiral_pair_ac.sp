@@ -7,6 +7,12 @@ BK COUPLING 0 V = {k_xla_xlb}
 .param phase = 0
 IA A_N A_P DC 0 AC 1
 IB B_N B_P DC 0 AC 1 {phase}
+* The cell is passive and its tanks have no DC path to ground, so the operating
+* point fell back to a transient run (review N5). 1 Gohm from one node of each
+* tank to ground gives it one; the tank's parallel resistance at resonance is
+* about 0.9 kohm at the tank cell's Q0 of 15, six orders below.
+RGA A_N 0 1G
+RGB B_N 0 1G
 
 .control
 pre_set num_threads=1

@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, and N1 to N4 while building the notch schematic (N3 from the first CI run with the kick benches). DR31 to DR34 are the findings of *Review of revision 3.2*.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, and N1 to N5 while building the notch schematic (N3 from the first CI run with the kick benches, N5 from a later one). DR31 to DR34 are the findings of *Review of revision 3.2*.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -342,3 +342,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - low (stretch row)
      - None yet. A common-mode hold on the tanks, or a shallower, wider null, would trade against the binding rows, so it waits for the sizer to count the common-mode shift. No limit is eased.
      - Stretch row p1db (``signoff sim signoff/notch.toml noise p1db --schematic``, ``doc/notch.md``), listed as ``shrnotch:stretch:p1db``.
+   * - N5
+     - The bench of the two-spiral test cell, ``spiral_pair_ac``, ran its operating point on a passive cell whose tank nodes have no DC path to ground. ngspice found the matrix singular at node b_n, gmin and source stepping failed, and it fell back to a transient run at every corner, which signoff noted in CI run ciJ (commit abf5a65). The AC figures do not depend on that operating point, but a fallback can hide a node that really floats.
+     - low
+     - The bench puts 1 GΩ from A_N and from B_N to ground. The operating point then converges directly, and the split and its prediction read as before to the printed five digits at every corner (121.28 against 121.23 MHz at tt).
+     - ``signoff sim signoff/notch.toml spiral_pair_ac`` on the extracted cell, run here before commit, with no singular matrix in its logs; the CI run after the fix, which prints no fallback note.
