@@ -64,8 +64,9 @@ The single runs add up to about 3900 s of CPU for the spec stage, but each singl
 | ciB, ciC | commit f628431, the cells and the sizer | 623 s | 729 s |
 | ciE | commit 5c0c9c9, the block's ac, op, kick and kick_open benches and its three faults | 1667 s (spec stage 714 s, faults 373 s) | not run |
 | ciG, ciH | commits 419ed59 and e4330de, as ciE with the noise and p1db benches and the envelope of review N3; e4330de changed only the documents | 1204 s (spec stage 422 s, faults 199 s) | 1920 s (spec stage 1162 s, faults 234 s) |
+| ciJ, ciL, ciM | commits abf5a65 and bff47ff, as ciG; bff47ff gave the two-spiral bench a DC path (review N5) | 1165 s and 1185 s (spec stage 357 s and 391 s, faults 234 s and 260 s) | 1920 s was ciH's; ciM on bff47ff took 2203 s (spec stage 1387 s, faults 254 s) |
 
-Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. ciG and ciH had the machine to themselves, ciH under `taskset -c 0,1`. Before signoff starts, `.ci/run` spends about 9 minutes on 8 cores and 8 minutes on 2 installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes. The spec stage scales by only 2.75 from 2 to 8 cores, since its last runs leave cores idle.
+Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. ciG and ciH had the machine to themselves, ciH under `taskset -c 0,1`. So did ciJ, ciL and ciM. ciM's spec stage ran 19 % longer than ciH's on a tree whose benches differ only by spiral_pair_ac's two resistors. Nothing else of this project ran during it, and the cause was not found, so the spread between two runs of the same stage on 2 cores is taken as about 20 %. Before signoff starts, `.ci/run` spends about 9 minutes on 8 cores and 8 minutes on 2 installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes. The spec stage scales by only 2.75 from 2 to 8 cores, since its last runs leave cores idle.
 
 ## Projection for the block
 
@@ -78,7 +79,7 @@ The block still adds the startup bench, its DRC, LVS and extraction, and the ext
 | the cells' rows | about 280 | about 280 |
 | sum of the spec stage | about 2300 | about 3600 |
 
-The faults stage then lasts about 320 s, the longer of nmos_fingers_doubled on the extracted netlist (1.5 times ciG's 199 s) and startup_removed. On 2 cores that projects to 8 minutes before signoff, about 30 minutes of spec stage, 5 minutes of faults and a few minutes of the block's layout checks, about 46 minutes in all, inside the 60. On 8 cores it is about 28 minutes. These figures keep every row, every sample and the 50 ns window. The factor 1.5 for the extracted netlist is the least certain figure in them, and the budget is to be measured again on the block's own extraction. Should the 2-core run pass 60 minutes then, these options keep every row, sample and the 50 ns:
+The faults stage then lasts about 320 s, the longer of nmos_fingers_doubled on the extracted netlist (1.5 times ciG's 199 s) and startup_removed. On 2 cores that projects to 8 minutes before signoff, about 30 minutes of spec stage, 5 minutes of faults and a few minutes of the block's layout checks, about 46 minutes in all, inside the 60. At the speed of ciM, 19 % slower in the spec stage, it is about 36 minutes of spec stage and about 52 minutes in all, still inside the 60 but with less room. On 8 cores it is about 28 minutes. These figures keep every row, every sample and the 50 ns window. The factor 1.5 for the extracted netlist is the least certain figure in them, and the budget is to be measured again on the block's own extraction. Should the 2-core run pass 60 minutes then, these options keep every row, sample and the 50 ns:
 
 | Option | Saving on 2 cores | How the saving was found |
 |---|---|---|
