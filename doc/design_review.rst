@@ -66,7 +66,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - CI did not close on 2 cores. The plan's table summed to 51 minutes, faults take about 20 minutes instead of 12 because four of five patches remake the layout, and the start-up bench adds 4 to 25 minutes.
      - high
      - One kick run is measured first and the budget is built from it. The layout is built per cell, the start-up bench runs on the bias cell alone outside CI, and a 5 ps kick step is used only after it agrees with 2 ps.
-     - The CI time stated in each issue's closing note. ``doc/ci_budget.md`` holds the measured time of one run of each bench, the block's included, and the CI runs with the block's benches on the schematic took 1204 s on 8 cores and 1920 s on 2 (ciG and ciH). It projects the whole block with its layout and bias cell at about 28 minutes on 8 cores and 46 on 2, to be measured again on the block's extraction. The kick step is 4 ps, the longest that agrees with 2 ps within 2 % on the tank (``tests/kick_step.test``); 5 ps is 2.5 % off. The strong-tone bench's step was chosen the same way, 5 ps against 2 ps within 2 % of the released swing (``doc/pair_tone.md``).
+     - The CI time stated in each issue's closing note. ``doc/ci_budget.md`` holds the measured time of one run of each bench, the block's included, and the CI runs with the block's benches on the schematic took 1204 s on 8 cores and 1920 s on 2 (ciG and ciH), and 1146 s and 2099 s on commit 35f1a49 (ciN and ciO). It projects the whole block with its layout and bias cell at about 28 minutes on 8 cores and 46 to 52 on 2, the spread of two 2-core runs of the same stage, to be measured again on the block's extraction. The kick step is 4 ps, the longest that agrees with 2 ps within 2 % on the tank (``tests/kick_step.test``); 5 ps is 2.5 % off. The strong-tone bench's step was chosen the same way, 5 ps against 2 ps within 2 % of the released swing (``doc/pair_tone.md``).
    * - DR11
      - The PCell's d is the inner diameter, but the plan sized in outer diameter. Passing 160 µm as d draws 188 µm outside and 1.57 nH instead of 1.24 nH, which puts fc at 7.13 GHz while LVS and every bench still agree. The PCell's lEstim is a fixed 33.3 pH.
      - medium
@@ -96,7 +96,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - Two kick transients per run and the added Monte Carlo rows do not fit CI. About 570 kick-length runs per landing come to about 14 million steps, which is about 2 hours on two cores at an estimated 1 ms per step on the extracted netlist.
      - high
      - kick and kick_open are separate benches, the hot-and-cold kick Monte Carlo row is dropped, and ``make pex`` merges parallel fingers. The budget keeps runs, steps and measured time per step, planned at 45 minutes.
-     - ``make pex`` merges the fingers of every cell and the pair has its own extraction (``doc/merge.md``, ``tests/merge.test``): the tank's kick at 4 ps takes 4.7 s instead of 41 s, pair_tone 6.8 s instead of 88 s. The block's kick benches exist, with 557 kick runs in ``signoff run``, and CI took 1204 s on 8 cores and 1920 s on 2 (runs ciG and ciH, ``doc/ci_budget.md``). The whole block with its layout and bias cell is projected at about 46 minutes on 2 cores, with the extracted netlist's speed the least certain figure, to be measured again on the block's extraction.
+     - ``make pex`` merges the fingers of every cell and the pair has its own extraction (``doc/merge.md``, ``tests/merge.test``): the tank's kick at 4 ps takes 4.7 s instead of 41 s, pair_tone 6.8 s instead of 88 s. The block's kick benches exist, with 557 kick runs in ``signoff run``, and CI took 1204 s on 8 cores and 1920 s on 2 (runs ciG and ciH), and 1146 s and 2099 s on commit 35f1a49 (runs ciN and ciO, ``doc/ci_budget.md``). The whole block with its layout and bias cell is projected at about 46 to 52 minutes on 2 cores, with the extracted netlist's speed the least certain figure, to be measured again on the block's extraction.
    * - DR17
      - The terminated ring-down has two modes (τ of 0.39 and 0.53 ns at r = 0.62) and depends only weakly on r. Depth and the open-port bound hold at every corner only for τcal between 0.61 and 0.77 ns, and matching the wrong mode lands r at 0.91 or 0.37.
      - high
@@ -346,4 +346,4 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The bench of the two-spiral test cell, ``spiral_pair_ac``, ran its operating point on a passive cell whose tank nodes have no DC path to ground. ngspice found the matrix singular at node b_n, gmin and source stepping failed, and it fell back to a transient run at every corner, which signoff noted in CI run ciJ (commit abf5a65). The AC figures do not depend on that operating point, but a fallback can hide a node that really floats.
      - low
      - The bench puts 1 GΩ from A_N and from B_N to ground. The operating point then converges directly, and the split and its prediction read as before to the printed five digits at every corner (121.28 against 121.23 MHz at tt).
-     - ``signoff sim signoff/notch.toml spiral_pair_ac`` on the extracted cell, run here before commit, with no singular matrix in its logs; the CI run after the fix, which prints no fallback note.
+     - ``signoff sim signoff/notch.toml spiral_pair_ac`` on the extracted cell, run here before commit, with no singular matrix in its logs; CI runs ciL (commit bff47ff) and ciN (commit 35f1a49) after the fix, which print no fallback note.

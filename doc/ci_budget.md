@@ -64,9 +64,10 @@ The single runs add up to about 3900 s of CPU for the spec stage, but each singl
 | ciB, ciC | commit f628431, the cells and the sizer | 623 s | 729 s |
 | ciE | commit 5c0c9c9, the block's ac, op, kick and kick_open benches and its three faults | 1667 s (spec stage 714 s, faults 373 s) | not run |
 | ciG, ciH | commits 419ed59 and e4330de, as ciE with the noise and p1db benches and the envelope of review N3; e4330de changed only the documents | 1204 s (spec stage 422 s, faults 199 s) | 1920 s (spec stage 1162 s, faults 234 s) |
-| ciJ, ciL, ciM | commits abf5a65 and bff47ff, as ciG; bff47ff gave the two-spiral bench a DC path (review N5) | 1165 s and 1185 s (spec stage 357 s and 391 s, faults 234 s and 260 s) | 1920 s was ciH's; ciM on bff47ff took 2203 s (spec stage 1387 s, faults 254 s) |
+| ciJ, ciL, ciM | commits abf5a65 and bff47ff, as ciG; bff47ff gave the two-spiral bench a DC path (review N5) | 1165 s and 1185 s (spec stage 357 s and 391 s, faults 234 s and 260 s) | ciM on bff47ff: 2203 s (spec stage 1387 s, faults 254 s) |
+| ciN, ciO | commit 35f1a49, as ciL with only the documents changed | 1146 s (spec stage 373 s, faults 231 s) | 2099 s (spec stage 1319 s, faults 236 s) |
 
-Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. ciG and ciH had the machine to themselves, ciH under `taskset -c 0,1`. So did ciJ, ciL and ciM. ciM's spec stage ran 19 % longer than ciH's on a tree whose benches differ only by spiral_pair_ac's two resistors. Nothing else of this project ran during it, and the cause was not found, so the spread between two runs of the same stage on 2 cores is taken as about 20 %. Before signoff starts, `.ci/run` spends about 9 minutes on 8 cores and 8 minutes on 2 installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes. The spec stage scales by only 2.75 from 2 to 8 cores, since its last runs leave cores idle.
+Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. ciG and ciH had the machine to themselves, ciH under `taskset -c 0,1`. So did ciJ and the runs after it. ciM's spec stage ran 19 % longer than ciH's, and ciO's 14 % longer, on a tree whose benches differ only by spiral_pair_ac's two resistors. Nothing else of this project ran during either, and the cause was not found, so the spread between two runs of the same stage on 2 cores is taken as about 20 %. Before signoff starts, `.ci/run` spends about 9 minutes on 8 cores and 8 minutes on 2 installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes. The spec stage scales by only 2.75 from 2 to 8 cores, since its last runs leave cores idle.
 
 ## Projection for the block
 
