@@ -6,13 +6,18 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 # spiral geometry, read from the tank schematic
 spiral = $(shell sed -n 's/.*inductor2.* $(1)=\([0-9.]*\)u\{0,1\}.*/\1/p' cells/tank.spice)
 
-.PHONY: size notch-k trend tables netlists layout pex fingers views test check-spiral check-rings signoff check datasheet crossings plots
+.PHONY: size search notch-k trend tables netlists layout pex fingers views test check-spiral check-rings signoff check datasheet crossings plots
 
 netlists views datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
 
 size:
 	tclsh sizer/shrnotch.tcl size configs/wide.tcl
+
+# The rankings in sizer/ranking are committed; this remakes them, outside CI.
+search:
+	tclsh sizer/shrnotch.tcl search configs/wide.tcl -jobs 8
+	tclsh sizer/shrnotch.tcl search configs/narrow.tcl -jobs 8
 
 # cells/notch.k is committed; this remakes it from the sizer's wide output.
 notch-k: size
@@ -90,4 +95,4 @@ doc/octagon.png: models/octagon.tcl models/inductor2.spice scripts/zin.py script
 signoff: layout pex
 	signoff run signoff/notch.toml
 
-check: layout pex fingers check-spiral check-rings test signoff
+check: size layout pex fingers check-spiral check-rings test signoff

@@ -7,8 +7,10 @@ XDUT TANK_P TANK_N IREF VDD 0 pair
 LT TANK_P TANK_N 1.5n
 RT TANK_P TANK_N 750
 
-* stand-in constant-gm reference: 40 uA per side at -40 C, x2.5 at 125 C, drawn from IREF
-BREF IREF 0 I = 40u/6*pow(2.5, (temper+40)/165)
+* stand-in constant-gm reference: 34.2 uA per side at -40 C, x2.5 at 125 C, drawn from IREF;
+* it was 40 uA for the pair of 24 NMOS fingers, and follows the sizer's pair current at
+* r = 0.78, which fell from 50.17 to 42.87 uA a side with the pair of 20
+BREF IREF 0 I = 34.2u/6*pow(2.5, (temper+40)/165)
 
 ETP TP 0 TANK_P 0 1
 ETN TN 0 TANK_N 0 1
@@ -20,12 +22,12 @@ ETR TR 0 XDUT.VTR 0 1
 ERF RF 0 IREF 0 1
 EVD VD 0 VDD 0 1
 
-XTP1 TP TN VD VD sg13_lv_pmos w=57.6u l=0.13u ng=48
-XTP2 TN TP VD VD sg13_lv_pmos w=57.6u l=0.13u ng=48
-XTN1 TP GP TS 0 sg13_lv_nmos w=28.8u l=0.13u ng=24
-XTN2 TN GN TS 0 sg13_lv_nmos w=28.8u l=0.13u ng=24
+XTP1 TP TN VD VD sg13_lv_pmos w=48u l=0.13u ng=40
+XTP2 TN TP VD VD sg13_lv_pmos w=48u l=0.13u ng=40
+XTN1 TP GP TS 0 sg13_lv_nmos w=24u l=0.13u ng=20
+XTN2 TN GN TS 0 sg13_lv_nmos w=24u l=0.13u ng=20
 XTT TS TR 0 0 sg13_lv_nmos w=96u l=1u ng=24
-XTRN BI BI TR 0 sg13_lv_nmos w=19.2u l=0.13u ng=16
+XTRN BI BI TR 0 sg13_lv_nmos w=16.8u l=0.13u ng=14
 XTRT TR TR 0 0 sg13_lv_nmos w=32u l=1u ng=8
 XTRR RF RF VD VD sg13_lv_pmos w=32u l=0.3u ng=4
 XTRF BI RF VD VD sg13_lv_pmos w=128u l=0.3u ng=16

@@ -3,7 +3,7 @@ VDD VDD 0 PWL(0 0 10n {vdd} 2u {vdd} 2.01u {vdd+0.05} 4u {vdd+0.05})
 XDUT TANK_P TANK_N IREF VDD 0 pair
 LT TANK_P TANK_N 1.5n
 RT TANK_P TANK_N 500
-BREF IREF 0 I = 40u/6*pow(2.5, (temper+40)/165)*min(1, time/10n)
+BREF IREF 0 I = 34.2u/6*pow(2.5, (temper+40)/165)*min(1, time/10n)
 
 .control
 pre_set num_threads=1

@@ -14,7 +14,7 @@ pre_set num_threads=1
 * ngspice 45's meas misreads lin sweeps of 4001 points, so the sweeps stay at 2001 or fewer.
 * pair off: 1 nA of reference current holds its nodes, with r below 1e-4
 op
-let start = 40u/6*2.5^((v(temperature) + 40)/165)
+let start = 34.2u/6*2.5^((v(temperature) + 40)/165)
 set iref = $&start
 ac lin 1001 4g 14g
 let z = mag(v(tank_p) - v(tank_n))
@@ -36,7 +36,7 @@ set q0 = $&q0
 set fc0_ghz = $&fc0_ghz
 set zpeak0 = $&zpeak0
 
-* pair on: the stand-in reference of pair_op, 40 uA per side at -40 C, x2.5 at 125 C
+* pair on: the stand-in reference of pair_op, 34.2 uA per side at -40 C, x2.5 at 125 C
 alterparam iref = $iref
 reset
 op

@@ -8,8 +8,8 @@ XDUT TANK_P TANK_N IREF VDD 0 tank
 
 * pair_op's stand-in reference, raised by kick_raise so that the envelope ratio lies between 0.05
 * and 0.5 at tt, 27 C, 1.2 V (set with tests/kick_step.test)
-.param kick_raise=1.28
-BREF IREF 0 I = {kick_raise}*40u/6*pow(2.5, (temper+40)/165)
+.param kick_raise=1.41
+BREF IREF 0 I = {kick_raise}*34.2u/6*pow(2.5, (temper+40)/165)
 
 IKICK TANK_N TANK_P PULSE(0 1m 1n 1f 1f 1p 1)
 

@@ -62,7 +62,10 @@ proc tap_ring {kind x1 y1 x2 y2} {
 
 # Row of fingers on one diffusion. Each segment is {gate drain fingers};
 # a segment whose gate is "rail" is a dummy, one whose gate is its drain a
-# diode. Returns a dict of where things are.
+# diode. A fourth word "drain" starts a segment on a drain contact. A dummy
+# takes the net of the contact it shares with its neighbour, so that a
+# segment of odd fingers ends on a dummy that is shorted. Returns a dict of
+# where things are.
 proc transistor_row {kind left bottom gate_side segments {width 1.2} {length 0.13}} {
     if {$kind eq "n"} {
         set diffusion ndiff
@@ -97,16 +100,22 @@ proc transistor_row {kind left bottom gate_side segments {width 1.2} {length 0.1
     set diodes {}
     set bars {}
     set previous_gate ""
+    set next ""
     foreach segment $segments {
-        lassign $segment gate drain count
+        lassign $segment gate drain count start
+        set drain_first [expr {$start eq "drain"}]
         for {set i 0} {$i < $count} {incr i} {
             set x [expr {$left + 0.15 + $finger * $pitch}]
             set gate_x [expr {$x + 0.19}]
             rect poly $gate_x $poly_y1 [expr {$gate_x + $length}] $poly_y2
-            if {$gate eq "rail" || $i % 2 == 0} {
+            if {$gate eq "rail"} {
+                lappend contact_nets $next
+            } elseif {($i % 2 == 0) != $drain_first} {
                 lappend contact_nets rail
+                set next $drain
             } else {
                 lappend contact_nets $drain
+                set next rail
                 if {$gate eq $drain} {
                     lappend diodes $finger
                 }
@@ -122,7 +131,14 @@ proc transistor_row {kind left bottom gate_side segments {width 1.2} {length 0.1
         }
         set previous_gate $gate
     }
-    lappend contact_nets rail
+    lappend contact_nets $next
+
+    # Dummies at the start take the net of the first device contact
+    set first_net [lsearch -inline -not -exact $contact_nets ""]
+    if {$first_net eq ""} {
+        set first_net rail
+    }
+    set contact_nets [lmap net $contact_nets {expr {$net eq "" ? $first_net : $net}}]
 
     foreach bar $bars {
         lassign $bar gate bar_x1 bar_x2
@@ -148,8 +164,9 @@ proc transistor_row {kind left bottom gate_side segments {width 1.2} {length 0.1
         rect metal1 [expr {$x - 0.08}] [expr {min($bar_y1, $y1 + 0.02)}] [expr {$x + 0.08}] [expr {max($bar_y2, $y2 - 0.02)}]
     }
 
-    # Dummy gates to rail. The tie spans both contacts of the dummy, since a
-    # narrow rail stripe beside it would leave a notch.
+    # Dummy gates to their contacts. The tie spans both contacts of the dummy,
+    # since a narrow rail stripe beside it would leave a notch. A dummy on a
+    # diode's drain is bridged to the diode's bar, as nothing else reaches it.
     set first [lindex $bars 0]
     set last [lindex $bars end]
     set tie_y1 [expr {min($bar_y1, $y1 + 0.02)}]
@@ -158,11 +175,19 @@ proc transistor_row {kind left bottom gate_side segments {width 1.2} {length 0.1
         set x [lindex $contacts 0]
         rect metal1 [expr {$x - 0.13}] $tie_y1 [expr {[lindex $first 2] - 0.02}] $tie_y2
         rect metal1 $x [expr {$y1 + 0.02}] [expr {[lindex $contacts 1] + 0.105}] [expr {$y2 - 0.02}]
+        if {[lindex $bars 1 0] ne "rail" && [lindex $contact_nets 0] eq [lindex $bars 1 0]} {
+            set x [lindex $contacts 1]
+            rect metal1 [expr {$x - 0.125}] $tie_y1 [expr {$x + 0.125}] $tie_y2
+        }
     }
     if {[lindex $last 0] eq "rail"} {
         set x [lindex $contacts end]
         rect metal1 [expr {[lindex $last 1] + 0.02}] $tie_y1 [expr {$x + 0.13}] $tie_y2
         rect metal1 [expr {[lindex $contacts end-1] - 0.105}] [expr {$y1 + 0.02}] $x [expr {$y2 - 0.02}]
+        if {[lindex $bars end-1 0] ne "rail" && [lindex $contact_nets end] eq [lindex $bars end-1 0]} {
+            set x [lindex $contacts end-1]
+            rect metal1 [expr {$x - 0.125}] $tie_y1 [expr {$x + 0.125}] $tie_y2
+        }
     }
 
     dict set result contacts $contacts

@@ -19,24 +19,25 @@ file delete -force build/gds/pair.gds
 
 # NMOS pair and replica diode
 
-set nmos_pair [transistor_row n -12.9 0 s {
+set nmos_pair [transistor_row n -10.86 0 s {
     {rail rail 1}
-    {GATE_P TANK_P 12} {GATE_N TANK_N 12} {GATE_N TANK_N 12} {GATE_P TANK_P 12}
+    {GATE_P TANK_P 10} {GATE_N TANK_N 10} {GATE_N TANK_N 10} {GATE_P TANK_P 10}
     {rail rail 1}
 }]
-rail_strap $nmos_pair -12.9 12.9 0.3
+rail_strap $nmos_pair -10.86 10.86 0.3
 set nmos_drain_y 1.85
 drain_stripes $nmos_pair [dict create TANK_P $nmos_drain_y TANK_N $nmos_drain_y] [expr {$nmos_drain_y + 0.15}]
-horizontal metal2 $nmos_drain_y -12.95 -6.48
-horizontal metal2 $nmos_drain_y -5.76 5.76
-horizontal metal2 $nmos_drain_y 6.48 12.95
+horizontal metal2 $nmos_drain_y -10.91 -5.46
+horizontal metal2 $nmos_drain_y -4.74 4.74
+horizontal metal2 $nmos_drain_y 5.46 10.91
 
-# Each half of the replica diode is eight fingers between dummies, its inner
-# end 0.6 from the pair.
+# Each half of the replica diode is seven fingers between dummies, its inner
+# end 0.6 from the pair. An odd half ends on a drain, and the halves are
+# mirrored so that both put it at the inner dummy.
 set replica {}
-foreach left {-18.9 13.5} {
-    set row [transistor_row n $left 0 s {{rail rail 1} {BIAS BIAS 8} {rail rail 1}}]
-    rail_strap $row $left [expr {$left + 5.4}]
+foreach left {-16.35 11.46} start {rail drain} {
+    set row [transistor_row n $left 0 s [list {rail rail 1} [list BIAS BIAS 7 $start] {rail rail 1}]]
+    rail_strap $row $left [expr {$left + 4.89}]
     lappend replica $row
 }
 
@@ -50,9 +51,9 @@ gate_stubs $nmos_pair [dict create GATE_P [list $gate_upper $gate_lower]] [expr 
 set ring_x 24.97
 set rb_x [expr {$ring_x + 1.17}]
 horizontal metal2 $gate_upper [expr {-$rb_x - 0.18}] -6.99
-horizontal metal2 $gate_upper -5.25 [expr {$rb_x + 0.18}]
-horizontal metal2 $gate_lower -12.45 11.37
-vertical metal2 -12.3 [expr {$gate_lower - 0.15}] [expr {$gate_upper + 0.15}]
+horizontal metal2 $gate_upper -4.23 [expr {$rb_x + 0.18}]
+horizontal metal2 $gate_lower -10.41 8.31
+vertical metal2 -10.26 [expr {$gate_lower - 0.15}] [expr {$gate_upper + 0.15}]
 
 # Tail and its diode copy
 
@@ -75,7 +76,7 @@ ring_via [expr {-$ring_x + 0.18}] [expr {$tail_base + 2.0}]
 ring_via [expr {$ring_x - 0.18}] [expr {$tail_base + 2.0}]
 
 # Pair sources down to the tail drains
-foreach x {-9.18 -3.06 3.06 9.18} {
+foreach x {-8.16 -3.06 3.06 8.16} {
     vertical metal3 $x [expr {$tail_drain_y - 0.25}] 0.85 0.5
     cut via2 $x 0.6
     cut via2 $x $tail_drain_y
@@ -84,8 +85,8 @@ foreach x {-9.18 -3.06 3.06 9.18} {
 # Replica diode to VTR and BIAS
 set bias_y -9.63
 foreach row $replica side {-1 1} {
-    set source_x [contact_x $row [expr {$side < 0 ? 0 : 10}]]
-    set drain_x [contact_x $row [expr {$side < 0 ? 2 : 8}]]
+    set source_x [contact_x $row [expr {$side < 0 ? 0 : 9}]]
+    set drain_x [contact_x $row [expr {$side < 0 ? 2 : 7}]]
     cut via2 $source_x 0.6
     vertical metal3 $source_x [expr {$tail_bar_y - 0.2}] 0.8
     via_stack $source_x $tail_bar_y 1 3
@@ -97,44 +98,46 @@ foreach row $replica side {-1 1} {
 # PMOS pair
 
 set pmos_base 9.0
-set pmos_pair [transistor_row p -25.14 $pmos_base n {
+set pmos_pair [transistor_row p -21.06 $pmos_base n {
     {rail rail 1}
-    {TANK_N TANK_P 24} {TANK_P TANK_N 24} {TANK_P TANK_N 24} {TANK_N TANK_P 24}
+    {TANK_N TANK_P 20} {TANK_P TANK_N 20} {TANK_P TANK_N 20} {TANK_N TANK_P 20}
     {rail rail 1}
 }]
-rail_strap $pmos_pair -26.44 26.44 0.3
+rail_strap $pmos_pair -22.36 22.36 0.3
 set pmos_drain_y [expr {$pmos_base - 0.65}]
 set pmos_gate_near [expr {$pmos_base + 2.35}]
 set pmos_gate_far [expr {$pmos_base + 2.95}]
 drain_stripes $pmos_pair [dict create TANK_P $pmos_drain_y TANK_N $pmos_drain_y] [expr {$pmos_drain_y - 0.15}]
-horizontal metal2 $pmos_drain_y -24.12 -12.55
-horizontal metal2 $pmos_drain_y -11.93 11.93
-horizontal metal2 $pmos_drain_y 12.55 24.12
-foreach {near far} {23 27 75 71} side {-1 1} {
+horizontal metal2 $pmos_drain_y -20.04 -10.51
+horizontal metal2 $pmos_drain_y -9.89 9.89
+horizontal metal2 $pmos_drain_y 10.51 20.04
+foreach {near far} {19 23 63 59} side {-1 1} {
     gate_stub $pmos_pair [contact_x $pmos_pair $near] [expr {$pmos_gate_near + 0.15}] $pmos_gate_near
     gate_stub $pmos_pair [contact_x $pmos_pair $far] [expr {$pmos_gate_far + 0.15}] $pmos_gate_far
-    horizontal metal2 $pmos_gate_near [expr {$side * 11.53}] [expr {$side * 13.41}]
-    horizontal metal2 $pmos_gate_far [expr {$side * 11.07}] [expr {$side * 12.95}]
+    horizontal metal2 $pmos_gate_near [expr {$side * 9.49}] [expr {$side * 11.37}]
+    horizontal metal2 $pmos_gate_far [expr {$side * 9.03}] [expr {$side * 10.91}]
 }
 set pmos_ring_y1 [expr {$pmos_base - 2.16}]
 set pmos_ring_y2 [expr {$pmos_base + 3.86}]
-well_ring -26.62 $pmos_ring_y1 26.62 $pmos_ring_y2 [expr {$pmos_base + 0.6}]
+well_ring -22.54 $pmos_ring_y1 22.54 $pmos_ring_y2 [expr {$pmos_base + 0.6}]
 
 # Tank nets. Each pair is dummy, A, B, B, A, dummy, so TANK_P holds the outer
 # NMOS and PMOS drains and the inner PMOS gates, and TANK_N the rest. The gate
 # straps are short because the Metal1 on each poly bar carries the gate along.
 
 set pin_y [expr {$pmos_ring_y2 + 1.0}]
-set ck_feed_y 5.0
+set ck_side 10.59
+set ck_y -1.15
+set ck_feed_y [snap [expr {$ck_y + $ck_side / 2.0 + 0.15}]]
 foreach side {-1 1} {
-    set x [expr {$side * 12.75}]
+    set x [expr {$side * 10.71}]
     set top [expr {$side < 0 ? $pin_y : $pmos_gate_far + 0.2}]
     vertical metal3 $x [expr {$nmos_drain_y - 0.2}] $top
     foreach y [list $nmos_drain_y $pmos_drain_y $pmos_gate_far] {
         cut via2 $x $y
     }
 
-    set x [expr {$side * 11.73}]
+    set x [expr {$side * 9.69}]
     set top [expr {$side > 0 ? $pin_y : $pmos_gate_near + 0.2}]
     set bottom [expr {$side < 0 ? $ck_feed_y - 0.2 : $pmos_drain_y - 0.2}]
     vertical metal3 $x $bottom $top
@@ -148,28 +151,32 @@ foreach side {-1 1} {
         cut via2 $x $y
     }
 }
-place_label TANK_P metal3 -12.75 [expr {$pin_y - 0.3}] 1 0.15 0.3
-place_label TANK_N metal3 11.73 [expr {$pin_y - 0.3}] 2 0.15 0.3
+place_label TANK_P metal3 -10.71 [expr {$pin_y - 0.3}] 1 0.15 0.3
+place_label TANK_N metal3 9.69 [expr {$pin_y - 0.3}] 2 0.15 0.3
 
 # Ck
 
-set ck_y -1.15
-set ck_x [expr {$rb_x + 0.4 + 1.1 + 6.6}]
-foreach {side net tank_x} {-1 GATE_P -11.73 1 GATE_N 12.75} {
+set ck_x [expr {$rb_x + 0.4 + 1.1 + $ck_side / 2.0 + 0.6}]
+foreach {side net tank_x} {-1 GATE_P -9.69 1 GATE_N 10.71} {
     set x [expr {$side * $ck_x}]
-    mim_cap ck_$net $x $ck_y 12 12
+    mim_cap ck_$net $x $ck_y $ck_side $ck_side
     set via_x [expr {$side * $rb_x}]
     via_stack $via_x $ck_y 2 5
     top_via $via_x $ck_y
     rect metal6 [expr {min($x, $via_x)}] [expr {$ck_y - 0.85}] [expr {max($x, $via_x)}] [expr {$ck_y + 0.85}]
     via_stack $tank_x $ck_feed_y 3 5
-    horizontal metal5 $ck_feed_y $tank_x [expr {$x - $side * 6.0}] 0.6
+    horizontal metal5 $ck_feed_y $tank_x [expr {$x - $side * $ck_side / 2.0}] 0.6
 }
 
 # Rb
 
+# Each Rb meets its gate line at ck_y, and Metal2 carries its lower end down to
+# BIAS, so that the added wire loads BIAS and not the gate.
+set rb_length 6.18
 foreach {side net} {-1 GATE_P 1 GATE_N} {
-    high_resistor rb_$net [expr {$side * $rb_x}] [expr {$ck_y - 4.24}] 0.5 8
+    set x [expr {$side * $rb_x}]
+    high_resistor rb_$net $x [expr {$ck_y - $rb_length / 2.0 - 0.24}] 0.5 $rb_length
+    vertical metal2 $x $bias_y [expr {$ck_y - $rb_length - 0.48}] 0.36
 }
 horizontal metal2 $bias_y [expr {-$rb_x - 0.18}] [expr {$rb_x + 0.18}] 0.37
 

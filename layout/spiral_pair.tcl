@@ -23,7 +23,7 @@ file delete -force build/gds/spiral_pair.gds
 # (GFil.i fails, and LVS sees one inductor with four pins), so the markers stand
 # 1 um apart and the outer traces 61.02 um, not the floorplan's least 50.
 
-set spiral_x 110.52
+set spiral_x 117.12
 box 0 0 0 0
 getcell inductor2 child 0 0 parent -$spiral_x 0
 identify XLA

@@ -29,7 +29,7 @@ getcell inductor2 child 0 0 parent 0 0
 
 set lead_x 4.05
 set lead_half 3.0
-set ct_side 7.5
+set ct_side 7.67
 set ct_x 4.6
 set ct_y -8.8
 set plate_half [expr {$ct_side / 2.0 + 0.6}]
@@ -71,8 +71,8 @@ rect metal5 $plate_inner [expr {$plate_top - 0.15}] $plate_outer $y1
 # Pair, mirrored so that its TANK_P pin lies on the side of the TANK_P
 # bottom plate, and shifted to put both pins at the same distance from x = 0
 
-set pair_pin_p -12.75
-set pair_pin_n 11.73
+set pair_pin_p -10.71
+set pair_pin_n 9.69
 set pair_top 13.86
 set pair_x [expr {($pair_pin_p + $pair_pin_n) / 2.0}]
 set pin_x [expr {($pair_pin_n - $pair_pin_p) / 2.0}]

@@ -294,6 +294,42 @@ proc block::respond {kernel ya yb} {
     return [list $out [csub $in {1.0 0.0}] [list $zaa $zab $zba $zbb] $det]
 }
 
+# A kernel at a fractional position on a uniform grid of kernels: the
+# four-point Lagrange cubic through the nearest points, linear on a grid of
+# fewer than four
+proc block::at {kernels position} {
+    set count [llength $kernels]
+    set nearest [expr {int(round($position))}]
+    if {abs($position - $nearest) < 1e-9 && $nearest >= 0 && $nearest < $count} {
+        return [lindex $kernels $nearest]
+    }
+    set f0 [dict get [lindex $kernels 0] frequency]
+    set f1 [dict get [lindex $kernels end] frequency]
+    set frequency [expr {$f0 + $position*($f1 - $f0)/($count - 1)}]
+    if {$count < 4} {
+        set i [expr {min($count - 2, max(0, int(floor($position))))}]
+        return [between [lindex $kernels $i] [lindex $kernels [expr {$i + 1}]] $frequency]
+    }
+    set first [expr {min($count - 4, max(0, int(floor($position)) - 1))}]
+    set x [expr {$position - $first}]
+    set weights [list [expr {-($x - 1)*($x - 2)*($x - 3)/6.0}] [expr {$x*($x - 2)*($x - 3)/2.0}] \
+        [expr {-$x*($x - 1)*($x - 3)/2.0}] [expr {$x*($x - 1)*($x - 2)/6.0}]]
+    set points [lrange $kernels $first [expr {$first + 3}]]
+    set result [dict create frequency $frequency]
+    foreach name {g ha hb} {
+        lassign [lmap kernel $points {dict get $kernel $name}] p0 p1 p2 p3
+        lassign $weights w0 w1 w2 w3
+        set values {}
+        foreach a $p0 b $p1 c $p2 d $p3 {
+            lappend values [list \
+                [expr {$w0*[lindex $a 0] + $w1*[lindex $b 0] + $w2*[lindex $c 0] + $w3*[lindex $d 0]}] \
+                [expr {$w0*[lindex $a 1] + $w1*[lindex $b 1] + $w2*[lindex $c 1] + $w3*[lindex $d 1]}]]
+        }
+        dict set result $name $values
+    }
+    return $result
+}
+
 # Linear interpolation of two kernels at frequency
 proc block::between {k0 k1 frequency} {
     set f0 [dict get $k0 frequency]
@@ -316,10 +352,10 @@ proc block::between {k0 k1 frequency} {
 # The block's design dict from a tank-and-pair sizing (size::design), with Cc,
 # Cp and Ct given as capacitances (F) and Cp's sense. The section's spirals
 # have the tank spiral's width, space, turns and lead and L = 50/omega at the
-# configuration's fc, and its shunt MIMs 1/(100 omega).
+# tank's own frequency, and its shunt MIMs 1/(100 omega).
 proc block::design {result cc cp sense {ct ""}} {
     variable pi
-    set omega [expr {2*$pi*[dict get $result config fc_ghz]*1e9}]
+    set omega [expr {2*$pi*[dict get $result config tank_ghz]*1e9}]
     dict with result spiral {}
     set section [list $w $s [size::diameter $w $s $turns $lead [expr {50.0/$omega}]] $turns $lead]
     set tank [dict create spiral [list $w $s $d $turns $lead] ct [dict get $result tank ct] \

@@ -1,27 +1,25 @@
 namespace eval config {
-    # key {least greatest kind what}
+    # The specification: key {least greatest kind what}
     variable keys {
         kit           {{} {} kit "kit name"}
-        fc_ghz        {5 11.5 double "resonance of the tank with the pair on, GHz"}
-        stopband_pct  {0.5 10 double "10-dB stopband over fc, %, for the network of part 2"}
+        fc_ghz        {5 11.5 double "the block's notch at tt, 27 C, GHz"}
+        stopband_pct  {0.5 10 double "10-dB stopband over fc, %"}
+        passband_db   {0 2.5 double "margin kept to the -3 dB rows at 0.85 and 1.15 fc, dB"}
+        vdd_low       {1.08 1.32 double "lowest supply, V"}
+        vdd_high      {1.08 1.32 double "highest supply, V"}
+    }
+    # A study may also give the spiral, which the sizer otherwise chooses
+    variable study {
         inductance_nh {0.3 3 double "spiral inductance with its lead, nH"}
-        width_um      {2 20 double "spiral width, um"}
-        spacing_um    {2.1 10 double "spiral spacing, um"}
+        diameter_um   {20 600 double "spiral inner diameter, um"}
         turns         {1 5 integer "spiral turns"}
-        lead_um       {0 200 double "lead beyond the PCell's own, um"}
-        ratio         {0.3 0.98 double "compensation ratio at tt, 27 C"}
-        gm_id         {5 25 double "gm/ID of the NMOS pair at tt, 27 C, 1/V"}
-        divider       {0.5 0.98 double "Ck over Ck + Cgg"}
-        rb_share      {0.001 0.2 double "share of the tank loss taken by Rb"}
-        wiring_ff     {0 500 double "wiring capacitance across the tank, fF"}
-        vdd           {1.08 1.32 double "supply, V"}
-        vtn           {0.1 0.5 double "target of the NMOS pair's source, V"}
     }
 }
 
 # The configuration is a Tcl file of set lines, run in a safe interpreter that has no other command.
 proc config::read {path} {
     variable keys
+    variable study
     if {![file readable $path]} {
         error "configuration $path cannot be read"
     }
@@ -67,14 +65,17 @@ proc config::read {path} {
     interp delete $child
 
     foreach name [dict keys $values] {
-        if {![dict exists $keys $name]} {
+        if {![dict exists $keys $name] && ![dict exists $study $name]} {
             error "configuration $path: unknown key $name"
         }
     }
-    dict for {name rule} $keys {
+    dict for {name rule} [dict merge $keys $study] {
         lassign $rule least greatest kind what
         if {![dict exists $values $name]} {
-            error "configuration $path: no $name ($what)"
+            if {[dict exists $keys $name]} {
+                error "configuration $path: no $name ($what)"
+            }
+            continue
         }
         set value [dict get $values $name]
         if {$kind eq "kit"} {
@@ -89,6 +90,12 @@ proc config::read {path} {
         if {$value < $least || $value > $greatest} {
             error "configuration $path: $name is $value, outside $least to $greatest ($what)"
         }
+    }
+    if {!([dict get $values vdd_low] < 1.2 && [dict get $values vdd_high] > 1.2)} {
+        error "configuration $path: the supply range [dict get $values vdd_low] to [dict get $values vdd_high] V does not hold 1.2 V, where the trim is set"
+    }
+    if {[dict exists $values inductance_nh] && [dict exists $values diameter_um]} {
+        error "configuration $path: a study gives the inductance or the diameter, not both"
     }
     dict set values name [file rootname [file tail $path]]
     return $values

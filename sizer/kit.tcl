@@ -55,13 +55,15 @@ proc kit::mim {side} {
     return [expr {[dict get $numbers mim_area]*$side**2 + [dict get $numbers mim_edge]*4*$side}]
 }
 
-# side of the square cap_cmim that gives capacitance c, on the 5 nm grid
+# side of the square cap_cmim that gives capacitance c, on a 10 nm grid: the
+# kit's PCell centres its plate on the 5 nm grid, so an odd count of 5 nm steps
+# is drawn one step larger
 proc kit::mim_side {c} {
     set numbers [numbers]
     set area [dict get $numbers mim_area]
     set edge [expr {4*[dict get $numbers mim_edge]}]
     set side [expr {(-$edge + sqrt($edge**2 + 4*$area*$c))/(2*$area)}]
-    return [expr {round($side/5e-9)*5e-9}]
+    return [expr {round($side/10e-9)*10e-9}]
 }
 
 # rhigh of width w and length l (m), ohm

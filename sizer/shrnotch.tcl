@@ -3,11 +3,11 @@ package require shrnotch
 package require cmdline
 
 proc usage {} {
-    return "usage: tclsh sizer/shrnotch.tcl size|trend CONFIG ?-out FOLDER? ?-tank?"
+    return "usage: tclsh sizer/shrnotch.tcl size|trend|search CONFIG ?-out FOLDER? ?-tank? ?-ranking FILE? ?-jobs N?\n       tclsh sizer/shrnotch.tcl candidate CONFIG -diameter UM -turns N"
 }
 
 proc um {x} {
-    return [format %.2f [expr {$x*1e6}]]
+    return [regsub {\.?0+$} [format %.3f [expr {$x*1e6}]] ""]
 }
 
 proc show {result} {
@@ -53,19 +53,16 @@ proc ff {x} {
 
 # The network, the window and the fault predictions of a tank-and-pair sizing
 proc whole {result} {
-    set config [dict get $result config]
-    set networks [network::choose $result $trim::reference $window::fc_target [dict get $config stopband_pct]]
-    set chosen [dict get $networks chosen]
-    set design [dict get $chosen design]
-    set window [trim::window $design]
+    if {![dict exists $result window]} {
+        set result [search::whole $result]
+    }
+    set design [dict get $result network design]
+    set window [dict get $result window]
     set doubled $design
     dict set doubled pair nmos [expr {2*[dict get $design pair nmos]}]
     set open $design
     dict set open cp 0
     dict set open cp_sense open
-    dict set result network [dict create design $design chosen [dict remove $chosen design] \
-        candidates [lmap row [dict get $networks candidates] {dict remove $row design}]]
-    dict set result window $window
     set crossings [list {tt 27 1.2}]
     foreach name {depth_crossing open_crossing} {
         lappend crossings [list {*}[dict values [dict filter [dict get $window $name] key corner temp vdd]]]
@@ -131,7 +128,8 @@ proc show_whole {result} {
         "NOT closed: the least margin is [format %.1f [expr {100*$least}]] %, below 3 %"}]]
     lassign [dict get $window idd] idd corner temp vdd
     lappend lines [format "%-34s %.3f mA at %s, %d C, %.2f V (two pair cells, no bias cell)" "worst supply current" $idd $corner $temp $vdd]
-    lappend lines [format "%-34s %.4f GHz, inside %.3f to %.3f GHz" "tt fc target" [expr {$window::fc_target/1e9}] \
+    lappend lines [format "%-34s %.4f GHz, %s %.3f to %.3f GHz" "tt fc target" [expr {$window::fc_target/1e9}] \
+        [expr {$window::fc_target >= [lindex $window::fc_window 0] && $window::fc_target <= [lindex $window::fc_window 1] ? "inside" : "OUTSIDE"}] \
         [expr {[lindex $window::fc_window 0]/1e9}] [expr {[lindex $window::fc_window 1]/1e9}]]
     foreach row [dict get $window qualities] {
         lappend lines [format "%-34s depth %+.1f %%, upper %+.1f %% (%s), r %.3f to %.3f" \
@@ -204,8 +202,88 @@ proc write {path text} {
     file rename -force $path.new $path
 }
 
+# The specification and how the spiral came about, for the head of the report
+proc show_spec {config choice} {
+    set lines [list "specification of [dict get $config name]" ""]
+    lappend lines [format "%-34s %.3f GHz at tt, 27 C" "notch" [dict get $config fc_ghz]]
+    lappend lines [format "%-34s %.2f %%" "10-dB stopband" [dict get $config stopband_pct]]
+    lappend lines [format "%-34s %.2f dB above the -3 dB rows" "passband margin" [dict get $config passband_db]]
+    lappend lines [format "%-34s %.2f to %.2f V" "supply" [dict get $config vdd_low] [dict get $config vdd_high]]
+    lappend lines "" {*}$choice ""
+    return [join $lines \n]
+}
+
+proc show_rows {rows} {
+    set lines [list [format "%-6s %-6s %-8s %-9s %-8s %-8s %-8s %-9s %-9s %-9s %s" rank turns "d (um)" "L (nH)" "Ct (fF)" "Q0" \
+        "depth" "upper" "least" "idd (mA)" "sized again"]]
+    set i 0
+    foreach row $rows {
+        lappend lines [format "%-6d %-6d %-8s %-9.4f %-8.1f %-8.2f %-8s %-9s %-9s %-9.3f %s" [incr i] [dict get $row turns] \
+            [dict get $row d_um] [dict get $row l_nh] [dict get $row ct_ff] [dict get $row q0] \
+            [format %+.1f%% [dict get $row depth_pct]] [format %+.1f%% [dict get $row upper_pct]] \
+            [format %+.1f%% [dict get $row least_pct]] [dict get $row idd_ma] [dict get $row again]]
+    }
+    return $lines
+}
+
+# The committed ranking's top three sized whole, in the committed order, and
+# the check that sizing them again keeps it
+proc ranked {config tank {path ""}} {
+    set name [dict get $config name]
+    if {$path eq ""} {
+        set path [search::path $name]
+    }
+    set ranking [search::read $path]
+    if {[dict get $ranking spec] ne [search::spec $config]} {
+        error "the ranking $path was made for {[dict get $ranking spec]}, not for {[search::spec $config]}; make search remakes it"
+    }
+    set kept [lrange [dict get $ranking kept] 0 2]
+    if {![llength $kept]} {
+        error "the search for $name chose no spiral: [dict get $ranking note]"
+    }
+    if {$tank} {
+        set row [lindex $kept 0]
+        set result [size::design [size::plan $config [dict create diameter_um [dict get $row d_um] turns [dict get $row turns]]]]
+        return [list $result [list "spiral chosen by the search ([file tail $path]), rank 1 of [llength [dict get $ranking kept]] kept, sized here as tank and pair only"]]
+    }
+    set found {}
+    set results {}
+    foreach row $kept {
+        set result [size::design [size::plan $config [dict create diameter_um [dict get $row d_um] turns [dict get $row turns]]]]
+        set result [search::whole $result]
+        set margins [search::margins $result]
+        set again $row
+        foreach {column key} {depth_pct depth upper_pct upper least_pct least} {
+            dict set again $column [expr {100*[dict get $margins $key]}]
+        }
+        dict set again idd_ma [dict get $margins idd]
+        dict set again again [format "%+.2f %% committed" [dict get $row least_pct]]
+        lappend found $again
+        lappend results $result
+    }
+    search::same_order $kept $found
+    set lines [list "spiral chosen by the search ([file tail $path]) from [llength [dict get $ranking kept]] kept of [expr {[llength [dict get $ranking kept]] + [llength [dict get $ranking rest]]}]; the first [llength $kept] sized again whole, in the committed order" ""]
+    lappend lines {*}[show_rows $found]
+    if {[dict get $ranking note] ne ""} {
+        lappend lines "" [dict get $ranking note]
+    }
+    return [list [lindex $results 0] $lines]
+}
+
+# The spiral of a configuration: a study's, or the search's
+proc spiral {config tank {ranking ""}} {
+    if {[dict exists $config inductance_nh] || [dict exists $config diameter_um]} {
+        set given [expr {[dict exists $config inductance_nh] ? "L [dict get $config inductance_nh] nH" : "d [dict get $config diameter_um] um"}]
+        set result [size::design [size::plan $config]]
+        return [list $result [list "spiral given by the configuration ($given), not chosen by the search"]]
+    }
+    return [ranked $config $tank $ranking]
+}
+
 proc main {argv} {
-    set options {{out.arg build/sizer "folder for the results"} {tank "the tank and pair only, without the network and window"}}
+    set options {{out.arg build/sizer "folder for the results"} {tank "the tank and pair only, without the network and window"}
+        {jobs.arg 8 "candidates sized at once by search"} {diameter.arg "" "inner diameter of a candidate, um"}
+        {turns.arg 2 "turns of a candidate"} {ranking.arg "" "ranking file in place of sizer/ranking/CONFIG.txt"}}
     set usage [usage]
     if {[llength $argv] < 2} {
         error $usage
@@ -221,27 +299,56 @@ proc main {argv} {
     set command "$action $path"
     switch -- $action {
         size {
-            set result [size::design $config]
+            lassign [spiral $config $option(tank) $option(ranking)] result choice
             if {!$option(tank)} {
                 set result [whole $result]
             }
             set files [dict create $name.tcl "# Generated by sizer/shrnotch.tcl $command; do not edit.\n$result\n" \
                 $name.spice [parameters $result $command]]
-            set text [show $result]
+            set text [show_spec $config $choice]\n[show $result]
             if {!$option(tank)} {
                 append text \n[show_whole $result]
             }
         }
+        candidate {
+            if {![string is double -strict $option(diameter)] || ![string is integer -strict $option(turns)]} {
+                error "candidate needs -diameter UM and -turns N\n$usage"
+            }
+            puts [search::candidate $config $option(diameter) $option(turns)]
+            return
+        }
+        search {
+            set script [file normalize [info script]]
+            set commands {}
+            foreach turns [list $search::turns {*}$search::others] {
+                foreach d [search::diameters] {
+                    lappend commands [list [info nameofexecutable] $script candidate $path -diameter $d -turns $turns]
+                }
+            }
+            set rows {}
+            foreach output [search::pool $commands $option(jobs)] {
+                lappend rows [lindex [split [string trim $output] \n] end]
+            }
+            set ranking [search::text $config $rows "search $path"]
+            write [search::path $name] $ranking
+            lassign [search::rank $rows] kept rest note
+            puts "[llength $kept] of [llength $rows] candidates kept, written to sizer/ranking/$name.txt"
+            if {$note ne ""} {
+                puts $note
+            }
+            return
+        }
         trend {
-            set base [size::design $config]
+            lassign [spiral $config 1] base
             set tank [dict create spiral [list {*}[dict values [dict filter [dict get $base spiral] key w s d turns lead]]] \
                 ct [dict get $base tank ct] wire [dict get $base tank wire] temp 27 metal typical]
+            set plan [size::plan $config [dict create diameter_um [expr {[dict get $base spiral d]*1e6}] turns [dict get $base spiral turns]]]
             set files {}
             set rows {}
             set text "[dict get $base name]: fc against NMOS fingers at a fixed tank, tt, 27 C\n"
             append text [format "\n%-8s %-8s %-12s %-12s %-10s %s" "NMOS" "PMOS" "current" "fc (GHz)" "fc0 (GHz)" "r"]
             foreach fingers {10 20 40} {
-                set result [size::design $config $fingers $tank]
+                set result [size::design $plan $fingers $tank]
                 dict set files $name.trend-$fingers.spice [parameters $result "$command ($fingers NMOS fingers)"]
                 dict set rows $fingers $result
                 append text [format "\n%-8d %-8d %-12s %-12.4f %-10.4f %.3f" $fingers [expr {2*$fingers}] \

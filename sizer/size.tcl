@@ -2,6 +2,31 @@ namespace eval size {
     variable pi [expr {acos(-1)}]
     variable corner tt
     variable temp 27
+    # The sizer's own choices, which a configuration does not give
+    variable choices {
+        width_um 6 spacing_um 2.1 turns 2 lead_um 4.25
+        gm_id 20 divider 0.87 rb_share 0.02 wiring_ff 18.5 vtn 0.3 vdd 1.2
+    }
+    # The tank and pair alone are centred this much above the block's notch,
+    # which the taps' Cc pull down; the network re-centres Ct after.
+    variable lift 1.03
+}
+
+# A configuration with the sizer's choices and a spiral: diameter_um (inner,
+# um) or inductance_nh, and turns; a spiral that the configuration gives wins
+proc size::plan {config {spiral {}}} {
+    variable choices
+    variable lift
+    set plan [dict merge $choices [dict create ratio $::trim::reference] $spiral]
+    if {[dict exists $config inductance_nh] || [dict exists $config diameter_um]} {
+        set plan [dict remove $plan inductance_nh diameter_um]
+    }
+    set plan [dict merge $plan $config]
+    dict set plan tank_ghz [expr {$lift*[dict get $config fc_ghz]}]
+    if {![dict exists $plan inductance_nh] && ![dict exists $plan diameter_um]} {
+        error "size: no spiral for [dict get $config name]: the search gives one, or a study gives inductance_nh or diameter_um"
+    }
+    return $plan
 }
 
 # PCell inner diameter for the inductance with the lead, to 0.01 um
@@ -43,20 +68,44 @@ proc size::currents {nmos} {
     return [list $least $greatest]
 }
 
-# Net conductance at the frequency where the tank's susceptance crosses zero near fc
+# Net conductance at the frequency where the tank's susceptance crosses zero near fc,
+# found by false position (Illinois) on the susceptance between 0.8 and 1.2 fc
 proc size::net {tank state fc} {
     set elements [tank::elements $tank]
     set low [expr {0.8*$fc}]
     set high [expr {1.2*$fc}]
-    for {set step 0} {$step < 30} {incr step} {
-        set middle [expr {($low + $high)/2}]
-        if {[::math::complexnumbers::imag [tank::y $tank $state $middle $elements]] < 0} {
+    set b_low [::math::complexnumbers::imag [tank::y $tank $state $low $elements]]
+    set b_high [::math::complexnumbers::imag [tank::y $tank $state $high $elements]]
+    if {!($b_low < 0 && $b_high >= 0)} {
+        error "size: the tank's susceptance does not cross zero between [format %.4g [expr {$low/1e9}]] and [format %.4g [expr {$high/1e9}]] GHz"
+    }
+    set side 0
+    set previous inf
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {$low - $b_low*($high - $low)/($b_high - $b_low)}]
+        set y [tank::y $tank $state $middle $elements]
+        set b [::math::complexnumbers::imag $y]
+        if {$b < 0} {
             set low $middle
+            set b_low $b
+            if {$side == -1} {
+                set b_high [expr {$b_high/2}]
+            }
+            set side -1
         } else {
             set high $middle
+            set b_high $b
+            if {$side == 1} {
+                set b_low [expr {$b_low/2}]
+            }
+            set side 1
         }
+        if {abs($middle - $previous) < 1e-9*$fc || $b == 0} {
+            return [::math::complexnumbers::real $y]
+        }
+        set previous $middle
     }
-    return [::math::complexnumbers::real [tank::y $tank $state [expr {($low + $high)/2}] $elements]]
+    error "size: the tank's susceptance did not settle to a zero in 60 steps near [format %.4g [expr {$fc/1e9}]] GHz"
 }
 
 # Current a side at which the enhanced Q reaches target; above the critical current there is none
@@ -133,8 +182,12 @@ proc size::design {config {fingers 0} {fixed ""}} {
     set w [expr {$width_um*1e-6}]
     set s [expr {$spacing_um*1e-6}]
     set lead [expr {$lead_um*1e-6}]
-    set fc [expr {$fc_ghz*1e9}]
-    set d [diameter $w $s $turns $lead [expr {$inductance_nh*1e-9}]]
+    set fc [expr {$tank_ghz*1e9}]
+    if {[info exists diameter_um]} {
+        set d [expr {$diameter_um*1e-6}]
+    } else {
+        set d [diameter $w $s $turns $lead [expr {$inductance_nh*1e-9}]]
+    }
     set tank [dict create spiral [list $w $s $d $turns $lead] ct 7.5e-6 wire [expr {$wiring_ff*1e-15}] \
         temp $temp metal typical]
     if {$fixed ne ""} {

@@ -83,18 +83,33 @@ proc trim::drift {{path ""}} {
     return $table
 }
 
+# A drift table's entry at a supply, linear between the table's supplies
+proc trim::between {table key process temp vdd} {
+    set supplies {1.08 1.2 1.32}
+    if {$vdd < 1.08 - 1e-9 || $vdd > 1.32 + 1e-9} {
+        error "trim: $vdd V lies outside the drift table's 1.08 to 1.32 V"
+    }
+    set part [expr {$key eq "" ? $table : [dict get $table $key]}]
+    set i [expr {$vdd <= 1.2 ? 0 : 1}]
+    set v0 [lindex $supplies $i]
+    set v1 [lindex $supplies [expr {$i + 1}]]
+    set y0 [dict get $part [list $process [expr {double($temp)}] $v0]]
+    set y1 [dict get $part [list $process [expr {double($temp)}] $v1]]
+    return [expr {$y0 + ($y1 - $y0)*($vdd - $v0)/($v1 - $v0)}]
+}
+
 # Supply current (mA) of two pair cells at a crossing with current a side, from
 # the pair cell's supply over tail current in pair_op; the bias cell is not in it
 proc trim::supply {table corner temp vdd current} {
     set process [lindex [split $corner _] 0]
-    set per [dict get $table supply [list $process [expr {double($temp)}] [expr {double($vdd)}]]]
+    set per [between $table supply $process $temp $vdd]
     return [expr {2*$per*2*$current*1e6}]
 }
 
 # Pair current a side over reference current at a crossing
 proc trim::mirror {table corner temp vdd} {
     set process [lindex [split $corner _] 0]
-    return [expr {0.5*[dict get $table [list $process [expr {double($temp)}] [expr {double($vdd)}]]]}]
+    return [expr {0.5*[between $table "" $process $temp $vdd]}]
 }
 
 # The setup of a corner on the passive solutions of another of the same

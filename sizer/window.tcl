@@ -9,6 +9,8 @@ namespace eval window {
     variable pi [expr {acos(-1)}]
     # the tt fc target and window of the architecture's section fc centring
     variable fc_target 7.96e9
+    # margin kept to the -3 dB passband rows, dB, from the configuration
+    variable passband 0.0
     variable fc_window {7.883e9 8.038e9}
     # decay rate at which a mode's envelope falls to a tenth in 50 ns
     variable decay [expr {log(10)/50e-9}]
@@ -25,8 +27,8 @@ namespace eval window {
     variable sweep {4e9 14e9 1001}
     # the passive solution's grid, that of the settling solutions over the whole
     # sweep, and the search window of the Definitions
-    variable grid 20e6
-    variable settle_grid 40e6
+    variable grid 80e6
+    variable settle_grid 80e6
     variable search {5e9 11.5e9}
     variable open_ports 10e3
     # resistor corners of cornerRES (rhigh, rppd over typical) and temperature
@@ -121,22 +123,48 @@ proc window::reachable {setup r} {
     return [expr {min($r, 0.999*[ratio $setup 2e-3])}]
 }
 
-# The pair current a side at which the tank alone reaches ratio r
+# The pair current a side at which the tank alone reaches ratio r: bisection on
+# the logarithm of the current until both ends of the bracket have been
+# evaluated, then false position (Illinois). The lowest current is never
+# evaluated, since the device tables end above it when hot.
 proc window::current_for {setup r} {
-    set low 1e-7
-    set high 2e-3
-    if {[ratio $setup $high] < $r} {
+    set low [expr {log(1e-7)}]
+    set high [expr {log(2e-3)}]
+    set f_high [expr {[ratio $setup 2e-3] - $r}]
+    if {$f_high < 0} {
         error "window: the pair cannot reach r = $r at [dict get $setup corner], [dict get $setup temp] C"
     }
-    for {set i 0} {$i < 40} {incr i} {
-        set middle [expr {sqrt($low*$high)}]
-        if {[ratio $setup $middle] < $r} {
+    set f_low ""
+    set side 0
+    set previous inf
+    for {set i 0} {$i < 80} {incr i} {
+        if {$f_low eq ""} {
+            set middle [expr {0.5*($low + $high)}]
+        } else {
+            set middle [expr {$low - $f_low*($high - $low)/($f_high - $f_low)}]
+        }
+        set f [expr {[ratio $setup [expr {exp($middle)}]] - $r}]
+        if {$f < 0} {
             set low $middle
+            if {$side == -1 && $f_low ne ""} {
+                set f_high [expr {$f_high/2}]
+            }
+            set f_low $f
+            set side -1
         } else {
             set high $middle
+            set f_high $f
+            if {$side == 1 && $f_low ne ""} {
+                set f_low [expr {$f_low/2}]
+            }
+            set side 1
         }
+        if {abs($middle - $previous) < 1e-10 || $f == 0 || $high - $low < 1e-10} {
+            return [expr {exp($middle)}]
+        }
+        set previous $middle
     }
-    return [expr {sqrt($low*$high)}]
+    error "window: the current for r = $r did not settle in 80 steps at [dict get $setup corner], [dict get $setup temp] C"
 }
 
 # Responses at frequencies: lists of |Sdd21|, |Sdd11|, of the complex
@@ -154,16 +182,10 @@ proc window::respond {setup current frequencies} {
     foreach frequency $frequencies {
         set position [expr {($frequency - $from)/$step}]
         set i [expr {int(floor($position))}]
-        if {$i < 0 || $i > $last || ($i == $last && $position > $last + 1e-9)} {
+        if {$position < -1e-9 || $position > $last + 1e-9} {
             error "window: $frequency Hz lies outside the solved grid"
         }
-        if {$i == $last} {
-            set kernel [lindex $kernels $last]
-        } elseif {abs($position - $i) < 1e-9} {
-            set kernel [lindex $kernels $i]
-        } else {
-            set kernel [block::between [lindex $kernels $i] [lindex $kernels [expr {$i + 1}]] $frequency]
-        }
+        set kernel [block::at $kernels $position]
         set y [block::cadd [pair::y $state $frequency] [list [dict get $setup extra] 0.0]]
         lassign [block::respond $kernel $y $y] out in tanks det
         lappend s21 [expr {hypot([lindex $out 0], [lindex $out 1])}]
@@ -229,10 +251,13 @@ proc window::depth {setup current} {
     return $result
 }
 
-# Whether the depth rows hold: -15 dB at fc, -3 dB at 0.85 and 1.15 fc, one band
+# Whether the depth rows hold: -15 dB at fc, -3 dB at 0.85 and 1.15 fc with the
+# configuration's passband margin, one band
 proc window::deep {figures} {
-    return [expr {[dict get $figures s21_fc] <= -15 && [dict get $figures s21_lo] >= -3 \
-        && [dict get $figures s21_hi] >= -3 && [dict get $figures bands] == 1}]
+    variable passband
+    set least [expr {-3 + $passband}]
+    return [expr {[dict get $figures s21_fc] <= -15 && [dict get $figures s21_lo] >= $least \
+        && [dict get $figures s21_hi] >= $least && [dict get $figures bands] == 1}]
 }
 
 # The phase of det(I + M D) summed along the line Re s = -decay over the
@@ -255,7 +280,7 @@ proc window::winding {kernels admittance} {
     set values [lmap kernel $kernels {turn $kernel $admittance}]
     set total 0.0
     for {set i 1} {$i < [llength $kernels]} {incr i} {
-        set total [expr {$total + [arc [lindex $kernels [expr {$i - 1}]] [lindex $kernels $i] \
+        set total [expr {$total + [arc $kernels [expr {$i - 1}] $i \
             [lindex $values [expr {$i - 1}]] [lindex $values $i] $admittance 0]}]
     }
     return $total
@@ -270,19 +295,20 @@ proc window::turn {kernel admittance} {
     return [expr {atan2([lindex $det 1], [lindex $det 0])}]
 }
 
-proc window::arc {k0 k1 a0 a1 admittance depth} {
+# The phase turned between two positions on the grid of kernels
+proc window::arc {kernels p0 p1 a0 a1 admittance depth} {
     variable pi
     set step [expr {$a1 - $a0 - 2*$pi*round(($a1 - $a0)/(2*$pi))}]
     if {abs($step) <= $pi/4 || $depth >= 8} {
         if {abs($step) > $pi/2} {
-            error "window: the phase of the determinant cannot be followed near [format %.4g [expr {[dict get $k0 frequency]/1e9}]] GHz"
+            error "window: the phase of the determinant cannot be followed near [format %.4g [expr {[dict get [block::at $kernels $p0] frequency]/1e9}]] GHz"
         }
         return $step
     }
-    set middle [block::between $k0 $k1 [expr {0.5*([dict get $k0 frequency] + [dict get $k1 frequency])}]]
-    set am [turn $middle $admittance]
+    set middle [expr {0.5*($p0 + $p1)}]
+    set am [turn [block::at $kernels $middle] $admittance]
     incr depth
-    return [expr {[arc $k0 $middle $a0 $am $admittance $depth] + [arc $middle $k1 $am $a1 $admittance $depth]}]
+    return [expr {[arc $kernels $p0 $middle $a0 $am $admittance $depth] + [arc $kernels $middle $p1 $am $a1 $admittance $depth]}]
 }
 
 # The number of modes that have crossed the line Re s = -decay, against the

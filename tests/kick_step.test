@@ -119,10 +119,10 @@ proc block_kick_run {code step} {
     return [dict get $found env_ratio]
 }
 
-test kick-step-of-the-block {on the block's kick_open at tt with the code held at 30 and at 30.6, ratios of about 0.05 and 0.12 on either side of the rows' limit, the kick benches' step is the longest candidate within 2 % of 2 ps at both} -body {
+test kick-step-of-the-block {on the block's kick_open at tt with the code held at 36 and at 36.8, ratios of about 0.05 and 0.14 on either side of the rows' limit, the kick benches' step is the longest candidate within 2 % of 2 ps at both} -body {
     set picks {}
     set references {}
-    foreach code {30 30.6} {
+    foreach code {36 36.8} {
         set ratios {}
         foreach step {2p 4p 5p} {
             dict set ratios $step [block_kick_run $code $step]

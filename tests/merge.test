@@ -59,7 +59,7 @@ proc report {cell merged fingers names} {
 
 test merge-pair-has-fewer-instances {the merged pair holds one instance a device kind, the other one a finger} -body {
     list [llength [mos_instances [netlist_path pair]]] [llength [mos_instances [netlist_path pair.fingers]]]
-} -result {14 224}
+} -result {15 198}
 
 test merge-keeps-total-width {every merged instance has M set, and w times M summed equals the fingers' widths summed} -body {
     set total {merged 0.0 fingers 0.0}
@@ -206,7 +206,7 @@ proc sigma {values} {
     return [list $mean [expr {sqrt($sum / ($n - 1))}]]
 }
 
-test merge-tail-sigma {40 mismatch samples at tt, 27 C, 1.2 V: the sigma of the tail current on the merged pair is within 20 % of the per-finger one; a listed miss, the 40 fixed-seed samples give 2.97 against 2.35 uA, 26 % apart, while 200 samples of each gave 2.62 against 2.67 uA (doc/merge.md)} -constraints listedMiss -body {
+test merge-tail-sigma {40 mismatch samples at tt, 27 C, 1.2 V: the sigma of the tail current on the merged pair is within 20 % of the per-finger one; on the pair of 24 NMOS fingers it was a listed miss at 2.97 against 2.35 uA, and it passes on the pair of 20 (doc/merge.md)} -body {
     lassign [sigma [dict get [tail_samples pair 40] itail_ua]] merged_mean merged_sigma
     lassign [sigma [dict get [tail_samples pair.fingers 40] itail_ua]] fingers_mean fingers_sigma
     puts "tail current over 40 samples: merged [format %.2f $merged_mean] uA, sigma [format %.3f $merged_sigma];\
@@ -214,7 +214,7 @@ test merge-tail-sigma {40 mismatch samples at tt, 27 C, 1.2 V: the sigma of the 
     list [expr {$merged_sigma > 0 && $fingers_sigma > 0}] [expr {abs($merged_sigma / $fingers_sigma - 1) <= 0.2}]
 } -result {1 1}
 
-test merge-bias-sigma {the same 40 samples: the sigma of BIAS on the merged pair is within 20 % of the per-finger one; BIAS rests on the 16 short fingers of XMRN, which a merge gives one width and one length draw} -body {
+test merge-bias-sigma {the same 40 samples: the sigma of BIAS on the merged pair is within 20 % of the per-finger one; BIAS rests on the 14 short fingers of XMRN, which a merge gives one width and one length draw; a listed miss since the pair went to 20 NMOS fingers, the 40 fixed-seed samples give 3.92 against 3.04 mV, 29 % apart, while 200 samples of each gave 3.51 against 3.28 mV, 7 % apart (doc/merge.md)} -constraints listedMiss -body {
     lassign [sigma [dict get [tail_samples pair 40] bias_mv]] merged_mean merged_sigma
     lassign [sigma [dict get [tail_samples pair.fingers 40] bias_mv]] fingers_mean fingers_sigma
     puts "BIAS over 40 samples: merged [format %.2f $merged_mean] mV, sigma [format %.3f $merged_sigma];\

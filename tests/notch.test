@@ -144,9 +144,7 @@ test pair-fingers-equal-the-sizer {the pair cell's NMOS and PMOS finger counts e
     set result
 } -result {1 1 1 1}
 
-# The pair cell was drawn before the sizer chose Ck and Rb, and its layout has
-# them; the cell follows the sizer with its layout in a later issue. A listed miss.
-test pair-ck-rb-equal-the-sizer {the pair cell's Ck and Rb equal the sizer's (a listed miss: the cell has 12 um and 8 um against 11.59 um and 5.25 um)} -constraints listedMiss -body {
+test pair-ck-rb-equal-the-sizer {the pair cell's Ck and Rb equal the sizer's} -body {
     set pair [dict get [whole wide] pair]
     set cell [instances [file join $root cells pair.spice]]
     list [same [value [dict get [lindex [dict get $cell xck1] 1] w]] [dict get $pair ck]] \

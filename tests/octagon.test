@@ -209,7 +209,7 @@ proc setup_gds {} {
 
 test octagon-lengths-are-the-traced-paths {the model's trace length from pin to pin is the traced centre line within 0.1 %, for the tank spiral, the PCell at the octagon's geometry and the set-up's polygons} -body {
     set cases [list \
-        [list [file join $root build gds spiral.gds] inductor2 {6e-6 2.1e-6 131.8e-6 2 -1e-6 0}] \
+        [list [file join $root build gds spiral.gds] inductor2 {6e-6 2.1e-6 145e-6 2 -1e-6 0}] \
         [list [file join $root build tests cases spiral_octagon.gds] inductor2 {12e-6 3e-6 200e-6 2 -1e-6 0}] \
         [list [setup_gds] inductor2_setup {12e-6 3e-6 200e-6 2 -1e-6 44.4e-6}]]
     lmap case $cases {
@@ -225,7 +225,7 @@ test octagon-lengths-are-the-traced-paths {the model's trace length from pin to 
 # must agree at the tank. Both run from pin to pin (lead -1 um), the sum over the drawn path.
 test octagon-scaling-to-the-tank {the model's L1 over the segment sum of the drawn path is the same at the tank as at the measured octagon within 1.5 %; a listed miss, as the current sheet has no width term and the two differ by about 3 %} -constraints listedMiss -body {
     set measured [expr {[spiral::inductance 12e-6 3e-6 200e-6 2 -1e-6 44.4e-6]/[mutual::loop [traced [setup_gds] inductor2_setup] 12e-6]}]
-    set tank [expr {[spiral::inductance 6e-6 2.1e-6 131.8e-6 2 -1e-6]/[mutual::loop [traced [file join $root build gds spiral.gds] inductor2] 6e-6]}]
+    set tank [expr {[spiral::inductance 6e-6 2.1e-6 145e-6 2 -1e-6]/[mutual::loop [traced [file join $root build gds spiral.gds] inductor2] 6e-6]}]
     puts [format "model over segment sum: %.4f at the measured octagon, %.4f at the tank, difference %+.2f %%" $measured $tank [expr {100*($tank/$measured - 1)}]]
     close_to $tank $measured 0.015
 } -result 1

@@ -2,6 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join $root benches proof proof.tcl]
+source [file join $root tests sizing.tcl]
 
 set runs [file join $root build tests proof]
 
@@ -14,7 +15,7 @@ proc sizer_result {folder name} {
 proc size {sizer config out {action size}} {
     global root
     file delete -force $out
-    exec tclsh [file join $sizer shrnotch.tcl] $action [file join $root configs $config.tcl] -out $out \
+    exec tclsh [file join $sizer shrnotch.tcl] $action [config_file $config] -out $out \
         {*}[expr {$action eq "size" ? "-tank" : ""}]
 }
 

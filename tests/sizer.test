@@ -31,14 +31,18 @@ proc shrnotch {args} {
 }
 
 foreach {name words} {
-    missing {no ratio}
+    missing {no passband_db}
     high {fc_ghz is 11.51, outside 5 to 11.5}
     low {fc_ghz is 4.99, outside 5 to 11.5}
-    garbled {line 4: invalid command name "fc_ghz"}
-    extra {line 9: wrong # args}
+    passband-high {passband_db is 2.51, outside 0 to 2.5}
+    supply-high {vdd_high is 1.33, outside 1.08 to 1.32}
+    supply-without-nominal {does not hold 1.2 V}
+    garbled {line 4: invalid command name "passband_db"}
+    extra {line 3: wrong # args}
     nokit {kit nokit is not supported}
-    unknown {unknown key tank_q}
+    unknown {unknown key ratio}
     fraction {turns is 2.5, not a number}
+    both {the inductance or the diameter, not both}
 } {
     test config-$name "a configuration that is $name stops with a clear error" -body {
         config::read [file join $cases configs $name.tcl]
@@ -53,8 +57,18 @@ foreach {name words} {
 }
 
 test config-edge {a value on its bound is taken} -body {
-    dict get [config::read [file join $cases configs edge.tcl]] ratio
-} -result 0.98
+    dict get [config::read [file join $cases configs edge.tcl]] passband_db
+} -result 2.5
+
+test config-study {a study's diameter is taken beside the specification} -body {
+    dict get [config::read [file join $cases configs study.tcl]] diameter_um
+} -result 130
+
+test config-committed-specification-only {the committed configurations hold the specification and nothing else} -body {
+    lmap name {narrow wide} {
+        lsort [dict keys [dict remove [config::read [file join $root configs $name.tcl]] name]]
+    }
+} -result [lrepeat 2 [lsort [dict keys $config::keys]]]
 
 test config-unreadable {a configuration that does not exist stops} -body {
     config::read [file join $cases configs none.tcl]
@@ -126,6 +140,10 @@ test kit-mim {a 7.5 um cap_cmim is 1.5 fF/um2 over its area and 0.04 fF/um of ed
 test kit-mim-side {the side of a capacitance is the inverse of the capacitance} -body {
     format %.4g [expr {[kit::mim_side [kit::mim 12.34e-6]]*1e6}]
 } -result 12.34
+
+test kit-mim-side-even-steps {a capacitance whose side lies 1 nm either side of 10.585 um gets the nearest 10 nm, which the kit's PCell draws as given} -body {
+    lmap side {10.584e-6 10.586e-6} {format %.3f [expr {[kit::mim_side [kit::mim $side]]*1e6}]}
+} -result {10.580 10.590}
 
 test kit-rhigh-ngspice {rhigh of 0.5 x 8 um against an ngspice run of the kit's model, 2 %} -body {
     set deck [join [list "rhigh" \

@@ -153,5 +153,5 @@ def test_the_pair_layout_has_every_finger_in_its_ring():
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     fingers = schematic_fingers("nmos") + schematic_fingers("pmos")
-    assert fingers == 212, fingers
+    assert fingers == 186, fingers
     assert f"{fingers + PAIR_DUMMIES} gates" in output, output

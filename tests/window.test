@@ -215,7 +215,9 @@ test couplings-signs {neighbours wound alike (A and SP) couple negatively, a mir
 proc wide_tank {} {
     global root wide_tank
     if {![info exists wide_tank]} {
-        set wide_tank [size::design [config::read [file join $root configs wide.tcl]]]
+        set row [lindex [dict get [search::read [search::path wide]] kept] 0]
+        set wide_tank [size::design [size::plan [config::read [file join $root configs wide.tcl]] \
+            [dict create diameter_um [dict get $row d_um] turns [dict get $row turns]]]]
     }
     return $wide_tank
 }
@@ -269,12 +271,11 @@ test network-ct-below-least-fails {an fc target that needs Ct under 50 fF stops 
 
 # ---- the whole sizing, and the block network against ngspice -------------------
 
-# The narrow window does not close: its depth bound at ss_wcs and 125 C (0.936)
-# and its open-port bound at ss_wcs and -40 C (1.098) leave less room than the
-# drift, the trim step and the mismatch take, and the least margin is -4.8 %
-# (make size of configs/narrow.tcl here before commit). A listed miss.
+# No spiral of the search closes the narrow window. The best, d 160 um, leaves
+# -2.2 % at both ends (sizer/ranking/narrow.txt), and the tests size it as a
+# study (tests/sizing.tcl). A listed miss.
 foreach {config share constraints} {wide 5 {} narrow 1.5 listedMiss} {
-    test whole-$config "the $config sizing closes its window with 3 % at both ends, cal_ok 1 at every corner, fc at tt within 0.2 % of 7.96 GHz, the stopband within 1 % of $share %, no code of a search off the falling a, and 3 % at both ends for parts of Q0 10 % off at the two crossings of least margin[expr {$config eq "narrow" ? "; a listed miss, the least margin is -4.8 %" : ""}]" -constraints $constraints -body {
+    test whole-$config "the $config sizing closes its window with 3 % at both ends, cal_ok 1 at every corner, fc at tt within 0.2 % of 7.96 GHz, the stopband within 1 % of $share %, no code of a search off the falling a, and 3 % at both ends for parts of Q0 10 % off at the two crossings of least margin[expr {$config eq "narrow" ? "; a listed miss, no spiral closes it and the best leaves -2.2 %" : ""}]" -constraints $constraints -body {
         set result [whole $config]
         set window [dict get $result window]
         set chosen [dict get $result network chosen]
@@ -301,6 +302,49 @@ foreach {config share constraints} {wide 5 {} narrow 1.5 listedMiss} {
         lsort -unique [lmap row $rows {lindex $row 3}]
     } -result 1
 }
+
+# The window solves the passive network on an 80 MHz grid with cubic
+# interpolation between its points. The dense grid solves it at every point of
+# the ac bench's 10 MHz sweep, and every 20 MHz for the settling modes.
+test grid-against-dense {at tt, 27 C the wide design's depth figures at the reference r and its four bounds agree with a dense grid: fc within 0.05 %, s21 at fc, 0.85 fc and 1.15 fc within 0.1 dB, the stopband within 0.5 %, each bound within 0.5 %} -body {
+    set design [dict get [whole wide] network design]
+    set found {}
+    foreach {grid settle} [list $window::grid $window::settle_grid 10e6 20e6] {
+        set saved [list $window::grid $window::settle_grid]
+        lassign [list $grid $settle] window::grid window::settle_grid
+        set setup [window::setup $design tt 27 $window::search]
+        set current [window::current_for $setup $trim::reference]
+        set setup [window::recentre $setup $current]
+        set figures [window::depth $setup $current]
+        set bounds [window::bounds $setup]
+        lassign $saved window::grid window::settle_grid
+        lappend found [list $figures $bounds]
+    }
+    lassign $found coarse dense
+    lassign $coarse figures bounds
+    lassign $dense dense_figures dense_bounds
+    puts "wide at tt, 27 C, coarse/dense: fc [format %.5f/%.5f [expr {[dict get $figures fc]/1e9}] [expr {[dict get $dense_figures fc]/1e9}]] GHz, s21 [format %.3f/%.3f [dict get $figures s21_fc] [dict get $dense_figures s21_fc]] dB, bounds [join [lmap name {depth kick split open} {format "%s %.4f/%.4f" $name [lindex [dict get $bounds $name] 0] [lindex [dict get $dense_bounds $name] 0]}] {, }]"
+    set wrong {}
+    if {abs([dict get $figures fc]/[dict get $dense_figures fc] - 1) > 5e-4} {
+        lappend wrong fc
+    }
+    foreach name {s21_fc s21_lo s21_hi} {
+        if {abs([dict get $figures $name] - [dict get $dense_figures $name]) > 0.1} {
+            lappend wrong $name
+        }
+    }
+    if {abs([dict get $figures stop10]/[dict get $dense_figures stop10] - 1) > 5e-3} {
+        lappend wrong stop10
+    }
+    foreach name {depth kick split open} {
+        lassign [dict get $bounds $name] r - where
+        lassign [dict get $dense_bounds $name] dense_r - dense_where
+        if {$where ne $dense_where || abs($r/$dense_r - 1) > 5e-3} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
 
 test proof-block-compare-fails-past-a-bound {a 1.1 % fc, a 1.1 dB depth and a 3.1 % absorption error each fail, in either order} -body {
     set bench {fc_ghz 8.0 s21_fc_db -20.0 a_mhz 400.0}

@@ -7,7 +7,10 @@ IKICK TANK_N TANK_P DC 0 PULSE(0 1m 1n 1p 1p 1p 1)
 pre_set num_threads=1
 
 * The envelope after the kick grows above the critical current and decays below it. A fast
-* growth limits before the early window, so an early envelope above the kick's also counts.
+* growth limits before the early window, so an early envelope above the kick's also counts,
+* and so does one above 0.1 V in the first window, some thirty times what the kick alone
+* leaves there; at ten times the wide design's current the growth limits before 2.5 ns and
+* then sags a little.
 * The comparison is gt, since > in a control line redirects the output.
 * Loop state stays in the const plot, since each tran makes a plot of its own.
 let low = design/10
@@ -30,7 +33,7 @@ while step < 18
   meas tran start max envelope from=1.5n to=3n
   meas tran early max envelope from=6n to=8n
   meas tran late max envelope from=18n to=20n
-  let grew = (late gt early) or (early gt start)
+  let grew = (late gt early) or (early gt start) or (start gt 0.1)
   set grew = $&grew
   setplot const
   destroy all

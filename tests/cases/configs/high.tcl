@@ -1,17 +1,6 @@
 set kit ihp-sg13g2
-set stopband_pct 5
-
 set fc_ghz 11.51
-set inductance_nh 1.14
-set width_um 6
-set spacing_um 2.1
-set turns 2
-set lead_um 4.25
-
-set ratio 0.78
-set gm_id 16
-set divider 0.87
-set rb_share 0.02
-set wiring_ff 18.5
-set vdd 1.2
-set vtn 0.3
+set stopband_pct 5
+set passband_db 0.5
+set vdd_low 1.08
+set vdd_high 1.32

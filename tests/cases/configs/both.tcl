@@ -1,0 +1,8 @@
+set kit ihp-sg13g2
+set fc_ghz 7.96
+set stopband_pct 5
+set passband_db 0.5
+set vdd_low 1.08
+set vdd_high 1.32
+set inductance_nh 1.14
+set diameter_um 130

@@ -1,0 +1,6 @@
+set kit ihp-sg13g2
+set fc_ghz 7.96
+set stopband_pct 5
+set passband_db 2.51
+set vdd_low 1.08
+set vdd_high 1.32

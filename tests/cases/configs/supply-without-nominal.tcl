@@ -1,0 +1,6 @@
+set kit ihp-sg13g2
+set fc_ghz 7.96
+set stopband_pct 5
+set passband_db 0.5
+set vdd_low 1.21
+set vdd_high 1.32

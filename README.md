@@ -6,10 +6,10 @@ shrnotch sizes Q-enhanced LC notch resonators on IHP SG13G2 and proves the metho
 
 | Command | What it does |
 |---|---|
-| `make size` | the main job, sizing of the wide configuration (`configs/wide.tcl`) whole, the tank and pair, the network, the calibration and trim, the window over every crossing and the fault predictions, printed and written to `build/sizer/`, about 3 minutes |
-| `make check` | builds the layouts and each cell's extraction (merged, and one instance a finger for the tests), runs the spiral and guard-ring checks and the own tests (`tclsh tests/all.tcl`, which includes the sizer's proof against ngspice, and pytest) and runs `signoff run signoff/notch.toml` whole |
+| `make size` | the main job, sizing of the wide configuration (`configs/wide.tcl`, the specification only) whole: the search's first three spirals sized again and checked against the committed ranking, then the tank and pair, the network, the calibration and trim, the window over every crossing and the fault predictions of the first, printed and written to `build/sizer/`, about 3 minutes |
+| `make check` | runs `make size`, builds the layouts and each cell's extraction (merged, and one instance a finger for the tests), runs the spiral and guard-ring checks and the own tests (`tclsh tests/all.tcl`, which includes the sizer's proof against ngspice, and pytest) and runs `signoff run signoff/notch.toml` whole |
 
-`.ci/run` installs what the flow needs (`scripts/install.sh`), runs `make check` with an empty HOME and prints `signoff/pending`.
+`.ci/run` installs what the flow needs (`scripts/install.sh`), runs `make check` with an empty HOME and prints `signoff/pending`. `make search` remakes the committed rankings of the spiral search in `sizer/ranking/`, about 6 minutes on 8 cores, and is not part of CI.
 
 ## Tools
 
@@ -34,7 +34,7 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `cells/spiral_pair.spice`, `layout/spiral_pair.tcl`, `benches/spiral_pair_ac.sp` | two-spiral test cell and its bench, which prints the split of the two coupled resonances |
 | `benches/tank_ac.sp` | fc, unloaded and enhanced Q of the tank |
 | `benches/tank_kick.sp` | the kick of the tank alone, a stretch row, and the study of the kick's time step in `tests/kick_step.test`; the CI budget in `doc/ci_budget.md` |
-| `sizer/shrnotch.tcl`, `sizer/*.tcl` | the sizer, `package require shrnotch`, with `size` and `trend` for a configuration in `configs/`: tank and pair, the ac figures and absorption (`sizer/acfig.tcl`), the nodal solver (`sizer/nodal.tcl`), the block's network (`sizer/block.tcl`, `sizer/network.tcl`), the window (`sizer/window.tcl`) and the calibration and trim (`sizer/trim.tcl`), see `doc/sizer.md` |
+| `sizer/shrnotch.tcl`, `sizer/*.tcl` | the sizer, `package require shrnotch`, with `search`, `size` and `trend` for a configuration in `configs/`: the spiral search (`sizer/search.tcl`, its rankings committed in `sizer/ranking/` with their generator), tank and pair, the ac figures and absorption (`sizer/acfig.tcl`), the nodal solver (`sizer/nodal.tcl`), the block's network (`sizer/block.tcl`, `sizer/network.tcl`), the window (`sizer/window.tcl`) and the calibration and trim (`sizer/trim.tcl`), see `doc/sizer.md` |
 | `sizer/drift.tcl`, `sizer/tables/drift.txt` | the pair's tail over its reference current from `pair_op` at every process, temperature and supply, committed with its generator |
 | `sizer/tables.tcl`, `sizer/tables/`, `sizer/runs.tcl` | `make tables`, the device tables of the kit's low-voltage MOS that the sizer reads, committed with their generator, and the runner of ngspice decks that it shares with `sizer/drift.tcl` |
 | `benches/proof/` | tank-level proof benches (fc, Q0, Qe, critical gm) that read the sizer's .param file, `proof.tcl`, which compares them with the sizer, and `block.tcl`, which writes the sizer's network with ideal elements for ngspice |
@@ -45,7 +45,7 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `benches/kick.sp`, `kick_open.sp`, `envelope.ctl` | the kick with the ports terminated and at 10 kohm, calibrated first, and the envelope ratio of the worse tank |
 | `benches/noise.sp`, `nf.ctl` | noise figure at 0.85 and 1.15 fc, with the output terminations taken out of the total |
 | `benches/p1db.sp`, `p1db.ctl`, `tone.ctl`, `tone_op.ctl`, `large.ctl`, `twins.inc` | input P1dB from a power sweep at fc in 2.5 dB steps, and at -15 dBm the large-signal headroom and the tanks' common-mode shift; `twins.inc` holds the bench twins that the op and p1db benches read Vdsat from |
-| bias, the notch layout, the startup bench, the spiral search, views | not built yet, each listed in `signoff/pending` |
+| bias, the notch layout, the startup bench, views | not built yet, each listed in `signoff/pending` |
 
 ## Layout of the repository
 
@@ -56,7 +56,7 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `models/` | the spiral model, its comparison with the measured octagon and its fit |
 | `checks/` | own layout checks (KLayout Python) |
 | `sizer/` | the sizer's Tcl package and command line, its device tables, the spiral model's elements and the Greenhouse sums of self and mutual inductance |
-| `configs/` | the sizer's configurations, `narrow.tcl` and `wide.tcl` |
+| `configs/` | the sizer's configurations, `narrow.tcl` and `wide.tcl`, which hold the specification only |
 | `benches/` | ngspice decks and their post-scripts, `proof/` for the sizer's proof |
 | `signoff/` | `notch.toml`, the locked limits and `pending` |
 | `doc/` | design notes and the review table |
