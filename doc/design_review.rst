@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, and N1 to N5 while building the notch schematic (N3 from the first CI run with the kick benches, N5 from a later one). DR31 to DR34 are the findings of *Review of revision 3.2*.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, N1 to N5 while building the notch schematic (N3 from the first CI run with the kick benches, N5 from a later one), and P1 to P7 while building the spiral search. DR31 to DR34 are the findings of *Review of revision 3.2*.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -318,12 +318,12 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The sizer calibrates on the falling part only and reports every code whose current lies off it. None does for either configuration.
      - Test ``whole-wide`` holds every search of the wide design on the falling part, and ``whole-narrow`` checks the same but is a listed miss for W3. Both configurations report "codes off the falling a: none" (``make size`` and the narrow sizing, run here before commit).
    * - W3
-     - The narrow design's window does not close. Its depth bound reaches 0.94 at ff_wcs and 125 °C against an open-port bound of 1.07 to 1.11, and after the drift, the trim step and the mismatch the least margin is −4.8 % at both ends.
+     - The narrow design's window does not close. At the given spiral of 0.8 nH its depth bound reached 0.94 at ff_wcs and 125 °C against an open-port bound of 1.07 to 1.11, and after the drift, the trim step and the mismatch the least margin was −4.8 % at both ends. The spiral search keeps no spiral for narrow. Its best, 160 µm inside, leaves −2.2 % at both ends (``sizer/ranking/narrow.txt``).
      - high
-     - None yet. The narrow configuration needs a deeper notch for its stopband, a higher Q0 or less drift, which is a change of its configuration or of the architecture. No bound is eased.
-     - Test ``whole-narrow``, a listed miss (``shrnotch:sizer``).
+     - None yet. The narrow specification needs a deeper notch for its stopband, a higher Q0 or less drift, which is a change of its specification or of the architecture. No bound is eased.
+     - Test ``whole-narrow`` on the search's best spiral, a listed miss (``shrnotch:sizer``).
    * - N1
-     - On the block op bench the headroom row misses at the hot fast corners: 7.7 mV on the replica's tail copy XMRT and 29.6 mV on the tail XMT at ff_bcs, 125 °C and 1.08 V, and under 50 mV at ff_wcs and fs at 125 °C too. The calibration sets code 1 at ff_bcs, a reference of 5.25 µA at 125 °C against the 16.7 µA of pair_op's stand-in, and the replica puts VTN at the tail copy's Vgs, which at that current lies barely above the tail's Vdsat.
+     - On the block op bench the headroom row misses at the hot fast corners: 7.7 mV on the replica's tail copy XMRT and 29.6 mV on the tail XMT at ff_bcs, 125 °C and 1.08 V on the cells of the sizer's second part, and −3.7 mV and 17.3 mV on the cells of the spiral search, and under 50 mV at ff_wcs and fs at 125 °C too. The calibration sets code 1 or 2 at ff_bcs, a reference of 4.04 µA at 125 °C on the present cells against the 14.3 µA of pair_op's stand-in, and the replica puts VTN at the tail copy's Vgs, which at that current lies barely above the tail's Vdsat.
      - high
      - None yet. VTN needs a fixed step above the tail copy's Vgs, for instance the replica's diode at a higher current density than the pair. The pair cell's bias devices are hand-drawn, so the fix goes through the sizer and the pair cell with its layout. No limit is eased.
      - Row headroom on the schematic (``signoff sim signoff/notch.toml op --schematic``, ``doc/notch.md``), missed and listed as ``notch:spec:headroom/schematic`` and ``shrnotch:review:n1``.
@@ -347,3 +347,38 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - low
      - The bench puts 1 GΩ from A_N and from B_N to ground. The operating point then converges directly, and the split and its prediction read as before to the printed five digits at every corner (121.28 against 121.23 MHz at tt).
      - ``signoff sim signoff/notch.toml spiral_pair_ac`` on the extracted cell, run here before commit, with no singular matrix in its logs; CI runs ciL (commit bff47ff) and ciN (commit 35f1a49) after the fix, which print no fallback note.
+   * - P1
+     - The search's tie rule read two margins 0.1 % apart, 20.0 and 20.1 %, as unequal, since 0.201 − 0.2 is 0.0010000000000000009 in floating point, so the larger margin won where the lower supply current should have.
+     - low
+     - A tie now holds up to 0.1 % and 1e-12 more.
+     - Tests ``rank-tie-lower-current`` and ``rank-just-past-tie`` (0.11 % apart do not tie), each with the two rows in both orders.
+   * - P2
+     - The tank screen took NaN as a number, since Tcl's ``string is double`` accepts it, and a NaN compares false with every bound, so a garbled figure passed the screen.
+     - low
+     - The screen asks each figure to be a number and at least 0, which NaN is not.
+     - Test ``screen-garbled``.
+   * - P3
+     - When the current for a given r moved from bisection to false position, its first evaluation was at the bracket's low end, 0.1 µA a side. At 125 °C the device tables end above that current a finger, and the sizer stopped at tt, 125 °C.
+     - medium
+     - The search bisects until both ends of its bracket have been evaluated and only then takes false position, so the low end is never evaluated.
+     - The wide sizing, ``tests/window.test`` whole-wide, and the search, which sized every kept candidate at all 21 corners and temperatures.
+   * - P4
+     - ``benches/proof/critical.sp`` checks that the kick's envelope grows at ten times the design current. With the pair of 20 NMOS fingers it grew to about 1 V before the first window and then sagged a little (1.057, 1.021 and 1.018 V in the three windows), so the bench read decay and stopped, and ``proof-wide`` and ``proof-narrow`` failed.
+     - medium
+     - An envelope above 0.1 V in the first window counts as grown, some thirty times what the kick alone leaves there (3 mV at the design current).
+     - Tests ``proof-wide`` and ``proof-narrow`` (``tests/proof.test``).
+   * - P5
+     - Spirals of 80 to 90 µm need so small a current a finger at ff and 125 °C that the PMOS falls below the device tables, and their window stops there, so the search does not rank them.
+     - low
+     - None. The kept spirals lose margin as they shrink, from +37.2 % at 145 µm to +12.8 % at 95 µm, and the small ones need the most supply current, so they would rank last. Extending the tables downwards is the fix if a specification ever needs them.
+     - ``sizer/ranking/wide.txt`` lists them with the message (``shrnotch:sizer``).
+   * - P6
+     - The chosen spiral's pair has 20 NMOS fingers in place of 24, so the replica diode XMRN of 16 fingers at 4 × IREF no longer ran at the pair's current density (0.25 against 0.3 IREF a finger). In weak inversion that puts VTN about 9 mV under its target, off a headroom row that already misses (N1).
+     - medium
+     - XMRN has 14 fingers, 0.286 IREF a finger, about 2 mV off, drawn as two halves of seven. The replica current stays 4 × IREF.
+     - Row headroom on the schematic and the pair's own rows in ``signoff run``; LVS of the pair (``tests/notch.test`` holds the pair's fingers, Ck and Rb to the sizer).
+   * - P7
+     - The sizer counts 18.5 fF of wiring across each tank, the extracted wiring of the pair of 24 NMOS fingers. The redrawn pair of 20 gives about 16.1 fF (3.7 fF between the tank nets and half of 24.7 fF to the other nets), so the sized Ct is about 1.2 fF a MIM low for the drawn pair.
+     - low
+     - None yet. The extracted tank also resonates 4.4 % below the sizer's tank at tt with the pair off (7.93 against 8.30 GHz), which is larger and not explained. Both belong to the fc centring of the notch layout (build order 7), and the sizer is to be run again then.
+     - ``shrnotch:sizer``; ``doc/tank.md`` and ``doc/pair.md``.

@@ -18,15 +18,17 @@ Each figure is the wall time of one `signoff sim signoff/notch.toml BENCH --corn
 
 ## The kick's time step
 
-`tests/kick_step.test` runs `benches/tank_kick.sp` on the merged tank at tt, 27 °C, 1.2 V, with the stand-in reference raised by 1.28 so that the envelope ratio is 0.15. In its run here before commit:
+`tests/kick_step.test` runs `benches/tank_kick.sp` on the merged tank at tt, 27 °C, 1.2 V, with the stand-in reference raised so that the envelope ratio lies between 0.05 and 0.5. On the cells of the spiral search (145 µm spiral, 20 NMOS fingers) the raise is 1.41, and its run here before commit gave:
 
 | Maximum step | 2 ps | 3 ps | 4 ps | 5 ps | 10 ps | 20 ps |
 |---|---|---|---|---|---|---|
-| Envelope ratio | 0.15214 | 0.15308 | 0.15411 | 0.15590 | 0.16870 | 0.21005 |
-| Off 2 ps by | | 0.6 % | 1.3 % | 2.5 % | 10.9 % | 38.1 % |
-| Wall time (s) | 9.2 | 4.7 | 3.1 | 2.5 | 1.4 | 1.2 |
+| Envelope ratio | 0.13272 | 0.13355 | 0.13471 | 0.13631 | 0.14798 | 0.18602 |
+| Off 2 ps by | | 0.6 % | 1.5 % | 2.7 % | 11.5 % | 40.2 % |
+| Wall time (s) | 4.0 | 2.7 | 2.1 | 1.7 | 0.9 | 0.7 |
 
-The times in this table are of ngspice alone, with other work on the machine. A probe at 1 ps gave 0.15177, 0.24 % under 2 ps. Of the architecture's candidates 5 and 10 ps, neither agrees with 2 ps within 2 %. 4 ps does, and the test holds the bench at 4 ps as the longest step that agrees. The block's kick benches will take 4 ps unless their own check against 2 ps says otherwise. The ratio at 4 ps grows by 1.3 % over 2 ps, so the error is towards a slower decay, on the safe side for the kick rows' upper limits.
+The times in this table are of ngspice alone, with other work on the machine. Of the architecture's candidates 5 and 10 ps, neither agrees with 2 ps within 2 %. 4 ps does, and the test holds the bench at 4 ps as the longest step that agrees. The ratio at 4 ps grows by 1.5 % over 2 ps, so the error is towards a slower decay, on the safe side for the kick rows' upper limits. On the previous cells (131.8 µm spiral, 24 NMOS fingers) the raise was 1.28 and the same steps gave 0.15214 at 2 ps and 1.3 % more at 4 ps, and a probe at 1 ps gave 0.24 % under 2 ps. The raise of 1.28 leaves the new tank at 0.0009, where the kick is too quiet to judge a step, and 1.5 makes it grow.
+
+The same test runs the block's kick_open on the schematic at tt with the code held at 36 and 36.8, past the trim's 31, so that the ratio lies on either side of the rows' 0.1. It gave 0.05397 and 0.13476 at 2 ps, 1.5 % and 0.9 % more at 4 ps, and 2.8 % and 1.3 % more at 5 ps, so the block's kick benches keep 4 ps. On the previous cells the codes were 30 and 30.6.
 
 ## The block's benches
 
@@ -90,4 +92,12 @@ The faults stage then lasts about 320 s, the longer of nmos_fingers_doubled on t
 
 ## The sizer
 
-`make size` sizes the wide design whole, with its network, window and fault predictions, in 2 min 47 s on one core (`taskset`, run here before commit, with other work on the other cores). The architecture's section Sizer asks for at most 30 s on one core, so this is over by a factor of about five, and it stays listed under shrnotch:sizer. The three Cp candidates take about a fifth of it, the 25 bound searches and the nine passive solutions of the window about half, and the fault predictions the rest. `tests/window.test` sizes both configurations whole and compares their networks with ngspice, about 6 minutes on one core in its run here, and `tests/proof.test` now sizes only the tank and pair (`-tank`), which takes a few seconds a configuration. kick_open_mc now has a third corner, ss_wcs, the crossing of least open-port margin that the sizer names, which adds 40 kick runs to the projection above.
+`make size` now sizes the three first spirals of the committed ranking whole, checks their order, and predicts the faults of the first. `make check` runs it, and `tests/window.test` takes its wide output when it is newer than the sizer, so CI sizes the wide design once. The own tests also size the narrow study whole, size two spirals whole in `tests/search.test` to see a swapped ranking fail, and check the 80 MHz grid against a dense one at one crossing. `make search` is not part of CI.
+
+| Job | Runs (s) | Median |
+|---|---|---|
+| `make size`, under `taskset` on one core | 145, 165, 177 | 165 s |
+| one candidate, `shrnotch.tcl candidate configs/wide.tcl -diameter 145 -turns 2`, on one core | 41, 44, 49 | 44 s |
+| `make search`, both configurations, 280 candidates, 8 at a time on 8 cores | 358, 329, 303 | 329 s |
+
+All were run here on the trees of the change that adds the search. The runs of `make size` and of the candidate ran side by side, each on a core of its own, with other single-core work on the machine, on the tree with the 10 nm MIM grid and before the pair benches' stand-in followed the sizer's current. A fourth run of `make size` on the final tree took 150 s. The three runs of `make search` were on three successive trees, the first before the 10 nm grid and with layout work on the machine, the last on the final tree. Their work is the same, 280 candidates of which 34 pass the screen and go on to the network and window. The architecture asks for `make size` in at most 30 s on one core and `make search` in at most 10 minutes on 8 cores. The search meets its goal and `make size` does not, by a factor of about 5.5, and it is listed under shrnotch:sizer. One whole sizing of the wide design took 116 s before the numerical changes in `doc/sizer.md` (section Speed) and about 45 s after them, and `make size` now makes three.

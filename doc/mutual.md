@@ -8,7 +8,7 @@ The mutual inductance of two spirals is a Greenhouse segment sum over their draw
 
 The second calculation is the dipole estimate. `layout/spiral_sense.py` reads each spiral's winding sense from the shapes at its LA pin alone (the lead, its vias and the strip they land on), its centre from the TopMetal2 extent, and its geometry from the PCell's label. The script shares no code with the tracer. `mutual::dipole` takes each spiral as a dipole of its turns' centre-line octagon areas, and for two coplanar dipoles M = −s1·s2·µ0·A1·A2 / (4π·R³). The kit's PCell winds clockwise from LA to LB seen from above, so a mirror image winds the other way.
 
-The tests in `mutual.test` run both on the GDS cases that `tests/cases/spirals.py` draws, two tank spirals side by side with the gap taken between the outer traces. The figures below are those that the tests printed in the run of `.ci/run` on a clean clone of commit 6cea47c. k is over the calibrated model's L1 of 1.1397 nH (lead 4.25 µm); the model of revision 3 had 1.2638 nH, which gave the smaller k of the earlier runs.
+The tests in `mutual.test` run both on the GDS cases that `tests/cases/spirals.py` draws, two spirals of the previous tank geometry, 131.8 µm inside, side by side with the gap taken between the outer traces. The cases keep that geometry, so the figures below, those that the tests printed in the run of `.ci/run` on a clean clone of commit 6cea47c, still describe them. k is over the calibrated model's L1 of 1.1397 nH for that spiral (lead 4.25 µm); the model of revision 3 had 1.2638 nH, which gave the smaller k of the earlier runs.
 
 | Case | Segment sum | Dipole | Ratio | k, segment sum |
 |---|---|---|---|---|
@@ -22,7 +22,7 @@ Both calculations agree within the bound of 1.6 and flip sign together with the 
 
 ## Extraction
 
-signoff accepts no L or K element in a project's extracted netlist (DR22), so the coupling goes in a file beside it. `make pex` writes `build/pex/CELL.k` for every cell. For each pair of spirals the file has a `.param` with k, computed as M from the segment sum over the geometric mean of the two spirals' L1, and a K line on the series inductor inside each instance, for a bench that places the cell as XDUT:
+signoff accepts no L or K element in a project's extracted netlist (DR22), so the coupling goes in a file beside it. `make pex` writes `build/pex/CELL.k` for every cell. For each pair of spirals the file has a `.param` with k, computed as M from the segment sum over the geometric mean of the two spirals' L1, and a K line on the series inductor inside each instance, for a bench that places the cell as XDUT. This is the file of the test cell as it was with spirals of 131.8 µm. With the present spirals of 145 µm k is 0.015833.
 
 ```
 * xla and xlb: M 16.681 pH, dipole 11.589 pH
@@ -34,7 +34,7 @@ K_xla_xlb L.xdut.xla.l1 L.xdut.xlb.l1 {k_xla_xlb}
 
 ## Test cell
 
-`spiral_pair` holds two tank spirals, B the mirror image of A about the axis between them, each with Ct of two 10 × 10 µm cap_cmim in antiparallel and a lead pair of 4.25 µm, as in the tank.
+`spiral_pair` holds two tank spirals of 145 µm, B the mirror image of A about the axis between them, each with Ct of two 10 × 10 µm cap_cmim in antiparallel and a lead pair of 4.25 µm, as in the tank's schematic.
 
 | Port | Description |
 |---|---|
@@ -42,19 +42,19 @@ K_xla_xlb L.xdut.xla.l1 L.xdut.xlb.l1 {k_xla_xlb}
 | B_P, B_N | spiral B, on its LA and LB leads |
 | VSS | substrate tie, the spirals' sub pin |
 
-The floorplan asks for at least 50 µm between spirals, but the kit's decks merge IND markers that touch. At a 50 µm gap the markers overlapped by 10 µm, the merged no-fill area failed GFil.i (at most 400 µm across), and the LVS deck saw one inductor with four pins. The kit therefore needs more than 60 µm between these spirals, twice the 30 µm keep-out, and the notch floorplan has to allow for it (design review T5). The test cell has its markers 1 µm apart, so the outer traces are 61.02 µm apart. The cell measures 441.1 × 235.7 µm (103,958 µm²), and signoff's DRC, LVS (kit KLayout deck) and pex pass.
+The floorplan asks for at least 50 µm between spirals, but the kit's decks merge IND markers that touch. At a 50 µm gap the markers overlapped by 10 µm, the merged no-fill area failed GFil.i (at most 400 µm across), and the LVS deck saw one inductor with four pins. The kit therefore needs more than 60 µm between these spirals, twice the 30 µm keep-out, and the notch floorplan has to allow for it (design review T5). The test cell has its markers 1 µm apart, so the outer traces are 61.02 µm apart. The cell measures 467.5 × 248.9 µm (116,351 µm²), and signoff's DRC, LVS (kit KLayout deck) and pex pass.
 
 The bench `benches/spiral_pair_ac.sp` drives both tanks with a current, first in phase and then in antiphase, and reads the peak of each tank's impedance. In phase the mode sees L + M and in antiphase L − M, so the split is f0·(1/√(1 − k) − 1/√(1 + k)), with f0 from a third sweep in which the bench sets k to 0. The row spiral_pair_split holds the measured split over that prediction between 0.9 and 1.1 at every corner.
 
 | Corner | f0 (GHz) | Split (MHz) | Predicted (MHz) | Ratio |
 |---|---|---|---|---|
-| tt, sf, fs | 8.282 | 121.28 | 121.24 | 1.0004 |
-| ss_wcs, ff_wcs | 7.922 | 116.01 | 115.97 | 1.0004 |
-| ss_bcs, ff_bcs | 8.695 | 127.40 | 127.28 | 1.0010 |
+| tt, sf, fs | 7.822 | 124.03 | 123.87 | 1.0013 |
+| ss_wcs, ff_wcs | 7.483 | 118.49 | 118.50 | 0.9999 |
+| ss_bcs, ff_bcs | 8.211 | 129.95 | 130.03 | 0.9994 |
 
-The figures are from the sign-off run of `.ci/run` on a clean clone of commit 6cea47c, on the extracted netlist. The MIM corner moves f0 and the split with it, and k stays 1.4636 %. M is the same 16.68 pH as before the calibration of the spiral model, and k grew from 1.320 % because the model's L fell.
+The figures are from the sign-off run of the change that adds the spiral search, `signoff run signoff/notch.toml` on the tree of that change, run here on 2026-12-25 before commit, on the extracted netlist. The MIM corner moves f0 and the split with it, and k stays 1.5833 %. M is 20.17 pH, k times the model's 1.274 nH. With the spirals of 131.8 µm M was 16.68 pH and k 1.4636 %, and before the calibration of the spiral model k was 1.320 % at the same M, because the model's L was higher.
 
-The test `spiral_pair.test` takes the K line out of a copy of the file and runs the bench again at tt, on the schematic and on the extracted netlist. Each resonance moves by what k predicts, within the test's 5 % (figures printed in the same run).
+The test `spiral_pair.test` takes the K line out of a copy of the file and runs the bench again at tt, on the schematic and on the extracted netlist. Each resonance moves by what k predicts, within the test's 5 %. The figures below were printed in the CI run of commit 6cea47c on the cell with spirals of 131.8 µm and were not taken again for the present cell.
 
 | Netlist | In phase | Antiphase |
 |---|---|---|
@@ -63,4 +63,4 @@ The test `spiral_pair.test` takes the K line out of a copy of the file and runs 
 
 ## Limits
 
-The segment sum takes each trace as one filament on its centre line, which is close for spirals 50 µm or more apart, and ignores the substrate and the other metal. Its self-inductance counterpart, scaled by the measured octagon, gives the tank's spiral 3.1 % less L than the calibrated model (design review DR27, `doc/tank.md`), and only the EM study of a spiral (a stretch) would settle both. The row proves that the K file reaches the right inductors with the right sign and size. It does not check k itself, which rests on the two calculations above.
+The segment sum takes each trace as one filament on its centre line, which is close for spirals 50 µm or more apart, and ignores the substrate and the other metal. Its self-inductance counterpart, scaled by the measured octagon, gave the previous tank spiral of 131.8 µm 3.1 % less L than the calibrated model (design review DR27, `doc/tank.md`), and only the EM study of a spiral (a stretch) would settle both. The row proves that the K file reaches the right inductors with the right sign and size. It does not check k itself, which rests on the two calculations above.

@@ -6,8 +6,8 @@ The tank is one resonator of the notch. A kit spiral across TANK_P and TANK_N re
 
 | Instance | Device | Size | Role |
 |---|---|---|---|
-| XL | inductor2 | 2 turns, w 6 µm, s 2.1 µm, d 131.8 µm inside, 160 µm outside | spiral, substrate pin on VSS |
-| XCT1, XCT2 | cap_cmim | 7.5 × 7.5 µm, 85.6 fF each | Ct, in antiparallel so that both nodes carry one bottom plate |
+| XL | inductor2 | 2 turns, w 6 µm, s 2.1 µm, d 145 µm inside, 173.2 µm outside | spiral, substrate pin on VSS |
+| XCT1, XCT2 | cap_cmim | 7.67 × 7.67 µm, 89.5 fF each | Ct, in antiparallel so that both nodes carry one bottom plate |
 | XPAIR | pair | see `doc/pair.md` | negative conductance |
 
 | Port | Direction | Description |
@@ -17,11 +17,11 @@ The tank is one resonator of the notch. A kit spiral across TANK_P and TANK_N re
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | substrate and ground |
 
-Ct is a first value, 171 fF. With the calibrated spiral model it puts the tank with the pair off at 8.22 GHz on the extracted netlist at tt, where the model of revision 3 gave 7.91 GHz. The block's Cc and Cp will pull the tank down, and the sizer sets Ct once it exists (issue 5).
+The spiral and Ct are the sizer's. Its search chose the spiral of 145 µm, 1.274 nH with its leads, from the specification (Sizer, section Search), and Ct, 179 fF in all, centres the tank and pair alone 3 % above the block's fc, at 8.199 GHz with the pair at r = 0.78 and 18.5 fF of wiring. The block's Cc and Cp then pull the notch down to fc. The cell before this one had the given spiral of 131.8 µm and a first Ct of 171 fF.
 
 ## Spiral model
 
-The kit has no inductor model, so `models/inductor2.spice` gives one, with the pins of the kit's LVS deck (p, m, sub) and the PCell's parameters (w, s, d as the inner diameter, nr_r). It is a π model, and since revision 3.1 of the architecture it is calibrated on the kit vendor's measured octagon (next section). The values below are for the tank's spiral at tt and 27 °C.
+The kit has no inductor model, so `models/inductor2.spice` gives one, with the pins of the kit's LVS deck (p, m, sub) and the PCell's parameters (w, s, d as the inner diameter, nr_r). It is a π model, and since revision 3.1 of the architecture it is calibrated on the kit vendor's measured octagon (next section). The values below were worked out for the previous tank spiral, 131.8 µm inside, at tt and 27 °C, and not again for the present spiral of 145 µm, whose L1 with the leads is 1.274 nH.
 
 | Element | Value | Basis |
 |---|---|---|
@@ -33,7 +33,7 @@ The kit has no inductor model, so `models/inductor2.spice` gives one, with the p
 
 The sheets come from the corners' rsh_tm1 and rsh_tm2, with the typical 18 and 11 mΩ/sq when no corner sets them. TopVia2 follows the same corner, as in the kit's Magic extraction styles, at 0.5, 1.1 and 2.2 Ω a via for 7, 11 and 15 mΩ/sq of TopMetal2, linear between. The temperature coefficients are the kit's, 3700 ppm/K for TopMetal1 and 3800 ppm/K for TopMetal2 (the kit's process specification, section Resistances, Line Width Deltas, Temperature Coefficients), and the vias are given TopMetal2's, as the specification gives none for them. The skin depth and the crowding are taken at the parameter fskin, 8 GHz, in every analysis. A resistance that follows ngspice's `hertz` makes ngspice solve the operating point again at every AC point, which with the pair off gave a ragged response (design review T1).
 
-Over the corners the spiral's R1 at 8 GHz is 2.83 Ω at bcs, 3.64 Ω typical and 4.69 Ω at wcs, and 3.10 Ω at −40 °C and 4.46 Ω at 125 °C (`spiral::elements` on commit 6cea47c, which test `inductor2-sizer-is-the-model` holds equal to the model). Driven across its ports with the substrate on ground, the spiral alone has a Q at 8 GHz of 17.2 at −40 °C, 14.7 at 27 °C and 12.1 at 125 °C, a fall of 1.42 (ngspice runs of the model, outside the project's tests).
+Over the corners the previous spiral's R1 at 8 GHz was 2.83 Ω at bcs, 3.64 Ω typical and 4.69 Ω at wcs, and 3.10 Ω at −40 °C and 4.46 Ω at 125 °C (`spiral::elements` on commit 6cea47c, which test `inductor2-sizer-is-the-model` holds equal to the model). Driven across its ports with the substrate on ground, that spiral alone had a Q at 8 GHz of 17.2 at −40 °C, 14.7 at 27 °C and 12.1 at 125 °C, a fall of 1.42 (ngspice runs of the model, outside the project's tests). Neither was worked out again for the 145 µm spiral.
 
 `sizer/spiral.tcl` holds the same equations for the sizer and reads the fitted and kit numbers from the model file, so that they stand in one place. The test `inductor2-sizer-is-the-model` holds every element of the Tcl model to ngspice's within 1e-6 at three geometries, typical at 27 °C and wcs at 125 °C, and `inductor2-kit-numbers` holds the model's coefficients, via resistance, thicknesses, isolator and substrate to the text of the kit's process specification.
 
@@ -53,7 +53,7 @@ The kit's vendor measured a two-turn octagon of TopMetal2 on two dies, as a diff
 | outer extent | 254.000 µm | 254.020 µm |
 | leads | 12 µm wide, 44.4 µm apart, at x ±28.2 µm | 12 µm wide, 3 µm apart, at x ±7.5 µm |
 
-The PCell steps each turn out by one 10 nm grid step more, as at the tank. The set-up's leads stand further apart and its inner turn is open between them, so the model takes the space between the leads as its `gap` parameter (44.4 µm here, s for the PCell) in the lead pair's inductance and in the length of the inner turn. Each lead runs 57 µm from the port to the inner turn, of which 27 µm lie inside the octagon's outline and are already counted by the model's trace, so the measured part's lead is the 30 µm outside, `lead` = −1 µm beyond the PCell's 31 µm (design review DR29). The set-up's lumped port spans the gap between the two lead ends, 10 µm deep. The comparison takes the de-embedded measurement's reference plane at the same lead ends. The model's centre-line length from pin to pin agrees with the path that `layout/spiral_paths.py` traces through the drawn polygons within 0.01 % for the tank's spiral (1047.75 against 1047.85 µm), the PCell at the measured geometry (1603.85 against 1603.94 µm) and the set-up (1562.45 against 1562.46 µm), test `octagon-lengths-are-the-traced-paths`.
+The PCell steps each turn out by one 10 nm grid step more, as at the tank. The set-up's leads stand further apart and its inner turn is open between them, so the model takes the space between the leads as its `gap` parameter (44.4 µm here, s for the PCell) in the lead pair's inductance and in the length of the inner turn. Each lead runs 57 µm from the port to the inner turn, of which 27 µm lie inside the octagon's outline and are already counted by the model's trace, so the measured part's lead is the 30 µm outside, `lead` = −1 µm beyond the PCell's 31 µm (design review DR29). The set-up's lumped port spans the gap between the two lead ends, 10 µm deep. The comparison takes the de-embedded measurement's reference plane at the same lead ends. The model's centre-line length from pin to pin agrees with the path that `layout/spiral_paths.py` traces through the drawn polygons within 0.01 % for the previous tank spiral of 131.8 µm (1047.75 against 1047.85 µm), the PCell at the measured geometry (1603.85 against 1603.94 µm) and the set-up (1562.45 against 1562.46 µm), test `octagon-lengths-are-the-traced-paths`.
 
 ### Fit
 
@@ -85,17 +85,17 @@ The comparison against each die runs in `make test` (test `octagon-model-meets-t
 
 `make plots` draws `doc/octagon.png`, measured and model L and Q from 0.5 to 20 GHz, with the model both ways. With the skin depth at each frequency the model follows the measured Q within a few per cent up to 12 GHz. Above that the measured L rises faster toward the self-resonance near 25 GHz, which a lumped π model places higher. With the skin depth at 8 GHz, as the benches run it, the model meets the measurement only in the band around 8 GHz and reads Q low below it.
 
-At 8 GHz the fit puts 23 % of the measured octagon's loss in the substrate and 77 % in the metal and vias (the model's Q is 22.8, and 29.6 with the substrate's resistance taken out, in ngspice runs of the model on commit 6cea47c outside the project's tests). The tank's spiral covers less area for its inductance, and there the substrate takes 4 %. The metal's coefficients therefore set the tank's temperature slope, and the return depth, which the fit takes from one octagon, sets the split. Both remain to be checked on a second geometry.
+At 8 GHz the fit puts 23 % of the measured octagon's loss in the substrate and 77 % in the metal and vias (the model's Q is 22.8, and 29.6 with the substrate's resistance taken out, in ngspice runs of the model on commit 6cea47c outside the project's tests). The previous tank spiral, 131.8 µm inside, covers less area for its inductance, and there the substrate took 4 %. The split was not worked out again for the 145 µm spiral. The metal's coefficients therefore set the tank's temperature slope, and the return depth, which the fit takes from one octagon, sets the split. Both remain to be checked on a second geometry.
 
 Tests with cases just past each bound, on either side, run on tables made from a die's data (`octagon-l-bound`, `octagon-q-bound`, `octagon-rise-bound`, `octagon-dc-bound`, `octagon-sheet-range`). A missing, empty, cut or garbled Touchstone file fails with its reason, a file cut after 3.5 GHz fails the comparison for lack of frequencies, both dies give the same figures whichever is read first, and the same data in real-imaginary and in magnitude-angle form read the same. Four model copies follow the issue. With L1 scaled by 1.011 and with R1 divided by 1.11 at 8 GHz (Q about 11 % high) the comparison fails, as it must. With L1 scaled by 1.009 and with R1 divided by 1.09 (Q about 9 % high) it fails too, since the model's own error already reaches +0.36 % in L and +3.5 % in Q. These two are listed misses (T9 in the review table). A copy with R1 doubled fails on the dies' sheet, which the DC match would otherwise halve.
 
 ### Scaling to the tank
 
-The tank's width of 6 µm is not measured, so the step from 12 to 6 µm rests on the model's terms. The current-sheet expression and the Greenhouse segment sum, each scaled by the same measurement, must agree at the tank within 1.5 % (design review DR27). The test `octagon-scaling-to-the-tank` takes the model's L1 over the segment sum of the drawn path from pin to pin, closed across the port (`mutual::loop` on the path that `layout/spiral_paths.py` traces). The ratio is 0.9483 at the measured octagon and 0.9781 at the tank, so the model's L at the tank is 3.1 % above what the segment sum, scaled at the octagon, gives. The bound is not met, and the test is a listed miss.
+The tank's width of 6 µm is not measured, so the step from 12 to 6 µm rests on the model's terms. The current-sheet expression and the Greenhouse segment sum, each scaled by the same measurement, must agree at the tank within 1.5 % (design review DR27). The test `octagon-scaling-to-the-tank` takes the model's L1 over the segment sum of the drawn path from pin to pin, closed across the port (`mutual::loop` on the path that `layout/spiral_paths.py` traces). The ratio is 0.9483 at the measured octagon and was 0.9781 at the previous tank spiral of 131.8 µm, so the model's L there was 3.1 % above what the segment sum, scaled at the octagon, gives. The bound is not met, and the test is a listed miss. These figures are for the previous spiral and are not restated here for the 145 µm one.
 
-The coefficients cannot close the gap. A fit of c1, c2 and c4 to 60 segment sums of two-turn octagons (w 4 to 12 µm, s 2.1 and 3 µm, d 80 to 250 µm) left ±2.7 %, and the same 2.7 % between these two geometries, because the current sheet knows the width only through the fill ratio, while the segment sum's self terms follow it. So the difference is carried as model uncertainty in fc. If the segment sum scales the width correctly, the tank's spiral on silicon has 3.1 % less L than every bench gives, and fc lies about 1.6 % higher. That exceeds the ±1 % left around the tt target of 7.96 GHz (architecture, fc centring). The EM study of a 6 µm spiral, a stretch outside CI, would decide which calculation scales right, and it stays open in `signoff/pending` with this row (shrnotch:review:dr27).
+The coefficients cannot close the gap. A fit of c1, c2 and c4 to 60 segment sums of two-turn octagons (w 4 to 12 µm, s 2.1 and 3 µm, d 80 to 250 µm) left ±2.7 %, and the same 2.7 % between these two geometries, because the current sheet knows the width only through the fill ratio, while the segment sum's self terms follow it. So the difference is carried as model uncertainty in fc. If the segment sum scales the width correctly, the previous tank spiral on silicon had 3.1 % less L than every bench gave, and fc lay about 1.6 % higher. That exceeds the ±1 % left around the tt target of 7.96 GHz (architecture, fc centring). The EM study of a 6 µm spiral, a stretch outside CI, would decide which calculation scales right, and it stays open in `signoff/pending` with this row (shrnotch:review:dr27).
 
-The earlier second calculations at the tank's geometry stay as tests:
+The earlier second calculations at the previous tank geometry, 131.8 µm inside, stay as tests:
 
 | Figure | Model | Second calculation | Ratio |
 |---|---|---|---|
@@ -103,36 +103,40 @@ The earlier second calculations at the tank's geometry stay as tests:
 | L with d and the outer diameter swapped | 1.4076 nH | 1.1421 nH | 1.233, fails the bound as it must |
 | Q at 8 GHz, one port on ground | 14.16 | ωL/R worked out in the test from the segment sum's L and lengths with the same skin, crowding and via terms, 15.77 | 0.898, bound 15 % |
 
-The hand value of Q leaves out the oxide, substrate and turn-to-turn capacitance, which take about 11 % off the model's Q at 8 GHz. The model's L was 8.8 % above the segment sum before the calibration (design review T4). The calibration fixed its absolute value on silicon, so what remains of T4 is the scaling above. The oxide capacitance is now a strip with its fringe, 106 fF under the tank's spiral, where the earlier parallel plate gave 22.6 fF. The kit's Magic coefficients for TopMetal2 over the substrate (3.233 aF/µm² and 31.175 aF/µm an edge) give 82 aF/µm for a lone 6 µm strip against the 98 aF/µm of the strip formula. In series with the substrate the oxide's share of the port capacitance is small, so the split between them rests on the fitted return depth.
+The hand value of Q leaves out the oxide, substrate and turn-to-turn capacitance, which take about 11 % off the model's Q at 8 GHz. The model's L was 8.8 % above the segment sum before the calibration (design review T4). The calibration fixed its absolute value on silicon, so what remains of T4 is the scaling above. The oxide capacitance is now a strip with its fringe, 106 fF under the previous tank spiral, where the earlier parallel plate gave 22.6 fF. The kit's Magic coefficients for TopMetal2 over the substrate (3.233 aF/µm² and 31.175 aF/µm an edge) give 82 aF/µm for a lone 6 µm strip against the 98 aF/µm of the strip formula. In series with the substrate the oxide's share of the port capacitance is small, so the split between them rests on the fitted return depth.
 
 ## Layout
 
-`layout/spiral.py` draws the kit's SG13_dev inductor2 PCell with `klayout -zz` at the schematic's geometry. `layout/tank.tcl` reads it and the pair's GDS into Magic after `gds readonly true`, so that both keep their layers as drawn, and `make layout` writes `build/gds/tank.gds`. The spiral's IND marker spans 220 × 220 µm, which holds the 30 µm keep-out. Its two TopMetal1 leads carry on as two 6 µm strips, 2.1 µm apart, for 4.25 µm past the PCell's own lead ends and land on the top plates of the two Ct MIMs just below the marker. Each net drops to Metal5 through a row of TopVia1 under its strip to reach the other MIM's bottom plate, and the pair cell sits below, mirrored so that its TANK_P pin lies on the TANK_P side, with Metal5 bars and via stacks to its Metal3 pins. All five ports are labelled in the top cell. The cell measures 220.0 × 279.8 µm (61,556 µm²), and the spiral takes 79 % of it.
+`layout/spiral.py` draws the kit's SG13_dev inductor2 PCell with `klayout -zz` at the schematic's geometry. `layout/tank.tcl` reads it and the pair's GDS into Magic after `gds readonly true`, so that both keep their layers as drawn, and `make layout` writes `build/gds/tank.gds`. The spiral's IND marker spans 233.2 × 233.2 µm, which holds the 30 µm keep-out. Its two TopMetal1 leads carry on as two 6 µm strips, 2.1 µm apart, for 4.165 µm past the PCell's own lead ends and land on the top plates of the two Ct MIMs just below the marker. Each net drops to Metal5 through a row of TopVia1 under its strip to reach the other MIM's bottom plate, and the pair cell sits below, mirrored so that its TANK_P pin lies on the TANK_P side, with Metal5 bars and via stacks to its Metal3 pins. All five ports are labelled in the top cell. The cell measures 233.2 × 293.0 µm (68,347 µm²), and the spiral's marker takes 80 % of it.
 
-`checks/spiral.py` measures the drawn spiral (outer extent, turns, width and spacing, on the flats) and compares it with the schematic's geometry, run by `make check-spiral`. The PCell steps each turn out by s plus one 10 nm grid step, so the spiral is 160.02 µm outside and its turns are 2.11 µm apart at the flats. The check expects that.
+`checks/spiral.py` measures the drawn spiral (outer extent, turns, width and spacing, on the flats) and compares it with the schematic's geometry, run by `make check-spiral`. The PCell steps each turn out by s plus one 10 nm grid step, so the spiral is 173.22 µm outside and its turns are 2.11 µm apart at the flats. The check expects that.
 
 ## Extraction
 
-Magic cannot extract an inductor, so `make pex` writes the tank's netlist (`layout/pex.tcl`). It removes the spiral from the layout, extracts the rest with Magic's capacitance extraction, flat, and puts the spiral back as one `inductor2` line with the geometry of the PCell's label. The lead length is measured on the drawn layout by `layout/spiral_place.py` as the longer of the two TopMetal1 strips that carry on past the PCell's lead ends, 4.25 µm. The model adds it to the PCell's own 31 µm. The lead pair and the PCell's leads add 21.3 pH, 1.9 % of L, which lowers fc by 0.9 % (design review DR12). The wiring from Ct to the pair runs on Metal5 over a few µm and is not counted as inductance.
+Magic cannot extract an inductor, so `make pex` writes the tank's netlist (`layout/pex.tcl`). It removes the spiral from the layout, extracts the rest with Magic's capacitance extraction, flat, and puts the spiral back as one `inductor2` line with the geometry of the PCell's label. The lead length is measured on the drawn layout by `layout/spiral_place.py` as the longer of the two TopMetal1 strips that carry on past the PCell's lead ends, 4.165 µm. The model adds it to the PCell's own 31 µm. The schematic and the sizer take 4.25 µm, and the 0.085 µm between them is 0.05 pH at the lead pair's 0.604 nH/mm. The lead pair and the PCell's leads add 21.3 pH, (31 + 4.25) µm at 0.604 nH/mm, which is 1.7 % of the 1.274 nH and lowers fc by 0.8 % (design review DR12). The wiring from Ct to the pair runs on Metal5 over a few µm and is not counted as inductance.
 
-Two nodes of the extraction, the bodies of the two rhigh, are reached only by capacitors. They have no DC path, so ngspice's operating point fell back to a transient run. `make pex` leaves their 2.6 fF out and says so in the netlist. The netlist holds only kit devices, capacitors and the spiral, and signoff takes it as the tank's extraction. It holds 156.7 fF of wiring (sign-off run of `.ci/run` on a clean clone of commit 4575d5f). Magic finds 178.1 fF on the whole tank with the spiral's metal counted as wiring, as signoff printed in a scratch run with the capacitors taken out of a copy of the netlist, so the rule that the netlist hold at least half of it is met. signoff's LVS of the tank runs the kit's KLayout deck, which extracts the spiral as a device.
+Two nodes of the extraction, the bodies of the two rhigh, are reached only by capacitors. They have no DC path, so ngspice's operating point fell back to a transient run. `make pex` leaves their capacitance out and says so in the netlist. It was 2.6 fF on the previous cells. The netlist holds only kit devices, capacitors and the spiral, and signoff takes it as the tank's extraction. It holds 171.6 fF of wiring in the sign-off run named under Results. On the previous cells, whose netlist held 156.7 fF, Magic found 178.1 fF on the whole tank with the spiral's metal counted as wiring, as signoff printed in a scratch run with the capacitors taken out of a copy of the netlist, so the rule that the netlist hold at least half of it was met. That scratch run was not made again. signoff's LVS of the tank runs the kit's KLayout deck, which extracts the spiral as a device.
 
 ## Results
 
-`benches/tank_ac.sp` drives the tank with an AC current between its nodes and reads |Z|. With the pair off (1 nA of reference current, which holds its nodes at an r below 1e-4) it gives fc0 at the peak and the unloaded Q0 from the −3 dB width. With the pair on at the stand-in reference current of `pair_op` (40/6 µA at −40 °C, 2.5 times that at 125 °C, drawn by a bench source) it gives fc and the enhanced Qe the same way, and r = 1 − Q0/Qe. Each sweep is 2001 points over ±15 % of a coarse peak, since ngspice 45's `meas` misread a linear sweep of 4001 points. The rows tank_fc0, tank_fc, tank_q0 and tank_qe are stretch rows, recorded at every corner and gating nothing, because the stand-in reference is not trimmed and the tank alone has no limit in the specification.
+`benches/tank_ac.sp` drives the tank with an AC current between its nodes and reads |Z|. With the pair off (1 nA of reference current, which holds its nodes at an r below 1e-4) it gives fc0 at the peak and the unloaded Q0 from the −3 dB width. With the pair on at the stand-in reference current of `pair_op` (34.2/6 µA at −40 °C, 2.5 times that at 125 °C, drawn by a bench source) it gives fc and the enhanced Qe the same way, and r = 1 − Q0/Qe. Each sweep is 2001 points over ±15 % of a coarse peak, since ngspice 45's `meas` misread a linear sweep of 4001 points. The rows tank_fc0, tank_fc, tank_q0 and tank_qe are stretch rows, recorded at every corner and gating nothing, because the stand-in reference is not trimmed and the tank alone has no limit in the specification.
 
 | Corner | T (°C) | VDD (V) | fc0 (GHz) | fc (GHz) | Q0 | Qe | r | IDD (µA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1.2 | 8.218 | 8.089 | 15.24 | 85.7 | 0.822 | 136 |
-| ss_wcs | 125 | 1.08 | 8.030 | 7.888 | 9.33 | 23.8 | 0.608 | 223 |
-| ff_bcs | −40 | 1.32 | 8.411 | 8.286 | 22.13 | 264 | 0.916 | 100 |
-| ss_bcs | −40 | 1.08 | 8.441 | 8.321 | 22.19 | 2223 | 0.990 | 82 |
-| ff_wcs | 125 | 1.32 | 7.996 | 7.859 | 9.35 | 27.9 | 0.664 | 253 |
-| sf | 27 | 1.2 | 8.208 | 8.082 | 15.22 | 82.8 | 0.816 | 135 |
-| fs | 27 | 1.2 | 8.226 | 8.094 | 15.25 | 93.4 | 0.837 | 137 |
+| tt | 27 | 1.2 | 7.932 | 7.825 | 15.51 | 66.0 | 0.765 | 142 |
+| ss_wcs | 125 | 1.08 | 7.732 | 7.613 | 9.51 | 22.0 | 0.567 | 233 |
+| ff_bcs | −40 | 1.32 | 8.142 | 8.038 | 22.45 | 4983 | 0.995 | 103 |
+| ss_bcs | −40 | 1.08 | 8.169 | 8.068 | 22.51 | 285 | 0.921 | 86 |
+| ff_wcs | 125 | 1.32 | 7.703 | 7.590 | 9.53 | 24.9 | 0.618 | 263 |
+| sf | 27 | 1.2 | 7.925 | 7.819 | 15.50 | 64.4 | 0.759 | 141 |
+| fs | 27 | 1.2 | 7.940 | 7.830 | 15.52 | 69.9 | 0.778 | 143 |
 
-Extracted netlist, sign-off run of `.ci/run` on a clean clone of commit 6cea47c. IDD is the supply current with the pair on.
+Extracted netlist, sign-off run of the change that adds the spiral search (`signoff run signoff/notch.toml`, run here on 2026-12-25 on the tree of that change before commit). IDD is the supply current with the pair on.
 
-The calibrated model moved every row. At tt, fc0 rose by 3.9 % from 7.909 GHz and Q0 from 9.71 to 15.24, since the model's L fell by 10 % and its resistance at 8 GHz by 42 %, while its shunt grew. The spiral alone, driven across its ports, has a Q of 14.7 at 8 GHz, so at tt the tank's Q0 is still mostly the spiral's. With the model's 1.1397 nH, fc0 implies 329 fF across the tank. Ct gives 171 fF, and the rest is the pair with its bias off, the wiring and the spiral's own shunt.
+When the spiral model was calibrated, on the previous cell with the 131.8 µm spiral, every row moved. At tt fc0 rose by 3.9 % from 7.909 to 8.218 GHz and Q0 from 9.71 to 15.24, since the model's L fell by 10 % and its resistance at 8 GHz by 42 %, while its shunt grew. The 145 µm spiral moved them again, and at tt fc0 is now 7.932 GHz and Q0 15.51. With the model's 1.274 nH, fc0 implies 316 fF across the tank, 1/((2π·fc0)²·L). Ct gives 179 fF, and the rest, 137 fF, is the pair with its bias off, the wiring and the spiral's own shunt. On the cell before, the same sum gave 329 fF, of which 171 fF was Ct.
 
-Q0 spreads from 9.3 to 22.2 over the corners. The metal sheet, the vias and the temperature move it together, since wcs runs hot and bcs cold. This is the spread that DR4 asked the model to carry. With the untrimmed stand-in reference, r runs from 0.61 to 0.99, and at ss_bcs the tank is 1 % short of oscillation. Holding r is the trim's job (the bias cell, build order 4), and the trim range will have to take r down by this much at the cold, low-metal corners as well as up at the hot ones.
+The sizer centres the tank and pair alone at 8.199 GHz with the pair at r = 0.78, while the extracted tank reads 7.825 GHz at tt with the pair at r = 0.765. That is 4.6 % lower, or about 10 % more capacitance across the tank than the sizer counts for the tank alone. Where the extra capacitance lies has not been looked into, and the notch layout will show whether the block sees it too.
+
+Q0 spreads from 9.5 to 22.5 over the corners. The metal sheet, the vias and the temperature move it together, since wcs runs hot and bcs cold. This is the spread that DR4 asked the model to carry. With the untrimmed stand-in reference, r runs from 0.57 to 0.995. At ff_bcs, −40 °C and 1.32 V, Qe is 4983 and the tank alone is about 0.5 % short of oscillation, where on the previous cells ss_bcs was the corner nearest to it, 1 % short. Holding r is the trim's job (the bias cell, build order 6), and the trim range will have to take r down by this much at the cold, low-metal corners as well as up at the hot ones.
+
+The stretch row tank_kick runs the tank alone with the stand-in reference raised for the study of the kick's time step (`tests/kick_step.test`). The raise was 1.28 on the previous cells. On the present cells it left tt at 9.4e-4, too quiet to judge a step, and at ff_bcs and ss_bcs the envelope grew from the kick to 150 and 84 mV (ratios 0.969 and 1.0003 in the sign-off run named above), so there the raised current lies past the tank's critical current. The raise is now 1.41, which gives 0.135 at tt (the test's run here before commit). Its figures at the other corners were not read here before commit. This gates nothing, since the raise is the study's and not a part's current.
