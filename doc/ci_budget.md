@@ -68,8 +68,9 @@ The single runs add up to about 3900 s of CPU for the spec stage, but each singl
 | ciG, ciH | commits 419ed59 and e4330de, as ciE with the noise and p1db benches and the envelope of review N3; e4330de changed only the documents | 1204 s (spec stage 422 s, faults 199 s) | 1920 s (spec stage 1162 s, faults 234 s) |
 | ciJ, ciL, ciM | commits abf5a65 and bff47ff, as ciG; bff47ff gave the two-spiral bench a DC path (review N5) | 1165 s and 1185 s (spec stage 357 s and 391 s, faults 234 s and 260 s) | ciM on bff47ff: 2203 s (spec stage 1387 s, faults 254 s) |
 | ciN, ciO | commit 35f1a49, as ciL with only the documents changed | 1146 s (spec stage 373 s, faults 231 s) | 2099 s (spec stage 1319 s, faults 236 s) |
+| ciR | commit 72b056f, the spiral search and the re-sized cells | 1052 s (spec stage 326 s, faults 202 s) | not run on that tree |
 
-Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. ciG and ciH had the machine to themselves, ciH under `taskset -c 0,1`. So did ciJ and the runs after it. ciM's spec stage ran 19 % longer than ciH's, and ciO's 14 % longer, on a tree whose benches differ only by spiral_pair_ac's two resistors. Nothing else of this project ran during either, and the cause was not found, so the spread between two runs of the same stage on 2 cores is taken as about 20 %. Before signoff starts, `.ci/run` spends about 9 minutes on 8 cores and 8 minutes on 2 installing, building the layouts and extractions, and running the own tests one after another, of which the sizer's whole sizings in `tests/window.test` are about 6 minutes. The spec stage scales by only 2.75 from 2 to 8 cores, since its last runs leave cores idle.
+Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. ciG and ciH had the machine to themselves, ciH under `taskset -c 0,1`. So did ciJ and the runs after it. ciM's spec stage ran 19 % longer than ciH's, and ciO's 14 % longer, on a tree whose benches differ only by spiral_pair_ac's two resistors. Nothing else of this project ran during either, and the cause was not found, so the spread between two runs of the same stage on 2 cores is taken as about 20 %. Before signoff starts, `.ci/run` spends about 9 minutes on 8 cores and 8 minutes on 2 installing, building the layouts and extractions, and running the own tests one after another. Before the spiral search the sizer's whole sizings in `tests/window.test` were about 6 minutes of that. In ciR, with `make size` and the search's tests, the part before signoff was about 524 s on 8 cores. The spec stage scales by only 2.75 from 2 to 8 cores, since its last runs leave cores idle.
 
 ## Projection for the block
 
@@ -87,7 +88,7 @@ The faults stage then lasts about 320 s, the longer of nmos_fingers_doubled on t
 | Option | Saving on 2 cores | How the saving was found |
 |---|---|---|
 | Merge the block's extracted fingers, as for the pair and the tank | taken into the projection; without it the kicks would cost several times more | the tank's kick, 41 s by finger against 4.7 s merged (run before commit b64b30a) |
-| Bring `make size` to the architecture's 30 s on one core (issue 28) | about 5 minutes | the own tests size the wide and the narrow configuration whole once each, one after another, and the wide one took 2 min 47 s on one core (section The sizer below) |
+| Bring `make size` to the architecture's 30 s on one core | about 6 minutes | `make size` sizes three spirals whole in about 165 s on one core, and the own tests size the narrow study whole and two spirals in `tests/search.test`, one after another (section The sizer below) |
 | End the kick at 56 ns, where the window ends, in place of 57 ns | about 1.8 % of every kick, under a minute | the share of the transient, not a run; the Definitions give 57 ns, so it needs the architecture |
 
 ## The sizer
