@@ -196,7 +196,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - A spiral search that runs the whole window for every candidate cannot fit CI.
      - high
      - ``make search`` outside CI with a committed ranking, ``make size`` re-checks the chosen spiral and two runners-up, and the window takes a few dozen points a crossing.
-     - Not built yet (sizer part 3, ``shrnotch:sizer``). ``make size`` takes 2 min 47 s on one core against 30 s.
+     - ``make search`` ranks both configurations in a median of 329 s on 8 cores, inside the 10 minutes, and ``make size`` fails when the committed order changes (test ``command-swapped-ranking``). The window's grid is checked against a dense one at one crossing (test ``grid-against-dense``). ``make size`` takes a median of 165 s on one core against 30 s, and the band edges by bisection and the open-port modes from the poles are not built, so this stays open (``shrnotch:sizer``, ``doc/ci_budget.md``).
    * - DR33
      - A stand-in reference on the temperature law of gm gives the tails about 25 % too little current hot, and s21_fc fails at ss_wcs and 125 °C on a correct design.
      - high
@@ -206,7 +206,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The spiral search would rank geometries that the model's calibration does not cover.
      - medium
      - The search keeps to two turns and inner diameters of 80 to 250 µm, and prints other turn counts as outside the calibration.
-     - Not built yet (sizer part 3, ``shrnotch:sizer``). The spiral is given by the configuration, at two turns.
+     - Test ``rank-other-turns``: rows whose highest Q0 lies at three turns still leave two turns chosen, and the ranking's note says why. ``make search`` sizes one, three and four turns as tank and pair only and marks them outside the calibration (``sizer/ranking/wide.txt``).
    * - T1
      - A spiral resistance that follows ngspice's ``hertz`` makes ngspice solve the operating point again at every AC point. With the pair off the tank's nodes sit on leakage, each point found another operating point, and the −3 dB width read a Q0 of 26.7 where the spiral's is 9.8.
      - high
