@@ -181,7 +181,6 @@ proc window::respond {setup current frequencies} {
     set determinants {}
     foreach frequency $frequencies {
         set position [expr {($frequency - $from)/$step}]
-        set i [expr {int(floor($position))}]
         if {$position < -1e-9 || $position > $last + 1e-9} {
             error "window: $frequency Hz lies outside the solved grid"
         }
