@@ -43,7 +43,7 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `benches/calibrate.ctl`, `sweep.ctl`, `band.ctl`, `absorption.ctl`, `figures.ctl` | the trim calibration on the absorption a, written once for every block bench, and the ac figures of the Definitions |
 | `benches/section_ac.sp`, `benches/proof/beta_multiplier.sp` | the section alone (stretch rows), and a transistor-level beta multiplier that checks the stand-in's temperature law |
 | `benches/kick.sp`, `kick_open.sp`, `envelope.ctl` | the kick with the ports terminated and at 10 kohm, calibrated first, and the envelope ratio of the worse tank |
-| `benches/noise.sp`, `nf.ctl` | noise figure at 0.85 and 1.15 fc, with the output terminations taken out of the total |
+| `benches/noise.sp`, `nf.ctl` | noise figure at 0.85 and 1.15 fc, the source's noise taken at the run's own temperature and the output terminations taken out of the total |
 | `benches/p1db.sp`, `p1db.ctl`, `tone.ctl`, `tone_op.ctl`, `large.ctl`, `twins.inc` | input P1dB from a power sweep at fc in 2.5 dB steps, and at -15 dBm the large-signal headroom and the tanks' common-mode shift; `twins.inc` holds the bench twins that the op and p1db benches read Vdsat from |
 | bias, the notch layout, the startup bench, views | not built yet, each listed in `signoff/pending` |
 

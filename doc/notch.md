@@ -119,7 +119,7 @@ These figures come from the same sign-off run. The rows have no `at` points, so 
 | sf, 27 °C, 1.2 V | 9 | 1.60 | 2.25 | −24.82 | 52.2 | 47.7 | −29.81, −29.94 |
 | fs, 27 °C, 1.2 V | 8 | 1.60 | 2.26 | −25.28 | 126.4 | 49.5 | −29.70, −29.75 |
 
-The noise figure, at most 3.47 dB at ff_wcs, meets the stretch row's 8 dB. It is the noise of the whole network over that of the source's two resistors, with the output terminations taken out of the total. On the notch without its pairs it equals 1/GA within 0.01 dB at 7 and 9.4 GHz (test `nf-passive-block-is-its-gain-loss`). That test found the spiral model's series loss noiseless, since ngspice had made a resistance written with `temper` into a B source. The model now holds it in a plain resistor (review N2), and on the previous cells the figure at tt rose from 1.10 to 2.35 dB with it.
+The noise figure, at most 3.47 dB at ff_wcs, meets the stretch row's 8 dB. It is the noise of the whole network over that of the source's two resistors, with the output terminations taken out of the total. On the notch without its pairs it equals 1/GA within 0.01 dB at 7 and 9.4 GHz (test `nf-passive-block-is-its-gain-loss`). That test found the spiral model's series loss noiseless, since ngspice had made a resistance written with `temper` into a B source. The model now holds it in a plain resistor (review N2), and on the previous cells the figure at tt rose from 1.10 to 2.35 dB with it. The source resistors' noise is taken at the run's own temperature, not at the standard 290 K, so the figure reads under the standard noise figure at 125 °C and over it at −40 °C. Referred to 290 K, the noise factor becomes 1 + (F − 1)·T/290, with F the table's figure as a ratio and T the run's temperature in kelvin. Computed from the table's figures, with no new run, that gives about 3.2 and 4.3 dB at 0.85 and 1.15 fc at ss_wcs and ff_wcs, 125 °C, and about 0.9 and 1.3 dB at ff_bcs and ss_bcs, −40 °C. The 8 dB row holds either way.
 
 P1dB misses the stretch row's −15 dBm at six of the seven corners. It meets it at ff_bcs, −40 °C and 1.32 V, with −14.46 dBm, where the previous cells missed everywhere and gave −17.6 dBm at best. The pairs rectify the tone and lift each tank's common mode, by 48.6 mV at tt and −15 dBm and by 23 to 73 mV over the corners, which moves their operating point. On the previous cells the null at fc was deep and narrow, about 0.5 dB a MHz at tt, so a shift of the tanks' frequency by 2 MHz was enough to raise |Sdd21| by 1 dB. That slope was not measured again. No run has yet separated the common-mode shift from the pairs' other large-signal effects. At −15 dBm the PMOS pair of tank A leaves saturation at the crest of the swing at ff_wcs, where the large-signal headroom is −25.3 mV, while tank A's NMOS pair keeps 550 mV and its tail 73 mV (review N4). On the previous cells these were −12.3, 514 and 88 mV. The architecture expected the NMOS pair's trough to bind first.
 
