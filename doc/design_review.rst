@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, N1 to N6 while building the notch schematic (N3 from the first CI run with the kick benches, N5 from a later one), and P1 to P7 while building the spiral search. DR31 to DR34 are the findings of *Review of revision 3.2*.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, N1 to N6 on the notch schematic (N3 from the first CI run with the kick benches, N5 from a later one, N6 from a later reading of its noise bench), and P1 to P7 while building the spiral search. DR31 to DR34 are the findings of *Review of revision 3.2*.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -348,7 +348,7 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - The bench puts 1 GΩ from A_N and from B_N to ground. The operating point then converges directly, and the split and its prediction read as before to the printed five digits at every corner (121.28 against 121.23 MHz at tt).
      - ``signoff sim signoff/notch.toml spiral_pair_ac`` on the extracted cell, run here before commit, with no singular matrix in its logs; CI runs ciL (commit bff47ff) and ciN (commit 35f1a49) after the fix, which print no fallback note.
    * - N6
-     - ``doc/notch.md`` gave the noise figure as the standard one, but ``nf.ctl`` takes the source's noise at the run's temperature, 0.8 dB under it at 125 °C.
+     - ``doc/notch.md`` gave the noise figure as the standard one, but ``nf.ctl`` takes the source's noise at the run's temperature, 0.7 to 0.8 dB under it at 125 °C.
      - low
      - The document says so.
      - ``doc/notch.md``, Noise and P1dB.
