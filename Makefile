@@ -6,7 +6,7 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 # spiral geometry, read from the tank schematic
 spiral = $(shell sed -n 's/.*inductor2.* $(1)=\([0-9.]*\)u\{0,1\}.*/\1/p' cells/tank.spice)
 
-.PHONY: size search notch-k trend tables netlists layout pex fingers views test check-spiral check-rings signoff check datasheet crossings plots
+.PHONY: size search notch-k trend tables netlists layout pex fingers views test check-spiral check-rings check-wide signoff check datasheet crossings plots
 
 netlists views datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending (shrnotch:$@)" >&2; exit 2
@@ -77,6 +77,11 @@ check-rings: layout
 	$(PYTHON) checks/rings.py build/gds/pair.gds build/gds/tank.gds
 	$(PYTHON) checks/rings.py --allow-none build/gds/spiral.gds build/gds/spiral_pair.gds
 
+# Metal1 to Metal5 keep 0.6 um beside lines wider than 10 um (M1.f, Mn.f); the kit's deck
+# gave no M5.f error where two such plates were 0.5 um apart.
+check-wide: layout
+	$(PYTHON) checks/wide_space.py build/gds/pair.gds build/gds/tank.gds build/gds/spiral_pair.gds
+
 build/tests/cases/drawn: $(wildcard tests/cases/*.py)
 	mkdir -p build/tests/cases build/klayout
 	for generator in $^; do $(KLAYOUT) -r $$generator || exit 1; done
@@ -95,4 +100,4 @@ doc/octagon.png: models/octagon.tcl models/inductor2.spice scripts/zin.py script
 signoff: layout pex
 	signoff run signoff/notch.toml
 
-check: size layout pex fingers check-spiral check-rings test signoff
+check: size layout pex fingers check-spiral check-rings check-wide test signoff

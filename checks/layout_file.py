@@ -30,3 +30,15 @@ def read_layout(path):
     if layout.cells() == 0:
         raise CheckError(f"{path} holds no cells")
     return layout
+
+
+def pick_top(layout, name):
+    if name is not None:
+        if not layout.has_cell(name):
+            raise CheckError(f"no cell named {name}")
+        return layout.cell(name)
+    tops = [layout.cell(index) for index in layout.each_top_cell()]
+    if len(tops) != 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"{len(tops)} top cells ({names}); name one with --top")
+    return tops[0]

@@ -14,7 +14,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layout_file import CheckError, read_layout  # noqa: E402
+from layout_file import CheckError, pick_top, read_layout  # noqa: E402
 
 # IHP SG13G2 GDS layers
 ACTIV = (1, 0)
@@ -39,18 +39,6 @@ def holes_of(region):
         for number in range(polygon.holes()):
             holes.insert(db.Polygon(list(polygon.each_point_hole(number))))
     return holes
-
-
-def pick_top(layout, name):
-    if name is not None:
-        if not layout.has_cell(name):
-            raise CheckError(f"no cell named {name}")
-        return layout.cell(name)
-    tops = [layout.cell(index) for index in layout.each_top_cell()]
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"{len(tops)} top cells ({names}); name one with --top")
-    return tops[0]
 
 
 def holder_cell(layout, top, box):

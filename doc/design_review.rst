@@ -3,7 +3,7 @@ Design review findings
 
 This table is the project's record of the review findings and of how each one is covered.
 DR1 to DR30 are the findings of *Design review of the notch architecture* under the same IDs (DR21 to DR25 from its section *Review of revision 3*, DR26 to DR30 from *Review of revision 3.1*), and R1 to R4 are the four cases of *Cases from a second review of the plan*.
-T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, N1 to N6 on the notch schematic (N3 from the first CI run with the kick benches, N5 from a later one, N6 from a later reading of its noise bench), and P1 to P7 while building the spiral search. DR31 to DR34 are the findings of *Review of revision 3.2*.
+T1 to T4 were found while building the tank cell, T5 while building the two-spiral test cell, T6 to T9 while calibrating the spiral model on the kit vendor's measured octagon, S1 to S7 while building the sizer's first part, M1 is the pair's headroom under mismatch, found at review, G1 and G2 were found while writing the guard-ring check, M2 while merging the fingers of the extracted netlists, W1 to W3 while building the sizer's network and window, N1 to N6 on the notch schematic (N3 from the first CI run with the kick benches, N5 from a later one, N6 from a later reading of its noise bench), P1 to P7 while building the spiral search, and L1 from an outside DRC report on the two-spiral test cell. DR31 to DR34 are the findings of *Review of revision 3.2*.
 Where revision 3 of the architecture changed a fix, the Fix column gives the fix as it stands now.
 A finding stays open until the test, row or run named beside it exists and passes.
 An open finding names the entry in ``signoff/pending`` that holds it.
@@ -387,3 +387,8 @@ An open finding names the entry in ``signoff/pending`` that holds it.
      - low
      - None yet. The extracted tank also resonates 4.4 % below the sizer's tank at tt with the pair off (7.93 against 8.30 GHz), which is larger and not explained. Both belong to the fc centring of the notch layout (build order 7), and the sizer is to be run again then.
      - ``shrnotch:sizer``; ``doc/tank.md`` and ``doc/pair.md``.
+   * - L1
+     - In ``spiral_pair`` the Metal5 bottom plates of the two Ct of each spiral, 11.2 µm wide and facing each other over 11.2 µm, were 0.5 µm apart, under the 0.6 µm of rule M5.f. The kit's KLayout deck, which signoff's drc runs, gave no M5.f error on that layout (its full rule set run here by ``run_drc.py`` without density), so signoff passed it.
+     - medium
+     - The plates are drawn 0.6 µm apart; the cell's size is unchanged. ``checks/wide_space.py`` checks M1.f and M2.f to M5.f on the pair, tank and two-spiral layouts (``make check-wide``, in ``make check``). On the layouts before the fix it found only the two places between the plates of spiral_pair; the tank's plates are 8.87 µm wide.
+     - ``make check-wide`` on the built layouts, passing; ``tests/test_wide_space.py`` on the cases of ``tests/cases/wide_space.py``; fault ``ct_plates_close`` in ``signoff/notch.toml``, which draws the plates 0.5 µm apart again and needs ``make check-wide`` to print M5.f.

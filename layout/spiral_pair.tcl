@@ -39,7 +39,9 @@ set lead_half 3.0
 set ct_side 10.0
 set ct_y -10.05
 set plate_half [expr {$ct_side / 2.0 + 0.6}]
-set ct_x [expr {$plate_half + 0.25}]
+# The two Metal5 bottom plates are 11.2 um wide and face each other over 11.2 um,
+# so they keep the 0.6 um space of rule M5.f (make check-wide).
+set ct_x [expr {$plate_half + 0.3}]
 set plate_top [expr {$ct_y + $plate_half}]
 set plate_outer [expr {$ct_x + $plate_half}]
 set plate_inner [expr {$ct_x - $plate_half}]

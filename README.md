@@ -29,6 +29,7 @@ The flow needs ngspice, Magic, KLayout, Netgen, tclsh with tcltest, a Python wit
 | `layout/pex.tcl`, `layout/spiral_place.py` | `make pex`, each cell's own extraction (pair, tank, two-spiral cell) with the fingers of each device merged, the spirals as inductor2 and their measured lead lengths, and beside it a file of K lines for the spirals' mutual inductance; `make fingers` the same with one instance a finger, for the tests (`doc/merge.md`) |
 | `checks/spiral.py` | `make check-spiral`, the drawn spiral against the schematic's geometry |
 | `checks/rings.py` | `make check-rings`, every MOS diffusion of every built layout in a closed guard ring of its type, see `doc/pair.md` |
+| `checks/wide_space.py` | `make check-wide`, the 0.6 µm space beside Metal1 to Metal5 lines wider than 10 µm (M1.f, Mn.f) in every built layout, which the kit's deck did not flag, see `doc/mutual.md` |
 | `sizer/greenhouse.tcl`, `sizer/spiral.tcl` | Greenhouse segment sum of a spiral's inductance, the second calculation of the model's L; every element of the model in Tcl, with the model's equations and numbers |
 | `sizer/mutual.tcl`, `layout/spiral_paths.py`, `layout/spiral_sense.py` | mutual inductance of drawn spirals by the segment sum on their traced centre lines, the dipole estimate from each spiral's winding sense, and the self-inductance of a drawn path closed across its port, see `doc/mutual.md` and `doc/tank.md` |
 | `cells/spiral_pair.spice`, `layout/spiral_pair.tcl`, `benches/spiral_pair_ac.sp` | two-spiral test cell and its bench, which prints the split of the two coupled resonances |

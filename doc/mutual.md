@@ -42,7 +42,7 @@ K_xla_xlb L.xdut.xla.l1 L.xdut.xlb.l1 {k_xla_xlb}
 | B_P, B_N | spiral B, on its LA and LB leads |
 | VSS | substrate tie, the spirals' sub pin |
 
-The floorplan asks for at least 50 µm between spirals, but the kit's decks merge IND markers that touch. At a 50 µm gap the markers overlapped by 10 µm, the merged no-fill area failed GFil.i (at most 400 µm across), and the LVS deck saw one inductor with four pins. The kit therefore needs more than 60 µm between these spirals, twice the 30 µm keep-out, and the notch floorplan has to allow for it (design review T5). The test cell has its markers 1 µm apart, so the outer traces are 61.02 µm apart. The cell measures 467.5 × 248.9 µm (116,351 µm²), and signoff's DRC, LVS (kit KLayout deck) and pex pass.
+The floorplan asks for at least 50 µm between spirals, but the kit's decks merge IND markers that touch. At a 50 µm gap the markers overlapped by 10 µm, the merged no-fill area failed GFil.i (at most 400 µm across), and the LVS deck saw one inductor with four pins. The kit therefore needs more than 60 µm between these spirals, twice the 30 µm keep-out, and the notch floorplan has to allow for it (design review T5). The test cell has its markers 1 µm apart, so the outer traces are 61.02 µm apart. The two Ct of each spiral stand side by side, and their Metal5 bottom plates are 11.2 µm wide and face each other over 11.2 µm, so they are drawn 0.6 µm apart, the space that rule M5.f asks beside a line wider than 10 µm over a run of more than 10 µm. The kit's KLayout deck gave no M5.f error when they were 0.5 µm apart, so `checks/wide_space.py` (`make check-wide`, part of `make check`) checks M1.f and M2.f to M5.f on every built layout. It takes the wide part of a metal as what survives shrinking it by 5 µm and growing it back, and measures each edge of that part against every edge of the layer that faces it. `tests/test_wide_space.py` runs it on the cases that `tests/cases/wide_space.py` draws: spaces of 0.6 and 0.595 µm, lines of 10.0 and 10.01 µm on either side, runs of 10.0 and 10.01 µm on either side, Metal1 and Metal3, plates placed in a top cell, two unequal gaps in both orders, a missing, empty, garbled and cut-off GDS, and a cell with no metal. The fault `ct_plates_close` (`tests/faults/ct_plates_close.patch`) draws the plates 0.5 µm apart again, and `make check-wide` must print M5.f. The cell measures 467.5 × 248.9 µm (116,351 µm²), and signoff's DRC, LVS (kit KLayout deck) and pex pass.
 
 The bench `benches/spiral_pair_ac.sp` drives both tanks with a current, first in phase and then in antiphase, and reads the peak of each tank's impedance. In phase the mode sees L + M and in antiphase L − M, so the split is f0·(1/√(1 − k) − 1/√(1 + k)), with f0 from a third sweep in which the bench sets k to 0. The row spiral_pair_split holds the measured split over that prediction between 0.9 and 1.1 at every corner.
 
