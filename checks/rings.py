@@ -14,7 +14,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layout_file import CheckError, pick_top, read_layout  # noqa: E402
+from layout_file import CheckError, flat_region, run_check  # noqa: E402
 
 # IHP SG13G2 GDS layers
 ACTIV = (1, 0)
@@ -24,13 +24,6 @@ NWELL = (31, 0)
 CONT = (6, 0)
 
 RING_NAME = {"NMOS": "p+ tie ring in the substrate", "PMOS": "n+ ring in NWell"}
-
-
-def flat_region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def holes_of(region):
@@ -120,26 +113,7 @@ def arguments(argv):
 
 def main(argv):
     values = arguments(argv)
-    status = 0
-    for path in values.gds:
-        try:
-            layout = read_layout(path)
-            top = pick_top(layout, values.top)
-            summary, violations = check(layout, top, values.allow_none)
-        except CheckError as error:
-            print(f"rings check error: {error}", file=sys.stderr)
-            status = max(status, 2)
-            continue
-        for line in summary:
-            print(f"{path}: {line}")
-        for line in violations:
-            print(f"{path}: {line}")
-        if violations:
-            print(f"{path}: FAIL: {len(violations)} violations")
-            status = max(status, 1)
-        else:
-            print(f"{path}: PASS")
-    return status
+    return run_check(values.gds, values.top, lambda layout, top: check(layout, top, values.allow_none), "rings")
 
 
 if __name__ == "__main__":

@@ -18,20 +18,13 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layout_file import CheckError, pick_top, read_layout  # noqa: E402
+from layout_file import CheckError, flat_region, run_check  # noqa: E402
 
 # IHP SG13G2 GDS layers
 METALS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0)}
 WIDE = 10.0
 RUN = 10.0
 SPACE = 0.6
-
-
-def metal_region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def edge_key(edge):
@@ -72,7 +65,7 @@ def check(layout, top):
     """Returns (summary lines, violation lines)."""
     if top.bbox().empty():
         raise CheckError(f"cell {top.name} holds no shapes")
-    regions = {name: metal_region(layout, top, layer) for name, layer in METALS.items()}
+    regions = {name: flat_region(layout, top, layer) for name, layer in METALS.items()}
     if all(region.is_empty() for region in regions.values()):
         raise CheckError(f"cell {top.name} holds no shape on Metal1 to Metal5")
 
@@ -97,24 +90,7 @@ def arguments(argv):
 
 def main(argv):
     values = arguments(argv)
-    status = 0
-    for path in values.gds:
-        try:
-            layout = read_layout(path)
-            top = pick_top(layout, values.top)
-            summary, violations = check(layout, top)
-        except CheckError as error:
-            print(f"wide space check error: {error}", file=sys.stderr)
-            status = max(status, 2)
-            continue
-        for line in summary + violations:
-            print(f"{path}: {line}")
-        if violations:
-            print(f"{path}: FAIL: {len(violations)} violations")
-            status = max(status, 1)
-        else:
-            print(f"{path}: PASS")
-    return status
+    return run_check(values.gds, values.top, check, "wide space")
 
 
 if __name__ == "__main__":

@@ -1,20 +1,14 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from layout_check import run_check
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "rings.py"
-CASES = ROOT / "build" / "tests" / "cases"
 
 
 def run(*arguments):
-    command = [sys.executable, str(CHECK)]
-    for argument in arguments:
-        command.append(str(CASES / argument) if argument.endswith(".gds") else argument)
-    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    return result.returncode, result.stdout + result.stderr
+    return run_check(CHECK, *arguments)
 
 
 def missing(output):
@@ -149,9 +143,8 @@ def schematic_fingers(kind):
 def test_the_pair_layout_has_every_finger_in_its_ring():
     gds = ROOT / "build" / "gds" / "pair.gds"
     assert gds.is_file(), "build/gds/pair.gds is not built; make layout first"
-    result = subprocess.run([sys.executable, str(CHECK), str(gds)], capture_output=True, text=True, cwd=ROOT)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
+    status, output = run(str(gds))
+    assert status == 0, output
     fingers = schematic_fingers("nmos") + schematic_fingers("pmos")
     assert fingers == 186, fingers
     assert f"{fingers + PAIR_DUMMIES} gates" in output, output

@@ -1,20 +1,14 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from layout_check import run_check
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "wide_space.py"
-CASES = ROOT / "build" / "tests" / "cases"
 
 
 def run(*arguments):
-    command = [sys.executable, str(CHECK)]
-    for argument in arguments:
-        command.append(str(CASES / argument) if argument.endswith(".gds") else argument)
-    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    return result.returncode, result.stdout + result.stderr
+    return run_check(CHECK, *arguments)
 
 
 def hits(output):
@@ -101,8 +95,7 @@ def test_a_file_that_cannot_be_checked_fails(case, words):
 def test_the_spiral_pair_plates_keep_their_space():
     gds = ROOT / "build" / "gds" / "spiral_pair.gds"
     assert gds.is_file(), "build/gds/spiral_pair.gds is not built; make layout first"
-    result = subprocess.run([sys.executable, str(CHECK), str(gds)], capture_output=True, text=True, cwd=ROOT)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
+    status, output = run(str(gds))
+    assert status == 0, output
     # the four Ct bottom plates, each with the Metal5 rows that join it
     assert "spiral_pair: M5: 4 shapes, 4 wide parts" in output, output

@@ -3,8 +3,12 @@
 # Each pair is an NMOS row of four fingers in a p+ tie ring and a PMOS row in an n+ ring in NWell,
 # drawn on the kit's GDS layers, about the size of one pair half of layout/pair.tcl's rows.
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from gds_case import box, new_layout, write as write_in, write_broken  # noqa: E402
 
 folder = globals().get("cases", "build/tests/cases")
 os.makedirs(folder, exist_ok=True)
@@ -17,22 +21,6 @@ CONT = (6, 0)
 RING = 0.36
 GRID = 0.005
 CONTACT = 0.16
-
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-options.gds2_write_timestamps = False
-
-
-def new_layout():
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    index = cell.layout().layer(*layer)
-    cell.shapes(index).insert(pya.DBox(x1, y1, x2, y2))
-
 
 def piece(cell, x1, y1, x2, y2, contacts):
     box(cell, ACTIV, x1, y1, x2, y2)
@@ -108,7 +96,7 @@ def pair(cell, x=0.0, nmos_ring="p", pmos_ring="n", nmos_gap=None, pmos_gap=None
 
 
 def write(layout, name):
-    layout.write(os.path.join(folder, name), options)
+    write_in(layout, folder, name)
 
 
 def one_pair(name, **arguments):
@@ -179,10 +167,4 @@ pair(layout.create_cell("other"))
 write(layout, "rings_two_tops.gds")
 
 # Broken files: empty, not GDS, and a clean case cut in half
-open(os.path.join(folder, "rings_empty.gds"), "wb").close()
-with open(os.path.join(folder, "rings_garbled.gds"), "wb") as stream:
-    stream.write(b"this is not a GDS stream\n" * 8)
-with open(os.path.join(folder, "rings_clean.gds"), "rb") as stream:
-    clean = stream.read()
-with open(os.path.join(folder, "rings_truncated.gds"), "wb") as stream:
-    stream.write(clean[: len(clean) // 2])
+write_broken(folder, "rings")

@@ -3,8 +3,12 @@
 # GDS layers: a plate as wide as a Ct bottom plate of layout/spiral_pair.tcl (11.2 um), and a plate or
 # a line beside it, with the space, width and run that the case's name gives.
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from gds_case import box, new_layout, write as write_in, write_broken  # noqa: E402
 
 folder = globals().get("cases", "build/tests/cases")
 os.makedirs(folder, exist_ok=True)
@@ -14,24 +18,9 @@ METAL3 = (30, 0)
 METAL5 = (67, 0)
 PLATE = 11.2
 
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-options.gds2_write_timestamps = False
-
-
-def new_layout():
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    index = cell.layout().layer(*layer)
-    cell.shapes(index).insert(pya.DBox(x1, y1, x2, y2))
-
 
 def write(layout, name):
-    layout.write(os.path.join(folder, name), options)
+    write_in(layout, folder, name)
 
 
 def side_by_side(name, gap, left_width=PLATE, right_width=PLATE, run=PLATE, layer=METAL5):
@@ -80,10 +69,4 @@ box(layout.create_cell("no_metal"), (1, 0), 0.0, 0.0, 1.0, 1.0)
 write(layout, "wide_space_no_metal.gds")
 
 # Broken files: empty, not GDS, and a clean case cut in half
-open(os.path.join(folder, "wide_space_empty.gds"), "wb").close()
-with open(os.path.join(folder, "wide_space_garbled.gds"), "wb") as stream:
-    stream.write(b"this is not a GDS stream\n" * 8)
-with open(os.path.join(folder, "wide_space_clean.gds"), "rb") as stream:
-    clean = stream.read()
-with open(os.path.join(folder, "wide_space_truncated.gds"), "wb") as stream:
-    stream.write(clean[: len(clean) // 2])
+write_broken(folder, "wide_space")
