@@ -36,10 +36,14 @@ def pair_key(pair):
     return tuple(sorted((edge_key(pair.first), edge_key(pair.second))))
 
 
-def violations_of(metal, dbu):
-    """Returns (gap in um, box of the pair) for each pair of facing edges too close."""
+def wide_part(metal, dbu):
+    """What is wider than WIDE: a line exactly WIDE across shrinks to nothing."""
     half = round(WIDE / 2 / dbu)
-    wide = metal.sized(-half).sized(half)
+    return metal.sized(-half).sized(half)
+
+
+def violations_of(metal, wide, dbu):
+    """Returns (gap in um, box of the pair) for each pair of facing edges too close."""
     if wide.is_empty():
         return []
     wide_edges = metal.edges() & wide.edges()
@@ -72,9 +76,9 @@ def check(layout, top):
     summary = []
     violations = []
     for name, region in regions.items():
-        wide_count = region.sized(-round(WIDE / 2 / layout.dbu)).sized(round(WIDE / 2 / layout.dbu)).count()
-        summary.append(f"{top.name}: {name}: {region.count()} shapes, {wide_count} wide parts")
-        for gap, box in violations_of(region, layout.dbu):
+        wide = wide_part(region, layout.dbu)
+        summary.append(f"{top.name}: {name}: {region.count()} shapes, {wide.count()} wide parts")
+        for gap, box in violations_of(region, wide, layout.dbu):
             violations.append(f"{name}.f: {gap:.3f} um at {place(box, layout.dbu)} beside a line wider than "
                               f"{WIDE} um over more than {RUN} um, under {SPACE} um")
     return summary, violations
