@@ -57,7 +57,7 @@ The calibration's six sweeps are now a small share of every run. The first sweep
 | op | idd, headroom (63, shared) | 63 | 115 |
 | p1db, noise | stretch rows, 7 each | 14 | 325 |
 | the cells' rows | pair_op, pair_settle, pair_tone, tank_ac, tank_kick, spiral_pair_ac, section_ac | about 560 | about 280 |
-| faults | nmos_fingers_doubled (63 kicks), nmos_fingers_doubled_open (14), cp_open (63 ac), and the four of the cells | 140 and the cells' | 600 |
+| faults | nmos_fingers_doubled (63 kicks), nmos_fingers_doubled_open (14), cp_open (63 ac), and the five of the cells | 140 and the cells' | 600 |
 
 The single runs add up to about 3900 s of CPU for the spec stage, but each single command also pays about 2 s for signoff's own set-up, which a whole run pays once. The 2-core run ciH measures the stage at 1162 s, about 2300 s of CPU. signoff runs each fault on one core of its own, so the faults stage lasts as long as its longest fault, nmos_fingers_doubled, 63 kicks one after another.
 
@@ -69,6 +69,7 @@ The single runs add up to about 3900 s of CPU for the spec stage, but each singl
 | ciJ, ciL, ciM | commits abf5a65 and bff47ff, as ciG; bff47ff gave the two-spiral bench a DC path (review N5) | 1165 s and 1185 s (spec stage 357 s and 391 s, faults 234 s and 260 s) | ciM on bff47ff: 2203 s (spec stage 1387 s, faults 254 s) |
 | ciN, ciO | commit 35f1a49, as ciL with only the documents changed | 1146 s (spec stage 373 s, faults 231 s) | 2099 s (spec stage 1319 s, faults 236 s) |
 | ciR | commit 72b056f, the spiral search and the re-sized cells | 1052 s (spec stage 326 s, faults 202 s) | not run on that tree |
+| ciA | commit d34c711, as ciR with the two-spiral cell's Ct plates 0.6 µm apart, `make check-wide` and its fault ct_plates_close | 1232 s (spec stage 356 s, faults 263 s) | not run on that tree |
 
 Run ciE shared the machine with two of the noise and p1db runs for part of its spec stage. ciG and ciH had the machine to themselves, ciH under `taskset -c 0,1`. So did ciJ and the runs after it. ciM's spec stage ran 19 % longer than ciH's, and ciO's 14 % longer, on a tree whose benches differ only by spiral_pair_ac's two resistors. Nothing else of this project ran during either, and the cause was not found, so the spread between two runs of the same stage on 2 cores is taken as about 20 %. Before signoff starts, `.ci/run` spends about 9 minutes on 8 cores and 8 minutes on 2 installing, building the layouts and extractions, and running the own tests one after another. Before the spiral search the sizer's whole sizings in `tests/window.test` were about 6 minutes of that. In ciR, with `make size` and the search's tests, the part before signoff was about 524 s on 8 cores. The spec stage scales by only 2.75 from 2 to 8 cores, since its last runs leave cores idle.
 
