@@ -390,5 +390,5 @@ An open finding names the entry in ``signoff/pending`` that holds it.
    * - L1
      - In ``spiral_pair`` the Metal5 bottom plates of the two Ct of each spiral, 11.2 µm wide and facing each other over 11.2 µm, were 0.5 µm apart, under the 0.6 µm of rule M5.f. The kit's KLayout deck, which signoff's drc runs, gave no M5.f error on that layout (its full rule set run here by ``run_drc.py`` without density), so signoff passed it.
      - medium
-     - The plates are drawn 0.6 µm apart; the cell's size is unchanged. ``checks/wide_space.py`` checks M1.f and M2.f to M5.f on the pair, tank and two-spiral layouts (``make check-wide``, in ``make check``). On the layouts before the fix it found only the two places between the plates of spiral_pair; the tank's plates are 8.87 µm wide.
+     - The plates are drawn 0.6 µm apart; the cell's size is unchanged. ``checks/wide_space.py`` checks M1.f and M2.f to M5.f on the pair, tank and two-spiral layouts (``make check-wide``, in ``make check``). On the layouts before the fix it found only the two places between the plates of spiral_pair; the tank's plates are 8.87 µm wide. The deck gave no M5.e error either on a probe case of two Metal5 lines 0.5 µm wide and 0.22 µm apart over 2 µm, where M5.e asks for 0.24 µm; the check does not cover M1.e to M5.e, and the case is not committed.
      - ``make check-wide`` on the built layouts, passing; ``tests/test_wide_space.py`` on the cases of ``tests/cases/wide_space.py``; fault ``ct_plates_close`` in ``signoff/notch.toml``, which draws the plates 0.5 µm apart again and needs ``make check-wide`` to print M5.f.
