@@ -1,7 +1,7 @@
 # Generates the GDS cases of tests/test_wide_space.py into build/tests/cases; tests/conftest.py runs it
-# with klayout -zz -r tests/cases/wide_space.py. Each case is two Metal shapes side by side on the kit's
-# GDS layers: a plate as wide as a Ct bottom plate of layout/spiral_pair.tcl (11.2 um), and a plate or
-# a line beside it, with the space, width and run that the case's name gives.
+# with klayout -zz -r tests/cases/wide_space.py. The cases are Metal shapes side by side on the kit's
+# GDS layers, most of them a plate as wide as a Ct bottom plate of layout/spiral_pair.tcl (11.2 um) and
+# a plate or a line beside it, with the space, width and run that the case's name gives.
 import os
 import sys
 
