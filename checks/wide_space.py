@@ -44,8 +44,6 @@ def wide_part(metal, dbu):
 
 def violations_of(metal, wide, dbu):
     """Returns (gap in um, box of the pair) for each pair of facing edges too close."""
-    if wide.is_empty():
-        return []
     wide_edges = metal.edges() & wide.edges()
     # more than RUN: the least projection that counts is one database unit longer
     pairs = wide_edges.separation_check(metal.edges(), round(SPACE / dbu), False, db.Region.Euclidian,

@@ -8,8 +8,9 @@ CASES = ROOT / "build" / "tests" / "cases"
 
 
 def run_check(check, *arguments):
-    """Runs check (a path) with arguments, where one that ends in .gds names a case drawn into
-    build/tests/cases; returns the exit status and stdout and stderr together."""
+    """Runs check (a path) with arguments, where a relative one that ends in .gds names a case
+    drawn into build/tests/cases and an absolute one is passed as it is; returns the exit status
+    and stdout and stderr together."""
     command = [sys.executable, str(check)]
     for argument in arguments:
         command.append(str(CASES / argument) if argument.endswith(".gds") else argument)

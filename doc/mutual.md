@@ -52,7 +52,7 @@ The bench `benches/spiral_pair_ac.sp` drives both tanks with a current, first in
 | ss_wcs, ff_wcs | 7.486 | 118.59 | 118.54 | 1.0005 |
 | ss_bcs, ff_bcs | 8.214 | 129.99 | 130.07 | 0.9994 |
 
-The figures are from `signoff run signoff/notch.toml` in the CI run ciA of commit d34c711 on 2026-12-26, on the extracted netlist, with the Ct plates 0.6 µm apart. The sign-off run of the spiral search, with the plates 0.5 µm apart, gave f0 3 MHz lower at each corner (7.822, 7.483 and 8.211 GHz) and ratios of 1.0013, 0.9999 and 0.9994. The MIM corner moves f0 and the split with it, and k stays 1.5833 %. M is 20.17 pH, k times the model's 1.274 nH. With the spirals of 131.8 µm M was 16.68 pH and k 1.4636 %, and before the calibration of the spiral model k was 1.320 % at the same M, because the model's L was higher.
+The figures are from `signoff run signoff/notch.toml` in the CI run ciA of commit d34c711 on 2026-12-26, on the extracted netlist, with the Ct plates 0.6 µm apart; the runs ciC and ciD of commit 61c3ca5, whose layout is the same, printed the same figures. The sign-off run of the spiral search, with the plates 0.5 µm apart, gave f0 3 MHz lower at each corner (7.822, 7.483 and 8.211 GHz) and ratios of 1.0013, 0.9999 and 0.9994. The MIM corner moves f0 and the split with it, and k stays 1.5833 %. M is 20.17 pH, k times the model's 1.274 nH. With the spirals of 131.8 µm M was 16.68 pH and k 1.4636 %, and before the calibration of the spiral model k was 1.320 % at the same M, because the model's L was higher.
 
 The test `spiral_pair.test` takes the K line out of a copy of the file and runs the bench again at tt, on the schematic and on the extracted netlist. Each resonance moves by what k predicts, within the test's 5 %. The figures below were printed in the CI run of commit 6cea47c on the cell with spirals of 131.8 µm and were not taken again for the present cell.
 
